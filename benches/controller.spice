@@ -1,0 +1,38 @@
+* Lobira conversion controller, Icarus co-simulation
+.subckt lobira_controller_cosim vddd vss clk en ready fout window0 window1
++ count0 count1 count2 count3 count4 count5 count6 count7
++ count8 count9 count10 count11 count12 count13 count14 count15 valid run
+
+* input thresholds
+* Each input passes a Schmitt stage that switches at 0.6 vdd rising and 0.4 vdd falling and settles
+* inside 0.3 to 0.7 vdd. The bridge after it has one threshold, so a slow edge never reaches Icarus as x,
+* which would clock the flops twice.
+ain_clk %vd(clk vss) clk_s schmitt
+ain_en %vd(en vss) en_s schmitt
+ain_ready %vd(ready vss) ready_s schmitt
+ain_fout %vd(fout vss) fout_s schmitt
+ain_window0 %vd(window0 vss) window0_s schmitt
+ain_window1 %vd(window1 vss) window1_s schmitt
+.model schmitt hyst(in_low={0.45*vdd} in_high={0.55*vdd} hyst={0.1*vdd}
++ out_lower_limit=0 out_upper_limit=1 input_domain=0.01 fraction=true)
+
+abridge_in [clk_s en_s ready_s fout_s window1_s window0_s]
++ [clk_d en_d ready_d fout_d window1_d window0_d] slicer
+.model slicer adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1n fall_delay=1n)
+
+* controller
+* Port bits go in module order, most significant bit first.
+acontroller [clk_d en_d ready_d fout_d window1_d window0_d]
++ [count15_d count14_d count13_d count12_d count11_d count10_d count9_d count8_d
++ count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d valid_d run_d] controller
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lobira_controller.vvp"]
+
+* output drivers
+abridge_out [count0_d count1_d count2_d count3_d count4_d count5_d count6_d count7_d
++ count8_d count9_d count10_d count11_d count12_d count13_d count14_d count15_d valid_d run_d]
++ [count0 count1 count2 count3 count4 count5 count6 count7
++ count8 count9 count10 count11 count12 count13 count14 count15 valid run] driver
+.model driver dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-15
++ t_rise=5n t_fall=5n)
+
+.ends lobira_controller_cosim

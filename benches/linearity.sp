@@ -1,0 +1,64 @@
+Lobira transfer linearity and over-range, code 16
+.include cells/lobira_channel.spice
+.include benches/pins.spice
+.include benches/free_run.spice
+
+.param vin_emf=0.1
+.param code=16
+
+.control
+set num_threads=1
+
+* nine points over the range, then over-range up to the supply
+let vins = vector(12)*0
+let freqs = vector(12)*0
+let point = 0
+foreach vin 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.7 0.9 top
+  if const.point = 11
+    let vtop = v(vdda)[0]
+    alter vemf dc $&vtop
+  else
+    alter vemf dc $vin
+  end
+  tran 20n 240u 0 50n
+  meas tran span trig v(fout) val=0.6 rise=3 targ v(fout) val=0.6 rise=6
+  let const.vins[const.point] = v(emf)[0]
+  let const.freqs[const.point] = 3/span
+  let const.point = const.point + 1
+end
+setplot const
+
+* end-point line over 0.1 to 0.5 V
+let slope = (freqs[8] - freqs[0])/(vins[8] - vins[0])
+let worst = 0
+let k = 0
+while k lt 9
+  let deviation = abs(freqs[k] - freqs[0] - slope*(vins[k] - vins[0]))
+  if deviation gt worst
+    let worst = deviation
+  end
+  let k = k + 1
+end
+let inl_pct = 100*worst/(freqs[8] - freqs[0])
+
+let reversals = 0
+let k = 1
+while k lt 12
+  if freqs[k] lt freqs[k-1]
+    let reversals = reversals + 1
+  end
+  let k = k + 1
+end
+let fout_max_khz = vecmax(freqs)/1e3
+let fout_low_khz = freqs[0]/1e3
+let fout_high_khz = freqs[8]/1e3
+let fout_supply_khz = freqs[11]/1e3
+
+echo "inl_pct = $&inl_pct"
+echo "reversals = $&reversals"
+echo "fout_max_khz = $&fout_max_khz"
+echo "fout_low_khz = $&fout_low_khz"
+echo "fout_high_khz = $&fout_high_khz"
+echo "fout_supply_khz = $&fout_supply_khz"
+.endc
+.end

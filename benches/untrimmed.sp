@@ -1,0 +1,16 @@
+Lobira untrimmed frequency, VIN 0.3 V, code 16
+.include cells/lobira_channel.spice
+.include benches/pins.spice
+.include benches/free_run.spice
+
+.param vin_emf=0.3
+.param code=16
+
+.control
+set num_threads=1
+tran 20n 200u 0 50n
+meas tran span trig v(fout) val=0.6 rise=4 targ v(fout) val=0.6 rise=8
+let fout_khz = 4/span/1e3
+echo "fout_khz = $&fout_khz"
+.endc
+.end

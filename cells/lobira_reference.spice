@@ -1,0 +1,57 @@
+* Lobira bias reference
+.subckt lobira_reference vdda vss en vbp icomp ready
+
+* enable complement
+xenp enb en vdda vdda sg13_lv_pmos w=1u l=0.5u   $ logic only
+xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.5u   $ minimum width for leakage
+
+* beta multiplier, K = 4
+xm1 vbn vbn vss vss sg13_lv_nmos w=4u l=4u   $ weak inversion at 0.25 uA
+xm2a vbp vbn ns vss sg13_lv_nmos w=4u l=4u   $ four copies of xm1 give K
+xm2b vbp vbn ns vss sg13_lv_nmos w=4u l=4u
+xm2c vbp vbn ns vss sg13_lv_nmos w=4u l=4u
+xm2d vbp vbn ns vss sg13_lv_nmos w=4u l=4u
+xm3 vbp vbp vdda vdda sg13_lv_pmos w=1u l=4u   $ equal to the vbp unit source
+xm4 vbn vbp vdda vdda sg13_lv_pmos w=1u l=4u   $ equal to the vbp unit source
+xrcore ns nr vss rppd w=1u l=830u   $ sets 0.25 uA a branch at tt
+* The core resistor returns through a switch, because the off xm2 stack
+* otherwise leaks tens of nA from the vbp clamp at the fast corner.
+xsrc nr en vss vss sg13_lv_nmos w=1u l=0.5u   $ narrow for leakage, about 1% of the resistor
+
+* start-up
+* xskick pulls vbn up while s is low. The core current then lifts s through
+* xsup against the 1:16 copy in xsdn, which is all the leg draws afterwards.
+xsup s vbp vdda vdda sg13_lv_pmos w=1u l=4u   $ one unit
+xsdn s vbn vss vss sg13_lv_nmos w=0.5u l=24u   $ about 1/16 of the core, under 20 nA
+xsen skick enb vdda vdda sg13_lv_pmos w=1u l=0.5u   $ leg off with en low
+xskick vbn s skick vdda sg13_lv_pmos w=1u l=1u   $ strong kick, off once s is high
+
+* ready comparator
+* The degenerated pull-down wins at low core current and loses near the final
+* value, about 50% at tt. xhyc adds hysteresis once ready is high.
+xcup c vbp vdda vdda sg13_lv_pmos w=1u l=16u   $ about a quarter unit
+xcdn c vbn nc vss sg13_lv_nmos w=2u l=4u   $ twice the pull-up before degeneration
+xrready nc vss vss rppd w=0.5u l=1200u   $ sets the trip point
+xhys hys c1 vdda vdda sg13_lv_pmos w=1u l=0.5u   $ switch
+xhyc c vbp hys vdda sg13_lv_pmos w=1u l=16u   $ doubles the pull-up
+* Hold c down against the well junctions, which otherwise drag it up with a
+* slow supply ramp before the core conducts.
+xcslow c vss cap_cmim w=8u l=8u   $ about 100 fF
+xr1p c1 c vdda vdda sg13_lv_pmos w=0.5u l=2u   $ weak, slow input
+xr1n c1 c vss vss sg13_lv_nmos w=0.5u l=2u   $ weak, slow input
+xr2p ready c1 vdda vdda sg13_lv_pmos w=1u l=0.5u   $ output drive
+xr2n ready c1 vss vss sg13_lv_nmos w=0.5u l=0.5u   $ output drive
+
+* icomp, PTAT copy
+xic1 icomp vbn nic vss sg13_lv_nmos w=2u l=4u   $ three copies give about 0.38 uA
+xic2 icomp vbn nic vss sg13_lv_nmos w=2u l=4u
+xic3 icomp vbn nic vss sg13_lv_nmos w=2u l=4u
+xsic nic en vss vss sg13_lv_nmos w=0.5u l=0.5u   $ cuts icomp leakage with en low
+
+* power-down clamps
+xoffp vbp en vdda vdda sg13_lv_pmos w=1u l=0.5u   $ vbp to vdda
+xoffn vbn enb vss vss sg13_lv_nmos w=1u l=0.5u   $ vbn to vss
+xoffs s enb vss vss sg13_lv_nmos w=0.5u l=0.5u   $ start-up armed for the next en
+xoffc c enb vss vss sg13_lv_nmos w=0.5u l=0.5u   $ ready low
+
+.ends lobira_reference

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and arithmetic against the requirements, and every finding
+below was worked into the architecture before the first circuit. The table keeps each finding with the bench, row
+or test that now covers it. Where that bench does not exist yet, the row says so plainly and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A five-transistor OTA cannot drive the pass gate, because its output stays below the pair's common source
+       (about 0.55 V at VIN 0.1 V) while the pass gate needs 0.75 to 0.9 V. FOUT at 0.3 V comes out several times
+       too high at the fast corner.
+     - high
+     - The OTA drives an NMOS transconductor into a PMOS diode, mirrored 1:4 onto the pass device and the twin.
+     - Loop bench prints ``min_margin_mv``, the smallest converter headroom at VIN 0.1 and 0.5 V. Rows
+       trimmed_error, inl and main_corners at the fast corner.
+   * - 2
+     - Drift compensation four times too small. With icomp at half the signal, trimmed FOUT moves -13% at 105 C,
+       1.26 V and +18% at -40 C, 1.14 V.
+     - high
+     - icomp is about 65% of the ring current, sunk at the stage-2 input so that the trim scales it, with a PTAT
+       part and a swing-replica part. Ring current about 140 nA, stage load about 360 fF.
+     - ``benches/oscillator.sp`` at the four extremes at fixed current (design bench, recorded in
+       ``doc/datasheet.rst``). Rows drift and drift_tight.
+   * - 3
+     - The ring gets a dead band at the slow corner once Vsg + Vgs and the starving drops exceed VDDA, so INL bends
+       to 2.5 to 3%.
+     - medium
+     - Wide switches deep in weak inversion, keeping that sum under 0.85 V at slow.
+     - Oscillator bench at slow. Rows inl and drift at the slow corner.
+   * - 4
+     - A window started on a synchronised FOUT edge still depends on FOUT's phase to CLK, so COUNT can fall for a
+       higher VIN (52 at 50.740 kHz against 51 at 50.770 kHz).
+     - medium
+     - The controller restarts the ring (run) on the CLK edge that opens the window.
+     - Controller tests in ``tests/test_controller.py``. Rows monotonic and main_corners. The logic bench row
+       (logic_bench) is not built yet.
+   * - 5
+     - VIN near VDDA turns the pass device and the twin fully on, FOUT reaches the MHz range and the 1 MHz
+       synchroniser aliases it to a low count.
+     - high
+     - A limit device in the transconductor's source caps the converter current.
+     - Linearity bench points up to VDDA. Rows monotonic and fout_ceiling.
+   * - 6
+     - Stage-2 units in strong inversion need L over 100 um and 44 pF of gate, which takes 85 us to settle after
+       EN.
+     - high
+     - Stage-2 units in weak or moderate inversion, W of 1 um and L of 4 to 5 um.
+     - Mirror bench prints ``settle_us``. Rows wake_settle and wake_time.
+   * - 7
+     - No power-on reset. With EN tied high during a supply ramp the controller starts anywhere and VALID can
+       come up with a random COUNT.
+     - high
+     - The reference gives ready, and the controller resets on EN low or ready low. See also case R2-1 below.
+     - Startup bench, supply ramp with EN high, prints ``ready_vdd`` and ``ready_current_pct``. Controller tests
+       start from reset with ready low. The logic bench row (logic_bench) is not built yet.
+   * - 8
+     - Holding EN low from the start never exercises clearing COUNT or stopping a high FOUT, and a 15 nA bias
+       left on hides under the fast corner's leakage.
+     - medium
+     - A conversion runs to VALID, then EN falls while FOUT is high. A 5 nA row at tt and slow.
+     - Powerdown bench. Rows enable_low_fout, enable_low_count, enable_low_bias and powerdown_current.
+   * - 9
+     - The trim residual holds only near code 16, since the step reaches 3.6% at low codes, and one carry can
+       exceed 4%.
+     - medium
+     - Unit mismatch of 3% or less. The search clamps at 0 and 31 and keeps the closer of two neighbours.
+     - Known-answer tests in ``tests/test_trim.py`` (negative step, clamp at each end). Row trimmed_error, whose
+       bench prints the chosen code.
+   * - 10
+     - Codes up to 31 recover only a 27.8% deficit, while the slow corner at 3 sigma of 6% needs 36%.
+     - high
+     - Sigma at most 4%, and code 16 centred at about 51.5 kHz at typical.
+     - Untrimmed bench (row untrimmed_sigma) and row trimmed_error at slow.
+   * - 11
+     - Trimmed mismatch still drifts, about 3.3% at 3 sigma between -40 and 105 C, which the drift row does not
+       see.
+     - medium
+     - Nominal drift at most 8.5%, and a drift run over the trim samples.
+     - Row drift. The drift-over-samples make target is not built yet.
+   * - 12
+     - The loop's worst phase margin is cold with the bcs capacitor, a case that no judged corner holds.
+     - medium
+     - Size the OTA output capacitor for that case.
+     - Loop bench at -40 C with cap bcs, run as a crossing outside CI (not run yet). Row loop_phase_margin.
+   * - 13
+     - The wake-up budget left out the first FOUT edge and put the blocks in series (102 us).
+     - medium
+     - The ring releases the stage that feeds the output stage first. The wake-up bench prints the first-edge time.
+     - Rows wake_settle and wake_time.
+
+Second review
+-------------
+
+A second reading of the plan found the following case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - EN tied high, CLK running, WINDOW 0 and a 5 ms supply ramp. The core is established near 0.7 V, ready rises
+       near 2.9 ms, and VALID rises near 4.1 ms with the supply at about 0.98 V, holding a wrong COUNT until EN
+       falls.
+     - high
+     - See the closing section of this case in ``doc/datasheet.rst`` (EN sequencing).
+     - Startup bench, supply ramp with EN high (``ready_vdd``).

@@ -1,0 +1,129 @@
+"""One transient of the Lobira channel in ngspice, and FOUT's period from it."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+from typing import NamedTuple
+
+from lobira.period import measure_period, read_wrdata, rising_crossings
+
+DECK = """\
+* Lobira channel, VIN {vin:g} V, trim code {code}
+.include {header}
+.include {netlist}
+.include {channel}
+{extra}
+vvdda vdda 0 {vdd:g}
+
+* electrode
+vemf emf 0 {vin:g}
+relectrode emf vin 10meg
+cpad vin 0 5p
+
+* enable and run
+ven en_drive 0 pwl(0 0 1u 0 1.01u {vdd:g})
+ren en_drive en 1k
+vrun run_drive 0 {vdd:g}
+rrun run_drive run 1k
+
+* trim code
+vtrim0 trim0_drive 0 {trim[0]:g}
+rtrim0 trim0_drive trim0 1k
+vtrim1 trim1_drive 0 {trim[1]:g}
+rtrim1 trim1_drive trim1 1k
+vtrim2 trim2_drive 0 {trim[2]:g}
+rtrim2 trim2_drive trim2 1k
+vtrim3 trim3_drive 0 {trim[3]:g}
+rtrim3 trim3_drive trim3 1k
+vtrim4 trim4_drive 0 {trim[4]:g}
+rtrim4 trim4_drive trim4 1k
+
+xchan vdda 0 en run vin trim0 trim1 trim2 trim3 trim4 fout ready lobira_channel
+cload fout 0 10f
+
+.control
+set num_threads=1
+set numdgt=12
+unset wr_vecnames
+unset wr_singlescale
+save v(fout)
+tran {step:g} {stop:g} 0 {step:g}
+wrdata {output} v(fout)
+.endc
+.end
+"""
+
+# The sign-off netlist holds the leaf cells, and ngspice keeps the first definition of a subcircuit,
+# so the channel's own includes of those cells are ignored with a warning.
+CHANNEL = Path(__file__).resolve().parents[1] / "cells" / "lobira_channel.spice"
+
+STOP_TIME = 200e-6
+MAX_STEP = 50e-9
+PERIODS = 4
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+
+
+class ChannelRun(NamedTuple):
+    period: float
+    frequency: float
+    periods: list
+    deck: Path
+    crossings: list
+
+
+def environment_path(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RuntimeError(f"{name} is not set (the sign-off tool sets it for a command bench)")
+    return value
+
+
+def channel_deck(vdd, vin, code, temp=None, output="fout.dat", stop=STOP_TIME, step=MAX_STEP):
+    if not isinstance(code, int) or not 0 <= code <= 31:
+        raise ValueError(f"trim code must be an integer from 0 to 31, got {code!r}")
+    if not vdd > 0:
+        raise ValueError(f"supply must be positive, got {vdd!r}")
+
+    # the header sets the temperature, and a later .temp overrides it
+    extra = "" if temp is None else f".temp {temp:g}\n"
+    trim = [vdd if code >> bit & 1 else 0.0 for bit in range(5)]
+    return DECK.format(
+        header=environment_path("SIGNOFF_HEADER"),
+        netlist=environment_path("SIGNOFF_NETLIST"), channel=CHANNEL,
+        extra=extra, vdd=vdd, vin=vin, code=code, trim=trim,
+        stop=stop, step=step, output=output,
+    )
+
+
+def write_deck(folder, name, vdd, vin, code, temp=None, **options):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(channel_deck(vdd, vin, code, temp=temp, output=f"{name}.dat", **options))
+    return deck
+
+
+def run_channel(folder, name, vdd, vin, code, temp=None, periods=PERIODS, **options):
+    deck = write_deck(folder, name, vdd, vin, code, temp=temp, **options)
+    waveform = deck.with_suffix(".dat")
+    log = deck.with_suffix(".log")
+    waveform.unlink(missing_ok=True)
+
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True
+    )
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if ERROR_LINE.search(line)]
+    if errors:
+        raise RuntimeError(f"ngspice reported on {deck}: {errors[0].strip()}")
+    if not waveform.exists():
+        raise RuntimeError(f"ngspice wrote no waveform for {deck}, see {log}")
+
+    time, voltage = read_wrdata(waveform)
+    measured = measure_period(time, voltage, supply=vdd, periods=periods)
+    crossings = [float(moment) for moment in rising_crossings(time, voltage, 0.5 * vdd)]
+    return ChannelRun(measured.mean, 1.0 / measured.mean, measured.periods, deck, crossings)

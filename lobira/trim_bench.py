@@ -1,0 +1,55 @@
+"""Trim search on the channel at VIN 0.3 V, for the trimmed_error row."""
+
+import sys
+from pathlib import Path
+
+from lobira.channel_run import environment_path, run_channel
+from lobira.trim import search_code
+
+TARGET = 50e3
+VIN = 0.3
+
+
+def trim_channel(folder, vdd, temp=None, prefix="trim"):
+    """Search the code at VIN 0.3 V, and the run of each code that it measured."""
+    runs = {}
+
+    def measure(code):
+        runs[code] = run_channel(folder, f"{prefix}_code{code}", vdd, VIN, code, temp=temp)
+        return runs[code].frequency
+
+    return search_code(measure, target=TARGET), runs
+
+
+def main():
+    folder = Path(environment_path("SIGNOFF_DIR"))
+    vdd = float(environment_path("SIGNOFF_VDD"))
+    result, runs = trim_channel(folder, vdd)
+
+    # Each code runs in its own ngspice process, so a second run of the chosen code must repeat the
+    # first exactly, or the search compared codes under different mismatch draws.
+    first = runs[result.code]
+    again = run_channel(folder, f"trim_code{result.code}_again", vdd, VIN, result.code)
+    if again.periods != first.periods:
+        print(
+            f"trim: code {result.code} gave a period of {first.period:.9g} s in the search "
+            f"and {again.period:.9g} s when run again",
+            file=sys.stderr,
+        )
+        return 1
+
+    for code, frequency in result.measured:
+        print(f"code {code:2d}: {frequency / 1e3:.4f} kHz")
+    print(f"error_pct = {result.error_pct:.4f}")
+    print(f"code = {result.code}")
+    print(f"fout_khz = {result.frequency / 1e3:.4f}")
+    print(f"runs = {len(result.measured) + 1}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError, OSError) as failure:
+        print(f"trim: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,50 @@
+"""FOUT's first periods after EN rises with a cold reference, for the wake-up rows."""
+
+import sys
+from pathlib import Path
+
+from lobira.channel_run import environment_path, run_channel
+from lobira.trim_bench import VIN, trim_channel
+
+EN_RISE = 1.005e-6
+SETTLED_PERIODS = 4
+
+
+def wake_figures(crossings, enable=EN_RISE, settled_periods=SETTLED_PERIODS):
+    """First edge, second full period against the settled period, and its end, from FOUT's rising edges."""
+    if len(crossings) < 3 + settled_periods:
+        raise ValueError(f"need {3 + settled_periods} rising edges of FOUT, found {len(crossings)}")
+    if any(later <= earlier for earlier, later in zip(crossings, crossings[1:])):
+        raise ValueError("FOUT rising edges are not in time order")
+    if crossings[0] <= enable:
+        raise ValueError(f"FOUT rose at {crossings[0]:g} s, before EN at {enable:g} s")
+
+    periods = [later - earlier for earlier, later in zip(crossings, crossings[1:])]
+    settled = sum(periods[-settled_periods:]) / settled_periods
+    return {
+        "first_edge_us": 1e6 * (crossings[0] - enable),
+        "period2_error_pct": 100.0 * (periods[1] / settled - 1),
+        "period2_end_us": 1e6 * (crossings[2] - enable),
+        "settled_khz": 1e-3 / settled,
+    }
+
+
+def main():
+    folder = Path(environment_path("SIGNOFF_DIR"))
+    vdd = float(environment_path("SIGNOFF_VDD"))
+    temp = float(environment_path("SIGNOFF_TEMP"))
+
+    result, _ = trim_channel(folder, 1.2, temp=27.0)
+    run = run_channel(folder, "wakeup", vdd, VIN, result.code, temp=temp)
+    print(f"code = {result.code}")
+    for name, value in wake_figures(run.crossings).items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError, OSError) as failure:
+        print(f"wakeup: {failure}", file=sys.stderr)
+        sys.exit(1)
