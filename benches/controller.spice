@@ -4,21 +4,11 @@
 + count8 count9 count10 count11 count12 count13 count14 count15 valid run
 
 * input thresholds
-* Each input passes a Schmitt stage that switches at 0.6 vdd rising and 0.4 vdd falling and settles
-* inside 0.3 to 0.7 vdd. The bridge after it has one threshold, so a slow edge never reaches Icarus as x,
-* which would clock the flops twice.
-ain_clk %vd(clk vss) clk_s schmitt
-ain_en %vd(en vss) en_s schmitt
-ain_ready %vd(ready vss) ready_s schmitt
-ain_fout %vd(fout vss) fout_s schmitt
-ain_window0 %vd(window0 vss) window0_s schmitt
-ain_window1 %vd(window1 vss) window1_s schmitt
-.model schmitt hyst(in_low={0.45*vdd} in_high={0.55*vdd} hyst={0.1*vdd}
-+ out_lower_limit=0 out_upper_limit=1 input_domain=0.01 fraction=true)
-
-abridge_in [clk_s en_s ready_s fout_s window1_s window0_s]
+* One threshold at half the supply, so a slow edge never reaches Icarus as x. The XSPICE hysteresis stage
+* that stood here made the transient stop with "timestep too small" at random times.
+abridge_in [clk en ready fout window1 window0]
 + [clk_d en_d ready_d fout_d window1_d window0_d] slicer
-.model slicer adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1n fall_delay=1n)
+.model slicer adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1n fall_delay=1n)
 
 * controller
 * Port bits go in module order, most significant bit first.

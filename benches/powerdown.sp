@@ -31,7 +31,10 @@ set num_threads=1
 tran 20n 1.34m 0 100n
 meas tran tvalid when v(valid)=0.6 rise=1
 meas tran tfall when v(en)=0.6 fall=1
-meas tran fout_at_fall find v(fout) at=$&tfall
+
+* FOUT as EN starts to fall
+meas tran tleave when v(en)=1.0 fall=1
+meas tran fout_at_fall find v(fout) at=$&tleave
 let tquiet = tfall + 2u
 let tend = tfall + 100u
 let tidle = tfall + 60u

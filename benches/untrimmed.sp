@@ -8,7 +8,7 @@ Lobira untrimmed frequency, VIN 0.3 V, code 16
 
 .control
 set num_threads=1
-tran 20n 200u 0 50n
+tran 20n 260u 0 50n
 meas tran span trig v(fout) val=0.6 rise=4 targ v(fout) val=0.6 rise=8
 let fout_khz = 4/span/1e3
 echo "fout_khz = $&fout_khz"

@@ -12,8 +12,8 @@ xlo gate load vss vss sg13_lv_nmos w=2u l=8u   $ matches xld
 xcc gate vss cap_cmim w=58u l=58u   $ about 5 pF, crossover near 250 kHz
 
 * power-down clamps
-xofft tail enb vss vss sg13_lv_nmos w=0.5u l=0.5u   $ pair off with en low
-xoffg gate enb vss vss sg13_lv_nmos w=0.5u l=0.5u   $ transconductor off
+xofft tail enb vss vss sg13_lv_nmos w=0.15u l=0.13u   $ pair off, minimum gate area
+xoffg gate enb vss vss sg13_lv_nmos w=0.15u l=0.13u   $ transconductor off, little leakage into the pole
 .ends lobira_converter_amp
 
 .subckt lobira_converter_stage vdda vss en enb gate vbp x iout
@@ -41,13 +41,13 @@ xtwin4 iout diode vdda vdda sg13_lv_pmos w=2u l=4u
 xrset x vss vss rppd w=1u l=1158u   $ 300 kOhm with the pass and twin offsets
 
 * power-down clamps
-xoffd diode en vdda vdda sg13_lv_pmos w=1u l=0.5u   $ pass and twin off
-xoffl vlim enb vss vss sg13_lv_nmos w=0.5u l=0.5u   $ limit off
+xoffd diode en vdda vdda sg13_lv_pmos w=0.3u l=0.5u   $ pass and twin off
+xoffl vlim enb vss vss sg13_lv_nmos w=0.15u l=0.13u   $ limit off
 .ends lobira_converter_stage
 
 .subckt lobira_converter vdda vss en vin vbp iout
-xenp enb en vdda vdda sg13_lv_pmos w=1u l=0.5u   $ logic only
-xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.5u   $ minimum width for leakage
+xenp enb en vdda vdda sg13_lv_pmos w=0.3u l=0.5u   $ logic only
+xenn enb en vss vss sg13_lv_nmos w=0.15u l=0.13u   $ short NMOS leaks least when hot
 xamp vdda vss en enb vin x vbp gate lobira_converter_amp
 xstage vdda vss en enb gate vbp x iout lobira_converter_stage
 .ends lobira_converter

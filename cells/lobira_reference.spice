@@ -3,7 +3,7 @@
 
 * enable complement
 xenp enb en vdda vdda sg13_lv_pmos w=1u l=0.5u   $ logic only
-xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.5u   $ minimum width for leakage
+xenn enb en vss vss sg13_lv_nmos w=0.15u l=0.13u   $ short NMOS leaks least when hot
 
 * beta multiplier, K = 4
 xm1 vbn vbn vss vss sg13_lv_nmos w=4u l=4u   $ weak inversion at 0.25 uA
@@ -16,7 +16,7 @@ xm4 vbn vbp vdda vdda sg13_lv_pmos w=1u l=4u   $ equal to the vbp unit source
 xrcore ns nr vss rppd w=1u l=830u   $ sets 0.25 uA a branch at tt
 * The core resistor returns through a switch, because the off xm2 stack
 * otherwise leaks tens of nA from the vbp clamp at the fast corner.
-xsrc nr en vss vss sg13_lv_nmos w=1u l=0.5u   $ narrow for leakage, about 1% of the resistor
+xsrc nr en vss vss sg13_lv_nmos w=0.5u l=0.13u   $ short NMOS leaks least when hot, same 1% of the resistor
 
 * start-up
 * xskick pulls vbn up while s is low. The core current then lifts s through
@@ -38,20 +38,21 @@ xhyc c vbp hys vdda sg13_lv_pmos w=1u l=16u   $ doubles the pull-up
 * slow supply ramp before the core conducts.
 xcslow c vss cap_cmim w=8u l=8u   $ about 100 fF
 xr1p c1 c vdda vdda sg13_lv_pmos w=0.5u l=2u   $ weak, slow input
-xr1n c1 c vss vss sg13_lv_nmos w=0.5u l=2u   $ weak, slow input
-xr2p ready c1 vdda vdda sg13_lv_pmos w=1u l=0.5u   $ output drive
-xr2n ready c1 vss vss sg13_lv_nmos w=0.5u l=0.5u   $ output drive
+xr1n c1 c r1_mid vss sg13_lv_nmos w=0.15u l=0.13u   $ weak, stacked for leakage
+xr1n2 r1_mid c vss vss sg13_lv_nmos w=0.15u l=0.13u
+xr2p ready c1 vdda vdda sg13_lv_pmos w=0.3u l=0.5u   $ output drive
+xr2n ready c1 vss vss sg13_lv_nmos w=0.15u l=0.13u   $ output drive
 
 * icomp, PTAT copy
 xic1 icomp vbn nic vss sg13_lv_nmos w=2u l=4u   $ three copies give about 0.38 uA
 xic2 icomp vbn nic vss sg13_lv_nmos w=2u l=4u
 xic3 icomp vbn nic vss sg13_lv_nmos w=2u l=4u
-xsic nic en vss vss sg13_lv_nmos w=0.5u l=0.5u   $ cuts icomp leakage with en low
+xsic nic en vss vss sg13_lv_nmos w=0.15u l=0.15u   $ short for leakage, same drop as before
 
 * power-down clamps
-xoffp vbp en vdda vdda sg13_lv_pmos w=1u l=0.5u   $ vbp to vdda
-xoffn vbn enb vss vss sg13_lv_nmos w=1u l=0.5u   $ vbn to vss
-xoffs s enb vss vss sg13_lv_nmos w=0.5u l=0.5u   $ start-up armed for the next en
-xoffc c enb vss vss sg13_lv_nmos w=0.5u l=0.5u   $ ready low
+xoffp vbp en vdda vdda sg13_lv_pmos w=0.3u l=0.5u   $ vbp to vdda
+xoffn vbn enb vss vss sg13_lv_nmos w=0.15u l=0.13u   $ vbn to vss, minimum gate area
+xoffs s enb vss vss sg13_lv_nmos w=0.15u l=0.13u   $ start-up armed for the next en
+xoffc c enb vss vss sg13_lv_nmos w=0.15u l=0.13u   $ ready low
 
 .ends lobira_reference

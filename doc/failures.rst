@@ -16,3 +16,94 @@ ngspice start-up file loaded the wrong kit
 Comparison in ngspice control lines
    ``let x = (a > b)`` in a ``.control`` block is read as output redirection and fails. Every bench compares with
    ``gt`` and ``lt`` instead.
+
+ready high with the reference core off
+   On a slow supply ramp at the slow corner, ready rose at 0.73 V with the core current at 0.05% of its final
+   value. The n-well junctions of the comparator's PMOS pulled its input node up with the supply while both
+   comparator currents were still near zero. A 100 fF cap_cmim from that node to VSS holds it down, which
+   moved the settling after EN from 2.0 to 5.0 us at tt, still well inside the 20 us row.
+
+Reference power-down current of 157 nA at the fast corner
+   Off NMOS at ff and 105 C leak 15 to 25 nA for each um of width, and in this kit a longer channel leaks more,
+   not less. Narrow NMOS switches in the return of the core resistor and of icomp brought the reference to
+   41 nA. The rest comes from static logic, and is still open (row powerdown_current).
+
+Low OTA gain
+   NMOS output conductance stays near 0.7/V of the drain current even at L of 4 to 16 um, so the OTA's gain is
+   about 30 and the loop gain 31 to 45 dB. A 100 kOhm rppd in the transconductor's source trades gain for
+   stability, and the converter current is within 0.5% of VIN/300k at tt.
+
+OTA load out of saturation at fast, VIN 0.1 V
+   The transconductor's gate sat too low for the OTA load (-36 mV of margin). A narrower, longer
+   transconductor (1u/16u) raises its gate voltage, and the margin is now +37 mV.
+
+Stage-1 mirror ratio 44% high
+   The NMOS units gain about 35 to 40% of current from 0.17 to 0.9 V of drain voltage in weak inversion,
+   even at L of 12 um, and the stage-1 output sits far from the diode's voltage. Both sides are cascoded at
+   the 24:5 ratio.
+
+Stage-1 diode not saturated at fast
+   With 1u/6u units the diode's Vgs at the fast corner was only about 2.2 Ut. 1u/12u units keep it above 4 Ut.
+
+Trim span high of 34% at fast
+   Off stage-2 units leaked about 2.5% of a unit each, and their drain junctions added an offset. Every bit
+   now also switches its drains, through an NMOS switch with the drains parked at VDDA.
+
+Ring frequency 43% low at fast
+   Wide NMOS switches (8u/0.5u) leaked about 300 nA at ff and 105 C, which robbed the starved stages. The NMOS
+   switches are now 1u/2u.
+
+Mirror bench too slow, and results lost between runs
+   Three mirror and oscillator pairs in one deck took 3 to 8 minutes at about 25 Newton iterations a time
+   point. The bench now runs one pair and changes the code with alterparam and reset. A meas result is not
+   visible after the next tran, so each is kept in a shell variable (set current16 = $&i16).
+
+Mirror bench stopped at a PWL breakpoint
+   The code-0 run stopped with "timestep too small" at the 0.52 us edge of the trim sources at tt and slow.
+   A 0.2 us maximum step in that bench cleared it.
+
+Channel transient of 44 s for 200 us
+   The mirror had 289 transistors, one per unit, and the whole channel 391. Each run of the trim search took
+   about 44 s of CPU and the channel bench with its controller 18 minutes. Units that share all four nets are
+   now one device with a finger for each unit. The kit's mismatch scales as 1/sqrt(W L), so the spread is
+   unchanged, and the finger width keeps the unit's narrow-width behaviour (the trim spans came out identical,
+   38.12% and 35.90% at tt). The channel run dropped to 21 s.
+
+Timestep too small at the electrode pin
+   The linearity bench stopped at VIN 0.2 V, 207 us into the run, with "trouble with node vin" (10 MOhm and
+   5 pF). It ran with reltol at 1e-4. With ngspice's default reltol and Gear integration it runs, the FOUT
+   period agrees within 0.002%, and a run takes 19 s instead of 29 s, so every bench now uses that setting.
+
+Timestep too small at the electrode pin in the trim search
+   Four of the 36 trim searches of the first full run (two at tt, one at slow, one at fast) stopped with
+   "trouble with node vin". The pin carries only picoamperes through 10 MOhm, and the four failing runs all
+   completed with abstol at 1e-14 A instead of the default 1e-12 A (trapezoidal integration and a 1e12 Ohm
+   shunt on every node also cleared them). Every bench now runs with abstol=1e-14 and Gear integration.
+
+Power-down current of 343 nA at the fast corner
+   The first full run gave 343 nA with EN low at ff, 1.26 V and 105 C (row limit 100 nA), and 9 nA at tt
+   (row limit 5 nA). Two mechanisms were found with a deck that gives each block its own supply. Off NMOS with
+   the full supply across them leak about 14 nA each at fast as 0.5u/0.5u inverters, and 24 nA as 1u/0.5u
+   trim switches, while in this kit a 0.15u/0.13u device leaks about 1 nA and two in series 0.34 nA. At tt
+   the gate leakage of devices that are on with the full supply across their gate dominates (about 0.58 nA
+   for each um2 of NMOS gate), mostly in the ring's switches. The enable logic, clamps and trim switches are
+   now short, narrow and stacked where they see the supply, every stage-2 output returns through two stacked
+   NMOS gated by EN, and with EN low every ring stage is held low so that no switch gate sits across the
+   supply. The block deck then gave 1.04 nA at tt and 38 nA at fast.
+
+Clamps that stole bias current when hot
+   The old 1u/0.5u clamp on vbn and the clamp on the oscillator's bias diode leaked enough at 105 C to take
+   a few percent of the bias current, which lowered FOUT when hot. The new short clamps leak less, and FOUT at
+   105 C rose by about 2.5% at tt, which the drift compensation has to absorb.
+
+Untrimmed bench window too short at slow
+   Rise 8 of FOUT fell at 200.5 us at the slow corner, just after the 200 us transient, once the ring started
+   from all stages low. The bench now runs for 260 us.
+
+Timestep too small in the channel with its controller
+   With the default reltol the channel and power-down benches stopped at random times with "timestep too small,
+   cause unrecorded", far from any clock edge. Each controller input passed an XSPICE hysteresis stage before a
+   single-threshold bridge. The input stage is now the bridge alone, with its one threshold at half the supply,
+   which cannot give an unknown level either. Trapezoidal integration with abstol=1e-14 then ran every case that
+   had failed (the channel at tt, four trim searches, the linearity point at VIN 0.2 V), and the channel bench
+   ran in 214 s instead of 446 s. A 1e12 Ohm shunt on every node also worked, but changes the circuit.
