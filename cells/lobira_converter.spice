@@ -14,6 +14,9 @@ xcc gate vss cap_cmim w=58u l=58u   $ about 5 pF, crossover near 250 kHz
 * power-down clamps
 xofft tail enb vss vss sg13_lv_nmos w=0.15u l=0.13u   $ pair off, minimum gate area
 xoffg gate enb vss vss sg13_lv_nmos w=0.15u l=0.13u   $ transconductor off, little leakage into the pole
+* wire-load estimates
+cw_gate gate vss 3f
+cw_load load vss 3f
 .ends lobira_converter_amp
 
 .subckt lobira_converter_stage vdda vss en enb gate vbp x iout
@@ -43,6 +46,9 @@ xrset x vss vss rppd w=1u l=1158u   $ 300 kOhm with the pass and twin offsets
 * power-down clamps
 xoffd diode en vdda vdda sg13_lv_pmos w=0.3u l=0.5u   $ pass and twin off
 xoffl vlim enb vss vss sg13_lv_nmos w=0.15u l=0.13u   $ limit off
+* wire-load estimates
+cw_x x vss 5f
+cw_diode diode vss 5f
 .ends lobira_converter_stage
 
 .subckt lobira_converter vdda vss en vin vbp iout

@@ -43,16 +43,22 @@ xr1n2 r1_mid c vss vss sg13_lv_nmos w=0.15u l=0.13u
 xr2p ready c1 vdda vdda sg13_lv_pmos w=0.3u l=0.5u   $ output drive
 xr2n ready c1 vss vss sg13_lv_nmos w=0.15u l=0.13u   $ output drive
 
-* icomp, PTAT copy
-xic1 icomp vbn nic vss sg13_lv_nmos w=2u l=4u   $ three copies give about 0.38 uA
-xic2 icomp vbn nic vss sg13_lv_nmos w=2u l=4u
-xic3 icomp vbn nic vss sg13_lv_nmos w=2u l=4u
-xsic nic en vss vss sg13_lv_nmos w=0.15u l=0.15u   $ short for leakage, same drop as before
+* icomp, supply replica
+* The stage-2 diode and xdcomp stand in for the ring's switch pair, so icomp rises with vdda
+* and with temperature as the ring's swing does. The diode's length trades the temperature
+* slope against the supply slope, balanced between the slow and fast corners.
+xdcomp icomp icomp nrep vss sg13_lv_nmos w=1u l=7u   $ moderate inversion, Vgs near the ring switch
+xrcomp nrep nrepsw vss rppd w=0.5u l=2605u   $ about 0.40 uA at tt
+xsrep nrepsw en vss vss sg13_lv_nmos w=0.5u l=0.13u   $ breaks the branch with en low, short for leakage
 
 * power-down clamps
 xoffp vbp en vdda vdda sg13_lv_pmos w=0.3u l=0.5u   $ vbp to vdda
 xoffn vbn enb vss vss sg13_lv_nmos w=0.15u l=0.13u   $ vbn to vss, minimum gate area
 xoffs s enb vss vss sg13_lv_nmos w=0.15u l=0.13u   $ start-up armed for the next en
 xoffc c enb vss vss sg13_lv_nmos w=0.15u l=0.13u   $ ready low
+
+* wire-load estimates
+cw_vbn vbn vss 5f
+cw_ns ns vss 3f
 
 .ends lobira_reference
