@@ -107,3 +107,23 @@ Timestep too small in the channel with its controller
    which cannot give an unknown level either. Trapezoidal integration with abstol=1e-14 then ran every case that
    had failed (the channel at tt, four trim searches, the linearity point at VIN 0.2 V), and the channel bench
    ran in 214 s instead of 446 s. A 1e12 Ohm shunt on every node also worked, but changes the circuit.
+
+Trimmed drift of 16% with a PTAT icomp
+   The first full run gave a worst drift of 16.3% at tt (-40 C, 1.26 V) and 14.5% at fast, against the
+   specification's 12%. icomp was a PTAT copy of the reference core, which rises about 0.41%/K but only about
+   0.4% for each 1% of VDDA. The ring at fixed current turned out to need the opposite: it falls about 1.0%
+   for each 1% of VDDA but only about 0.075%/K at tt, far less than the 0.2%/K first assumed. icomp is now a
+   swing replica alone (the stage-2 diode, an NMOS diode and a 1.3 MOhm rppd across the supply), whose current
+   rises about 1.6% for each 1% of VDDA. The NMOS diode's length sets the balance between the temperature and
+   supply slopes. The worst drift then came out at 3.7% at tt, 5.4% at slow and 4.4% at fast, on the cells
+   before the power-down changes.
+
+A measure that hid a node
+   In a design deck, a meas result named icomp took over v(icomp) in later expressions, and the voltage read
+   back as zero. Measures and nodes now never share a name.
+
+Timestep too small at the electrode pin, again
+   With trapezoidal integration and abstol=1e-14, one trim search in 36 still stopped with "trouble with node
+   vin" (tt, sample 3, code 18, at 175 us). A shunt of 1e13 Ohm from every node to ground (ngspice's rshunt)
+   let it complete, and so did 1e12 Ohm. The shunt carries at most 0.12 pA a node at 1.26 V, which is
+   negligible against the 5 nA power-down row and shifts VIN by under 1 uV through the 10 MOhm electrode.

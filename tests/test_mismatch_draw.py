@@ -27,7 +27,7 @@ def mismatch_header(tmp_path, monkeypatch):
     def write(seed):
         sections = {"MOSlv": "mos_tt_mismatch", "RES": "res_typ_mismatch", "CAP": "cap_typ_mismatch"}
         lines = [f".lib {MODELS}/models/corner{name}.lib {section}" for name, section in sections.items()]
-        lines += [f".option seed={seed} method=trap abstol=1e-14", ".temp 27", ".param vdd=1.2"]
+        lines += [f".option seed={seed} method=trap abstol=1e-14 rshunt=1e13", ".temp 27", ".param vdd=1.2"]
         header = tmp_path / f"header{seed}.spice"
         header.write_text("\n".join(lines) + "\n")
         monkeypatch.setenv("SIGNOFF_HEADER", str(header))
