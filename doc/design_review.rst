@@ -60,7 +60,8 @@ or test that now covers it. Where that bench does not exist yet, the row says so
      - No power-on reset. With EN tied high during a supply ramp the controller starts anywhere and VALID can
        come up with a random COUNT.
      - high
-     - The reference gives ready, and the controller resets on EN low or ready low. See also case R2-1 below.
+     - The reference gives ready, and the controller resets on EN low or ready low. Case R2-1 below limits
+       what ready can do on a supply ramp.
      - Startup bench, supply ramp with EN high, prints ``ready_vdd`` and ``ready_current_pct``. Controller tests
        start from reset with ready low. The logic bench row (logic_bench) is not built yet.
    * - 8
@@ -117,5 +118,9 @@ A second reading of the plan found the following case.
        near 2.9 ms, and VALID rises near 4.1 ms with the supply at about 0.98 V, holding a wrong COUNT until EN
        falls.
      - high
-     - See the closing section of this case in ``doc/datasheet.rst`` (EN sequencing).
-     - Startup bench, supply ramp with EN high (``ready_vdd``).
+     - The case holds. The pin table and the datasheet now require EN to stay low until both supplies are within
+       range (the host's power-on reset holds it), and no document claims that a ramp with EN tied high starts
+       cleanly. Every conversion then starts from reset on EN rising.
+     - Startup bench, supply ramp with EN high, prints ``ready_vdd`` (0.44 V at tt and 0.84 V at slow in the
+       first cut), which shows why ready alone cannot stand in for a supply monitor. The channel and power-down
+       benches raise EN with the supply already up.

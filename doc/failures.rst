@@ -127,3 +127,10 @@ Timestep too small at the electrode pin, again
    vin" (tt, sample 3, code 18, at 175 us). A shunt of 1e13 Ohm from every node to ground (ngspice's rshunt)
    let it complete, and so did 1e12 Ohm. The shunt carries at most 0.12 pA a node at 1.26 V, which is
    negligible against the 5 nA power-down row and shifts VIN by under 1 uV through the 10 MOhm electrode.
+
+A trim search stalled at the electrode pin with every setting
+   Even with the node shunt, one trim search of 36 (fast, sample 9, code 16, at 166 us) stopped with
+   "trouble with node vin", while the node voltages just before were ordinary (VIN 65 uV above the EMF from
+   6.5 pA of gate leakage). No circuit cause was found. The channel runner of the trim, drift and wake-up
+   benches now reruns such a deck once with Gear integration and prints a note saying so. A second stall
+   fails the bench. ``tests/test_mismatch_draw.py`` runs that draw.

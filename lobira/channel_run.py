@@ -80,7 +80,7 @@ def environment_path(name):
     return value
 
 
-def channel_deck(vdd, vin, code, temp=None, output="fout.dat", stop=STOP_TIME, step=MAX_STEP):
+def channel_deck(vdd, vin, code, temp=None, output="fout.dat", stop=STOP_TIME, step=MAX_STEP, method=None):
     if not isinstance(code, int) or not 0 <= code <= 31:
         raise ValueError(f"trim code must be an integer from 0 to 31, got {code!r}")
     if not vdd > 0:
@@ -88,6 +88,8 @@ def channel_deck(vdd, vin, code, temp=None, output="fout.dat", stop=STOP_TIME, s
 
     # the header sets the temperature, and a later .temp overrides it
     extra = "" if temp is None else f".temp {temp:g}\n"
+    if method is not None:
+        extra += f".option method={method}\n"
     trim = [vdd if code >> bit & 1 else 0.0 for bit in range(5)]
     return DECK.format(
         header=environment_path("SIGNOFF_HEADER"),
@@ -107,6 +109,26 @@ def write_deck(folder, name, vdd, vin, code, temp=None, **options):
 
 def run_channel(folder, name, vdd, vin, code, temp=None, periods=PERIODS, **options):
     deck = write_deck(folder, name, vdd, vin, code, temp=temp, **options)
+    try:
+        waveform = simulate(deck)
+    except StalledRun:
+        # A few mismatch draws stall the trapezoidal solver at the electrode pin for no circuit reason
+        # we could find. We rerun that deck once with Gear integration and say so in the bench output.
+        print(f"note: {deck.name} stopped with 'timestep too small', rerun with Gear integration")
+        deck = write_deck(folder, f"{name}_gear", vdd, vin, code, temp=temp, method="gear", **options)
+        waveform = simulate(deck, retry=False)
+
+    time, voltage = read_wrdata(waveform)
+    measured = measure_period(time, voltage, supply=vdd, periods=periods)
+    crossings = [float(moment) for moment in rising_crossings(time, voltage, 0.5 * vdd)]
+    return ChannelRun(measured.mean, 1.0 / measured.mean, measured.periods, deck, crossings)
+
+
+class StalledRun(RuntimeError):
+    pass
+
+
+def simulate(deck, retry=True):
     waveform = deck.with_suffix(".dat")
     log = deck.with_suffix(".log")
     waveform.unlink(missing_ok=True)
@@ -114,16 +136,15 @@ def run_channel(folder, name, vdd, vin, code, temp=None, periods=PERIODS, **opti
     result = subprocess.run(
         ["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True
     )
-    log.write_text(result.stdout + result.stderr)
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if retry and "Timestep too small" in output:
+        raise StalledRun(f"ngspice stalled on {deck}, see {log}")
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if ERROR_LINE.search(line)]
+    errors = [line for line in output.splitlines() if ERROR_LINE.search(line)]
     if errors:
         raise RuntimeError(f"ngspice reported on {deck}: {errors[0].strip()}")
     if not waveform.exists():
         raise RuntimeError(f"ngspice wrote no waveform for {deck}, see {log}")
-
-    time, voltage = read_wrdata(waveform)
-    measured = measure_period(time, voltage, supply=vdd, periods=periods)
-    crossings = [float(moment) for moment in rising_crossings(time, voltage, 0.5 * vdd)]
-    return ChannelRun(measured.mean, 1.0 / measured.mean, measured.periods, deck, crossings)
+    return waveform

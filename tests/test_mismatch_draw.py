@@ -24,8 +24,8 @@ def mismatch_header(tmp_path, monkeypatch):
     netlist.write_text("".join(f".include {ROOT / 'cells' / name}.spice\n" for name in LEAVES))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
 
-    def write(seed):
-        sections = {"MOSlv": "mos_tt_mismatch", "RES": "res_typ_mismatch", "CAP": "cap_typ_mismatch"}
+    def write(seed, process="tt", passives="typ"):
+        sections = {"MOSlv": f"mos_{process}_mismatch", "RES": f"res_{passives}_mismatch", "CAP": f"cap_{passives}_mismatch"}
         lines = [f".lib {MODELS}/models/corner{name}.lib {section}" for name, section in sections.items()]
         lines += [f".option seed={seed} method=trap abstol=1e-14 rshunt=1e13", ".temp 27", ".param vdd=1.2"]
         header = tmp_path / f"header{seed}.spice"
@@ -47,3 +47,10 @@ def test_one_draw_holds_across_runs(mismatch_header, tmp_path):
     other = run_channel(tmp_path / "runs", "code16_other", 1.2, 0.3, 16)
     assert other.period != pytest.approx(first.period, rel=1e-4)
     assert 35e3 < first.frequency < 70e3
+
+
+def test_stalled_draw_is_rerun(mismatch_header, tmp_path):
+    # This draw stalls the trapezoidal solver at the electrode pin in the trim search.
+    mismatch_header(9, process="ff", passives="bcs")
+    run = run_channel(tmp_path / "runs", "code16", 1.2, 0.3, 16)
+    assert 35e3 < run.frequency < 90e3

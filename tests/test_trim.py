@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from lobira import channel_run
 from lobira.channel_run import CHANNEL, channel_deck, run_channel, write_deck
 from lobira.trim import search_code
 
@@ -245,3 +246,29 @@ def test_run_reports_ngspice_error(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     with pytest.raises(RuntimeError, match="ngspice"):
         run_channel(tmp_path, "broken", 1.2, 0.3, 16)
+
+
+def test_stall_reruns_once_with_gear(signoff_files, tmp_path, monkeypatch):
+    calls = []
+
+    def fake_simulate(deck, retry=True):
+        calls.append((deck.name, retry, ".option method=gear" in deck.read_text()))
+        if retry:
+            raise channel_run.StalledRun("stalled")
+        waveform = deck.with_suffix(".dat")
+        waveform.write_text((CASES / "wrdata_square.dat").read_text())
+        return waveform
+
+    monkeypatch.setattr(channel_run, "simulate", fake_simulate)
+    run = run_channel(tmp_path, "code5", 1.2, 0.3, 5)
+    assert calls == [("code5.sp", True, False), ("code5_gear.sp", False, True)]
+    assert run.deck.name == "code5_gear.sp"
+
+
+def test_stall_twice_fails(signoff_files, tmp_path, monkeypatch):
+    def fake_simulate(deck, retry=True):
+        raise (channel_run.StalledRun if retry else RuntimeError)("stalled")
+
+    monkeypatch.setattr(channel_run, "simulate", fake_simulate)
+    with pytest.raises(RuntimeError):
+        run_channel(tmp_path, "code5", 1.2, 0.3, 5)
