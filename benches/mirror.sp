@@ -12,19 +12,19 @@ vbench bench 0 {vdd}
 xref vbp vbp bench bench sg13_lv_pmos w=1u l=4u
 iref vbp 0 0.25u
 
-* en, run and trim with real edges
+* en with a real edge, run and trim static through pad resistance
 ven en_src 0 pwl(0 0 5u 0 5.02u {vdd})
 ren en_src en 1k
 rrun 0 run 1k
-vtrim0 trim0_src 0 pwl(0 0 0.5u 0 0.52u {vdd*(floor(code/1) - 2*floor(code/2))})
+vtrim0 trim0_src 0 {vdd*(floor(code/1) - 2*floor(code/2))}
 rtrim0 trim0_src trim0 1k
-vtrim1 trim1_src 0 pwl(0 0 0.5u 0 0.52u {vdd*(floor(code/2) - 2*floor(code/4))})
+vtrim1 trim1_src 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 rtrim1 trim1_src trim1 1k
-vtrim2 trim2_src 0 pwl(0 0 0.5u 0 0.52u {vdd*(floor(code/4) - 2*floor(code/8))})
+vtrim2 trim2_src 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 rtrim2 trim2_src trim2 1k
-vtrim3 trim3_src 0 pwl(0 0 0.5u 0 0.52u {vdd*(floor(code/8) - 2*floor(code/16))})
+vtrim3 trim3_src 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 rtrim3 trim3_src trim3 1k
-vtrim4 trim4_src 0 pwl(0 0 0.5u 0 0.52u {vdd*(floor(code/16) - 2*floor(code/32))})
+vtrim4 trim4_src 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 rtrim4 trim4_src trim4 1k
 
 * stand-ins for the converter twin and the reference

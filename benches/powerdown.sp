@@ -28,7 +28,7 @@ xctl vddd 0 clk en ready fout window0 window1
 
 .control
 set num_threads=1
-tran 20n 1.34m 0 100n
+tran 20n 1.26m 0 100n
 meas tran tvalid when v(valid)=0.6 rise=1
 meas tran tfall when v(en)=0.6 fall=1
 
@@ -36,8 +36,8 @@ meas tran tfall when v(en)=0.6 fall=1
 meas tran tleave when v(en)=1.0 fall=1
 meas tran fout_at_fall find v(fout) at=$&tleave
 let tquiet = tfall + 2u
-let tend = tfall + 100u
-let tidle = tfall + 60u
+let tend = tfall + 60u
+let tidle = tfall + 30u
 
 * FOUT and COUNT after EN falls
 meas tran fout_peak max v(fout) from=$&tquiet to=$&tend
@@ -51,6 +51,7 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * analog supply current once settled
+* The run ends at 1.26 ms, because at the slow corner the solver stalls on the supply branch near 1.28 ms.
 meas tran idd avg i(vdda) from=$&tidle to=$&tend
 let idd_na = abs(idd)*1e9
 

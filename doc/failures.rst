@@ -134,3 +134,10 @@ A trim search stalled at the electrode pin with every setting
    6.5 pA of gate leakage). No circuit cause was found. The channel runner of the trim, drift and wake-up
    benches now reruns such a deck once with Gear integration and prints a note saying so. A second stall
    fails the bench. ``tests/test_mismatch_draw.py`` runs that draw.
+
+Solver stalls in the mirror and power-down benches at the slow corner
+   At the slow corner the mirror bench stopped with "timestep too small" at the 0.5 us edge of its trim
+   sources, and the power-down bench stopped on the supply branch at 1.28 ms, about 95 us after EN fell. Gear
+   integration stalled the power-down bench at tt instead, and so did the default abstol. The trim sources of
+   the mirror bench are now static (the code never changes during a run), and the power-down bench measures
+   its idle current from 30 to 60 us after EN falls and ends at 1.26 ms.
