@@ -19,7 +19,44 @@ devices over -40 to 105 C, and EN low turns every bias off so that it can sleep 
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic with estimated wire loads, from one `signoff run signoff/lobira.toml` made by
+`.ci/run` in a clean clone on 2026-12-23 (the run that closes this first cut). Corners are tt (1.2 V, 27 C), slow
+(ss, wcs passives, 1.14 V, -40 C) and fast (ff, bcs passives, 1.26 V, 105 C). Mismatch rows use the kit's mismatch
+models with fixed seeds. No block is drawn yet, so nothing is extracted.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| FOUT at code 16, whole channel with controller (main_typical) | 47.5 to 52.5 kHz | 51.24 kHz | | | met |
+| COUNT against window times FOUT (main_corners) | within 1 LSB | 0.53 | -0.01 | 0.26 | met |
+| VALID after the first settled period (valid_after_settle) | at least 0 us | 1133 us | 1099 us | 1137 us | met |
+| Trimmed error at 0.3 V, 12 samples a corner (trimmed_error) | within 2% | -1.23 to 1.11% | -0.90 to 0.46% | -1.31 to 1.35% | met |
+| Untrimmed sigma/mean, 30 samples (untrimmed_sigma) | at most 6% | 2.57% | | | met |
+| INL over 0.1 to 0.5 V (inl) | at most 1.5% of span | 0.39% | 0.40% | 0.85% | met |
+| Trimmed drift over supply and temperature (drift) | at most 12% | 3.60% | 5.41% | 1.90% | met |
+| Same, stretch (drift_tight) | at most 8% | 3.60% | 5.41% | 1.90% | met |
+| Second period after EN against settled (wake_settle) | within 1% | -0.04% | -0.02% | -0.12% | met |
+| End of the second period after EN (wake_time) | at most 100 us | 51.2 us | 53.5 us | 54.5 us | met |
+| Analog power at VIN 0.5 V (active_power) | at most 10 uW | 7.57 uW | | | met |
+| Supply current with EN low (powerdown_current) | at most 100 nA | | | 39.2 nA | met |
+| Supply current with EN low (enable_low_bias) | at most 5 nA | 1.30 nA | 0.28 nA | | met |
+| FOUT from 2 us after EN falls while FOUT is high (enable_low_fout) | within 60 mV | 0.00 mV | 0.00 mV | 0.00 mV | met |
+| COUNT from 2 us after EN falls (enable_low_count) | 0 | 0 | 0 | 0 | met |
+| FOUT reversals, VIN 0.1 V to the supply (monotonic) | 0 | 0 | 1 | 0 | missed, pending |
+| Highest FOUT up to VIN at the supply (fout_ceiling) | at most 250 kHz | 91.2 kHz | 66.2 kHz | 124.2 kHz | met |
+| Trim span, code 16 to 0 (trim_span_low) | at least 35% | 38.09% | 38.09% | 38.00% | met |
+| Trim span, code 16 to 31 (trim_span_high) | at least 35% | 35.71% | 35.70% | 35.94% | met |
+| Converter loop phase margin, VIN 0.1, 0.3, 0.5 V (loop_phase_margin) | at least 60 deg | 73.0 deg | 75.6 deg | 70.1 deg | met |
+| Reference start-up, EN step and supply ramp (reference_startup) | at most 20 us | 5.65 us | 7.24 us | 4.17 us | met |
+| Model against transistors, logic bench, reset test, flow | | | | | not built, pending |
+
+The one reversal is at the slow corner, where FOUT falls by 0.008% between VIN 0.9 V and VIN at the supply while the
+converter sits on its current ceiling. The verdict of that run is `SIGNOFF OPEN`, with every open item listed in
+`signoff/pending`.
+
+The design follows the plan of blocks and budgets, with two departures that the datasheet explains: icomp is a
+replica of the ring's switch pair alone, with no PTAT part, and mirror units that share all four nets are one
+device with a finger for each unit. `doc/datasheet.rst` has the pins and characteristics, `doc/design_review.rst`
+the review findings with what covers each, and `doc/failures.rst` every design failure met so far.
 
 ## Using it
 
