@@ -29,8 +29,9 @@ or test that now covers it. Where that bench does not exist yet, the row says so
      - high
      - icomp is about 65% of the ring current, sunk at the stage-2 input so that the trim scales it, with a PTAT
        part and a swing-replica part. Ring current about 140 nA, stage load about 360 fF.
-     - ``benches/oscillator.sp`` at the four extremes at fixed current (design bench, recorded in
-       ``doc/datasheet.rst``). Rows drift and drift_tight.
+     - The oscillator design deck ``benches/oscillator.sp`` at the four extremes at fixed current, run by hand
+       while sizing icomp (its slopes are in ``doc/datasheet.rst``). Rows drift and drift_tight, met at every
+       corner in the first full run (5.4% worst, at slow).
    * - 3
      - The ring gets a dead band at the slow corner once Vsg + Vgs and the starving drops exceed VDDA, so INL bends
        to 2.5 to 3%.

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 from typing import NamedTuple
 
@@ -148,3 +149,12 @@ def simulate(deck, retry=True):
     if not waveform.exists():
         raise RuntimeError(f"ngspice wrote no waveform for {deck}, see {log}")
     return waveform
+
+
+def bench_main(main, label):
+    """Run a command bench's main, and exit non-zero with one line on stderr if it fails."""
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError, OSError) as failure:
+        print(f"{label}: {failure}", file=sys.stderr)
+        sys.exit(1)

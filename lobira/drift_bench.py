@@ -1,9 +1,8 @@
 """Trimmed FOUT at VIN 0.3 V over supply and temperature, for the drift rows."""
 
-import sys
 from pathlib import Path
 
-from lobira.channel_run import environment_path, run_channel
+from lobira.channel_run import bench_main, environment_path, run_channel
 from lobira.trim_bench import VIN, trim_channel
 
 TRIM_TEMP = 27.0
@@ -43,8 +42,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, ValueError, OSError) as failure:
-        print(f"drift: {failure}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "drift")

@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from lobira.channel_run import environment_path, run_channel
+from lobira.channel_run import bench_main, environment_path, run_channel
 from lobira.trim import search_code
 
 TARGET = 50e3
@@ -48,8 +48,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, ValueError, OSError) as failure:
-        print(f"trim: {failure}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "trim")

@@ -1,9 +1,8 @@
 """FOUT's first periods after EN rises with a cold reference, for the wake-up rows."""
 
-import sys
 from pathlib import Path
 
-from lobira.channel_run import environment_path, run_channel
+from lobira.channel_run import bench_main, environment_path, run_channel
 from lobira.trim_bench import VIN, trim_channel
 
 EN_RISE = 1.005e-6
@@ -43,8 +42,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, ValueError, OSError) as failure:
-        print(f"wakeup: {failure}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "wakeup")
