@@ -40,7 +40,8 @@ Pins
      - electrode potential, 0.1 to 0.5 V through 10 MOhm
    * - EN
      - in
-     - high converts. Low stops the ring, clears COUNT and VALID and turns every bias off
+     - high converts. Low stops the ring, clears COUNT and VALID and turns every bias off. Must be held low
+       until VDDA and VDDD are within range
    * - TRIM[4:0]
      - in
      - frequency trim, a higher code gives a higher FOUT, 16 is the untrimmed code
