@@ -113,8 +113,4 @@ xb4sw units trim4 drain4 vss sg13_lv_nmos w=0.15u l=0.13u
 xb4park drain4 trim4 vdda vdda sg13_lv_pmos w=0.15u l=1u
 xb4u drain4 gate4 vdda vdda sg13_lv_pmos w=16u l=5u ng=16   ; 16 units
 
-* wire-load estimates
-cw_icomp icomp vss 20f
-cw_iin iin vss 5f
-
 .ends lobira_mirror

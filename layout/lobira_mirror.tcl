@@ -1,0 +1,311 @@
+# Lobira trim mirror layout, written to lobira_mirror.mag
+
+# Every device sits in a row. Gates rise on Metal2 to tracks above the row, drains and
+# sources drop on Metal2 to tracks below it, tracks run on Metal3 to a Metal4 column per
+# net at the right edge. Gate tracks of one row and drain tracks of the next share a
+# channel, the gate tracks below, so jumpers from the two rows never meet.
+
+proc um {value} {
+    return "[format %.3f $value]um"
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# device cells
+set types {
+    unit_p   pmos 1    5
+    unit_n   nmos 1    12
+    logic_p  pmos 0.3  0.5
+    pass_p   pmos 0.5  0.5
+    switch_p pmos 1    0.5
+    park_p   pmos 0.15 1
+    logic_n  nmos 0.15 0.13
+    out_n    nmos 0.3  0.13
+    casc_n   nmos 6    2
+    copy_n   nmos 5    2
+}
+foreach {type kind width length} $types {
+    set cell lobira_mirror_$type
+    load $cell
+    box values 0 0 0 0
+    set params [dict merge [sg13g2::sg13_lv_${kind}_defaults] \
+        [list w $width l $length nf 1 guard 0 topc 1 botc 0 doports 1 \
+             viasrc 0 viadrn 0 viagate 0]]
+    sg13g2::sg13_lv_${kind}_draw $params
+    select top cell
+    set bbox [box values]
+    set geometry($type) [list $bbox]
+    foreach terminal {D G S} {
+        findlabel $terminal
+        lappend geometry($type) [lrange [box values] 0 1]
+    }
+    set well($type) [expr {$kind eq "pmos"}]
+    select top cell
+    erase labels
+    save $cell
+}
+
+load lobira_mirror
+box values 0 0 0 0
+
+# stage 2 array
+# Seven groups on a 5 x 47 grid, point symmetric about the centre unit, which is bit 0.
+# Half of the grid is filled by weighted round robin so that each group spreads evenly,
+# the other half mirrors it. The two spare places are shorted dummies at opposite corners.
+set rows 5
+set columns 47
+set groups {diode 88 fixed 13 bit4 8 bit3 4 bit2 2 bit1 1}
+set half [expr {($rows * $columns - 1) / 2}]
+set place(0) spare
+foreach {group count} $groups {
+    set credit($group) 0.0
+}
+for {set index 1} {$index < $half} {incr index} {
+    set best ""
+    foreach {group count} $groups {
+        set credit($group) [expr {$credit($group) + $count / double($half - 1)}]
+        if {$best eq "" || $credit($group) > $credit($best)} {
+            set best $group
+        }
+    }
+    set credit($best) [expr {$credit($best) - 1.0}]
+    set place($index) $best
+}
+set place($half) bit0
+for {set index 0} {$index < $half} {incr index} {
+    set place([expr {$rows * $columns - 1 - $index}]) $place($index)
+}
+
+proc unit_nets {group} {
+    switch -glob $group {
+        diode { return {icomp icomp vdda} }
+        fixed { return {units icomp vdda} }
+        bit*  { set k [string index $group end]; return [list drain$k gate$k vdda] }
+        spare { return {vdda vdda vdda} }
+    }
+}
+
+# rows, bottom to top: {type drain gate source} per device
+set row_list {}
+
+# stage 1, 24 diode and 5 output units interleaved, a dummy at each end
+set devices [list {unit_n vss vss vss}]
+for {set k 0} {$k < 29} {incr k} {
+    if {$k % 6 == 2} {
+        lappend devices {unit_n stage1_drain stage1_gate vss}
+    } else {
+        lappend devices {unit_n stage1_gate stage1_gate vss}
+    }
+}
+lappend devices {unit_n vss vss vss}
+lappend row_list $devices
+
+for {set row 0} {$row < $rows} {incr row} {
+    set devices [list {unit_p vdda vdda vdda}]
+    for {set column 0} {$column < $columns} {incr column} {
+        set group $place([expr {$row * $columns + $column}])
+        lappend devices [concat unit_p [unit_nets $group]]
+    }
+    lappend devices {unit_p vdda vdda vdda}
+    lappend row_list $devices
+}
+
+# NMOS logic, cascodes and switches
+set devices {
+    {logic_n enb en enb_mid}
+    {logic_n enb_mid en vss}
+    {casc_n iin iin stage1_gate}
+    {casc_n iin iin stage1_gate}
+    {casc_n iin iin stage1_gate}
+    {casc_n iin iin stage1_gate}
+    {copy_n stage1_top iin stage1_drain}
+    {logic_n iin enb vss}
+    {logic_n stage1_gate enb vss}
+    {out_n units en out_mid}
+    {out_n out_mid en iout}
+}
+for {set k 0} {$k < 5} {incr k} {
+    lappend devices [list logic_n trimb$k trim$k trimb${k}_mid]
+    lappend devices [list logic_n trimb${k}_mid trim$k vss]
+    lappend devices [list logic_n units trim$k drain$k]
+}
+lappend row_list $devices
+
+# PMOS logic and switches
+set devices {
+    {logic_p enb en vdda}
+    {switch_p stage1_top enb icomp}
+    {pass_p icomp en vdda}
+}
+for {set k 0} {$k < 5} {incr k} {
+    lappend devices [list logic_p trimb$k trim$k vdda]
+    lappend devices [list pass_p gate$k trimb$k icomp]
+    lappend devices [list pass_p gate$k trim$k vdda]
+    lappend devices [list park_p drain$k trim$k vdda]
+}
+lappend row_list $devices
+
+# geometry
+set gap 0.6
+set pitch 0.5
+set track_width 0.2
+set tap_height 0.5
+
+# place the rows and collect jumpers
+# Each jumper is {net x y region}: region "up" ends on a gate track above its row,
+# "down" on a track below it.
+set y 0.0
+set right_edge 0.0
+set row_index 0
+foreach devices $row_list {
+    set down_nets {}
+    set up_nets {}
+    foreach device $devices {
+        lassign $device type drain gate source
+        foreach net [list $drain $source] {
+            if {[lsearch $down_nets $net] < 0} { lappend down_nets $net }
+        }
+        if {[lsearch $up_nets $gate] < 0} { lappend up_nets $gate }
+    }
+    set down_nets [lsort $down_nets]
+    set up_nets [lsort $up_nets]
+    set pmos $well([lindex $devices 0 0])
+
+    # drain and source tracks, then the tap strip, then the devices
+    set index 0
+    foreach net [lreverse $down_nets] {
+        set track($row_index,down,$net) [expr {$y + $index * $pitch}]
+        incr index
+    }
+    set tap_bottom [expr {$y + $index * $pitch + 0.3}]
+    set tap_top [expr {$tap_bottom + $tap_height}]
+    set base [expr {$tap_top + 0.8}]
+
+    set x 0.0
+    set top $base
+    set jumpers($row_index) {}
+    foreach device $devices {
+        lassign $device type drain gate source
+        lassign $geometry($type) bbox drain_at gate_at source_at
+        lassign $bbox left bottom right upper
+        set origin_x [expr {$x - $left}]
+        set origin_y [expr {$base - $bottom}]
+        box values [um $origin_x] [um $origin_y] [um $origin_x] [um $origin_y]
+        getcell lobira_mirror_$type child 0 0
+
+        # Metal1 from each contact to a via clear of the device, since the generator's
+        # own vias break Metal1 and Metal2 spacing on the narrow devices
+        set below [expr {$base - 0.3}]
+        set above [expr {$origin_y + $upper + 0.3}]
+        foreach {net at region} [list $drain $drain_at down $source $source_at down $gate $gate_at up] {
+            set jx [expr {$origin_x + [lindex $at 0]}]
+            set jy [expr {$origin_y + [lindex $at 1]}]
+            if {$region eq "down"} {
+                rect metal1 [expr {$jx - 0.13}] [expr {$below - 0.15}] [expr {$jx + 0.13}] $jy
+                set via_y $below
+            } else {
+                rect metal1 [expr {$jx - 0.13}] $jy [expr {$jx + 0.13}] [expr {$above + 0.15}]
+                set via_y $above
+            }
+            rect via1 [expr {$jx - 0.1}] [expr {$via_y - 0.1}] [expr {$jx + 0.1}] [expr {$via_y + 0.1}]
+            lappend jumpers($row_index) [list $net $jx $via_y $region]
+        }
+        set x [expr {$x + $right - $left + $gap}]
+        set top [expr {max($top, $above + 0.15)}]
+    }
+    set row_right [expr {$x - $gap}]
+    set right_edge [expr {max($right_edge, $row_right)}]
+
+    # body tap strip under the devices, joined to every source on the body net
+    if {$pmos} {
+        rect nsd -0.3 $tap_bottom [expr {$row_right + 0.3}] $tap_top
+        rect nsc -0.2 [expr {$tap_bottom + 0.1}] [expr {$row_right + 0.2}] [expr {$tap_top - 0.1}]
+        rect nwell -0.7 [expr {$tap_bottom - 0.4}] [expr {$row_right + 0.7}] [expr {$top + 0.4}]
+        set body vdda
+    } else {
+        rect psd -0.3 $tap_bottom [expr {$row_right + 0.3}] $tap_top
+        rect psc -0.2 [expr {$tap_bottom + 0.1}] [expr {$row_right + 0.2}] [expr {$tap_top - 0.1}]
+        set body vss
+    }
+    set tap_middle [expr {($tap_bottom + $tap_top) / 2.0}]
+    foreach jumper $jumpers($row_index) {
+        lassign $jumper net jx jy region
+        if {$region eq "down" && $net eq $body} {
+            rect via1 [expr {$jx - 0.1}] [expr {$tap_middle - 0.1}] [expr {$jx + 0.1}] [expr {$tap_middle + 0.1}]
+        }
+    }
+
+    # gate tracks above the row
+    set index 0
+    foreach net $up_nets {
+        set track($row_index,up,$net) [expr {$top + 0.6 + $index * $pitch}]
+        incr index
+    }
+    set y [expr {$top + 0.6 + $index * $pitch + 0.4}]
+    incr row_index
+}
+set row_count $row_index
+
+# Metal4 columns, one per net, right of the widest row
+set nets {}
+foreach name [array names track] {
+    set net [lindex [split $name ,] 2]
+    if {[lsearch $nets $net] < 0} { lappend nets $net }
+}
+set nets [lsort $nets]
+set index 0
+foreach net $nets {
+    set bus($net) [expr {$right_edge + 2.0 + $index * $pitch}]
+    set low($net) 1e9
+    set high($net) -1e9
+    incr index
+}
+
+# jumpers, tracks and vias
+foreach name [array names track] {
+    lassign [split $name ,] row_index region net
+    set ty $track($name)
+    set xs [list $bus($net)]
+    foreach jumper $jumpers($row_index) {
+        lassign $jumper jnet jx jy jregion
+        if {$jnet ne $net || $jregion ne $region} { continue }
+        lappend xs $jx
+        if {$region eq "down"} {
+            rect metal2 [expr {$jx - 0.1}] [expr {$ty - 0.15}] [expr {$jx + 0.1}] [expr {$jy + 0.15}]
+        } else {
+            rect metal2 [expr {$jx - 0.1}] [expr {$jy - 0.15}] [expr {$jx + 0.1}] [expr {$ty + 0.15}]
+        }
+        rect via2 [expr {$jx - 0.1}] [expr {$ty - 0.1}] [expr {$jx + 0.1}] [expr {$ty + 0.1}]
+    }
+    set xs [lsort -real $xs]
+    rect metal3 [expr {[lindex $xs 0] - 0.15}] [expr {$ty - 0.1}] [expr {[lindex $xs end] + 0.15}] [expr {$ty + 0.1}]
+    set cx $bus($net)
+    rect via3 [expr {$cx - 0.1}] [expr {$ty - 0.1}] [expr {$cx + 0.1}] [expr {$ty + 0.1}]
+    set low($net) [expr {min($low($net), $ty)}]
+    set high($net) [expr {max($high($net), $ty)}]
+}
+foreach net $nets {
+    set cx $bus($net)
+    set bottom [expr {$low($net) - 0.15}]
+    set top [expr {max($high($net) + 0.15, $bottom + 1.0)}]
+    rect metal4 [expr {$cx - 0.1}] $bottom [expr {$cx + 0.1}] $top
+    set bus_bottom($net) $bottom
+}
+
+# ports on the Metal4 columns
+set index 1
+foreach net {vdda vss en trim0 trim1 trim2 trim3 trim4 iin icomp iout} {
+    set cx $bus($net)
+    set cy [expr {$bus_bottom($net) + 0.3}]
+    box values [um [expr {$cx - 0.1}]] [um [expr {$cy - 0.1}]] [um [expr {$cx + 0.1}]] [um [expr {$cy + 0.1}]]
+    label $net c metal4
+    port make $index
+    incr index
+}
+
+select top cell
+writeall force
+quit -noprompt
