@@ -14,6 +14,11 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Start from empty cells, since load reads back any copy left by an earlier run
+foreach file [glob -nocomplain lobira_mirror*.mag] {
+    file delete $file
+}
+
 # device cells
 set types {
     unit_p   pmos 1    5
@@ -249,16 +254,17 @@ foreach devices $row_list {
 }
 set row_count $row_index
 
-# Metal4 columns, one per net, right of the widest row
+# Metal4 columns, one per net, left of the rows, iout nearest
 set nets {}
 foreach name [array names track] {
     set net [lindex [split $name ,] 2]
     if {[lsearch $nets $net] < 0} { lappend nets $net }
 }
 set nets [lsort $nets]
+set nets [linsert [lsearch -all -inline -not -exact $nets iout] 0 iout]
 set index 0
 foreach net $nets {
-    set bus($net) [expr {$right_edge + 2.0 + $index * $pitch}]
+    set bus($net) [expr {-2.0 - $index * $pitch}]
     set low($net) 1e9
     set high($net) -1e9
     incr index
