@@ -2,7 +2,7 @@
 
 # Every device sits in a row. Gates rise on Metal2 to tracks above the row, drains and
 # sources drop on Metal2 to tracks below it, tracks run on Metal3 to a Metal4 column per
-# net at the right edge. Gate tracks of one row and drain tracks of the next share a
+# net left of the rows. Gate tracks of one row and drain tracks of the next share a
 # channel, the gate tracks below, so jumpers from the two rows never meet.
 
 proc um {value} {
