@@ -8,10 +8,11 @@ VVP := build/rtl/lobira_controller.vvp
 CONFIG := signoff/lobira.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
+EXTRACTED := $(patsubst build/layout/%.mag,build/extracted/%.spice,$(LAYOUTS))
 
-.PHONY: all rtl venv layout channel pytest signoff test clean
+.PHONY: all rtl venv layout extracted channel pytest signoff test clean
 
-all: rtl venv layout
+all: rtl venv layout extracted
 
 rtl: $(VVP)
 
@@ -33,6 +34,19 @@ build/layout/%.mag: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1
 	test -f $@
+
+# Channel view of a drawn block: Magic's extraction with every capacitance, with the parallel units of each
+# group folded into one multi-finger device, because the channel runs three times slower with one device a unit.
+extracted: $(EXTRACTED)
+
+build/extracted/%.spice: build/layout/%.mag
+	mkdir -p build/extracted
+	printf '%s\n' 'crashbackups stop' 'drc off' 'addpath ../layout' 'load $*' 'select top cell' 'expand' \
+	  'extract no resistance' 'extract do aliases' 'extract all' 'ext2spice lvs' \
+	  'ext2spice cthresh 0' 'ext2spice hierarchy off' 'ext2spice subcircuit top on' 'ext2spice -o $*.units.spice' \
+	  'quit -noprompt' > build/extracted/$*.tcl
+	cd build/extracted && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl < /dev/null > $*.log 2>&1
+	$(PYTHON) layout/channel_view.py build/extracted/$*.units.spice $@
 
 # main job: the whole channel with its controller at typical
 channel: all

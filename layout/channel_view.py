@@ -1,0 +1,91 @@
+"""Channel view of an extracted block: parallel units folded into one multi-finger device.
+
+Magic writes one device for each drawn unit, and the channel then runs about three times slower than with the
+schematic, which already draws each group of units as one device with a finger for each unit. Devices of one kind,
+length and finger width that share all four nets are folded the same way here. Widths, fingers and junction areas add up, so
+the drawn diffusion is kept, and the kit's mismatch (scaled by 1/sqrt(m l w)) is that of the group. Every other
+line, capacitors included, passes unchanged.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+NUMBER = re.compile(r"^([0-9.]+(?:[eE][+-]?\d+)?)([fpnum]?)$")
+SUMMED = ("w", "ng", "as", "ad", "ps", "pd")
+
+
+def value(text):
+    match = NUMBER.match(text)
+    if match is None:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def parse_device(line):
+    fields = line.split()
+    if len(fields) < 6 or any("=" in field for field in fields[1:6]):
+        raise ValueError(f"device line without four nets and a model: {line.strip()}")
+    name, drain, gate, source, body, model = fields[:6]
+    parameters = {}
+    for field in fields[6:]:
+        key, separator, text = field.partition("=")
+        if not separator:
+            raise ValueError(f"parameter without a value in: {line.strip()}")
+        parameters[key.lower()] = value(text)
+    if "w" not in parameters or "l" not in parameters:
+        raise ValueError(f"device without w and l: {line.strip()}")
+    if "m" in parameters:
+        raise ValueError(f"device already multiplied: {line.strip()}")
+    parameters.setdefault("ng", 1.0)
+    for key in ("as", "ad", "ps", "pd"):
+        parameters.setdefault(key, 0.0)
+
+    # one orientation for drain and source, so that swapped units land in one group
+    if source < drain:
+        drain, source = source, drain
+        parameters["as"], parameters["ad"] = parameters["ad"], parameters["as"]
+        parameters["ps"], parameters["pd"] = parameters["pd"], parameters["ps"]
+    finger = round(parameters["w"] / parameters["ng"], 12)
+    return name, (model, drain, gate, source, body, parameters["l"], finger), parameters
+
+
+def fold(text):
+    lines = text.splitlines()
+    start = next((index for index, line in enumerate(lines) if line.lower().startswith(".subckt")), None)
+    end = next((index for index, line in enumerate(lines) if line.lower().startswith(".ends")), None)
+    if start is None or end is None or end < start:
+        raise ValueError("no complete subcircuit in the extracted netlist")
+
+    groups = {}
+    others = []
+    for line in lines[start + 1:end]:
+        if line[:1] in ("X", "x"):
+            name, key, parameters = parse_device(line)
+            if key in groups:
+                total = groups[key][1]
+                for parameter in SUMMED:
+                    total[parameter] += parameters[parameter]
+            else:
+                groups[key] = (name, dict(parameters))
+        else:
+            others.append(line)
+
+    devices = []
+    for (model, drain, gate, source, body, *_), (name, parameters) in groups.items():
+        settings = " ".join(f"{key}={parameters[key]:.6g}" for key in ("w", "l", "as", "ad", "ps", "pd"))
+        devices.append(f"{name} {drain} {gate} {source} {body} {model} {settings} ng={round(parameters['ng'])}")
+
+    return "\n".join(lines[:start + 1] + devices + others + lines[end:]) + "\n"
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: channel_view.py EXTRACTED_NETLIST OUTPUT")
+    source, target = map(Path, sys.argv[1:])
+    target.write_text(fold(source.read_text()))
+
+
+if __name__ == "__main__":
+    main()
