@@ -2,8 +2,8 @@
 
 .subckt lobira_converter vdda vss en vin vbp iout
 * enable complement
-xenp enb en vdda vdda sg13_lv_pmos w=0.3u l=0.5u   $ logic only
-xenn enb en vss vss sg13_lv_nmos w=0.15u l=0.13u   $ short NMOS leaks least when hot
+xenp enb en vdda vdda sg13_lv_pmos w=0.5u l=0.5u   $ logic only, narrowest that the generator draws clean
+xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.5u   $ logic only, as xenp
 
 * tail bias
 * The tail runs in weak inversion from its own diode rather than as a vbp unit, because a vbp
@@ -48,8 +48,8 @@ xtwin4 iout diode vdda vdda sg13_lv_pmos w=2u l=4u
 xrset x vss vss rppd w=1u l=1158u   $ 300 kOhm with the pass and twin offsets
 
 * power-down clamps
-xofftb tbias en vdda vdda sg13_lv_pmos w=0.3u l=0.5u   $ tail off
-xoffg gate enb vss vss sg13_lv_nmos w=0.15u l=0.13u   $ transconductor off, little leakage into the pole
-xoffd diode en vdda vdda sg13_lv_pmos w=0.3u l=0.5u   $ pass and twin off
-xoffl vlim enb vss vss sg13_lv_nmos w=0.15u l=0.13u   $ limit off
+xofftb tbias en vdda vdda sg13_lv_pmos w=0.5u l=0.5u   $ tail off
+xoffg gate enb vss vss sg13_lv_nmos w=0.5u l=0.5u   $ transconductor off, little leakage into the pole
+xoffd diode en vdda vdda sg13_lv_pmos w=0.5u l=0.5u   $ pass and twin off
+xoffl vlim enb vss vss sg13_lv_nmos w=0.5u l=0.5u   $ limit off
 .ends lobira_converter
