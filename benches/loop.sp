@@ -17,19 +17,102 @@ xicomp icomp icomp vdda vdda sg13_lv_pmos w=4u l=4u
 xconv vdda 0 en vin vbp iout lobira_converter
 xload iout iout 0 0 sg13_lv_nmos w=4u l=4u   $ stage 1 input of the mirror
 
+* saturation replicas
+vrep_tail_g rep_tail_g 0 0
+vrep_tail_d rep_tail_d 0 0
+xrep_tail rep_tail_d rep_tail_g vdda vdda sg13_lv_pmos w=8u l=2u
+vrep_inp_g rep_inp_g 0 0
+vrep_inp_d rep_inp_d 0 0
+vrep_inp_s rep_inp_s 0 0
+xrep_inp rep_inp_d rep_inp_g rep_inp_s vdda sg13_lv_pmos w=2u l=2u
+vrep_inx_g rep_inx_g 0 0
+vrep_inx_d rep_inx_d 0 0
+vrep_inx_s rep_inx_s 0 0
+xrep_inx rep_inx_d rep_inx_g rep_inx_s vdda sg13_lv_pmos w=2u l=2u
+vrep_lo_g rep_lo_g 0 0
+vrep_lo_d rep_lo_d 0 0
+xrep_lo rep_lo_d rep_lo_g 0 0 sg13_lv_nmos w=2u l=16u
+vrep_gm_g rep_gm_g 0 0
+vrep_gm_d rep_gm_d 0 0
+vrep_gm_s rep_gm_s 0 0
+xrep_gm rep_gm_d rep_gm_g rep_gm_s 0 sg13_lv_nmos w=1u l=16u
+vrep_pass_g rep_pass_g 0 0
+vrep_pass_d rep_pass_d 0 0
+xrep_pass rep_pass_d rep_pass_g vdda vdda sg13_lv_pmos w=2u l=4u
+vrep_twin_g rep_twin_g 0 0
+vrep_twin_d rep_twin_d 0 0
+xrep_twin rep_twin_d rep_twin_g vdda vdda sg13_lv_pmos w=2u l=4u
+vrep_lbias_g rep_lbias_g 0 0
+vrep_lbias_d rep_lbias_d 0 0
+xrep_lbias rep_lbias_d rep_lbias_g vdda vdda sg13_lv_pmos w=1u l=4u
+vrep_ib_g rep_ib_g 0 0
+vrep_ib_d rep_ib_d 0 0
+xrep_ib rep_ib_d rep_ib_g vdda vdda sg13_lv_pmos w=1u l=14u
+vrep_tsink_g rep_tsink_g 0 0
+vrep_tsink_d rep_tsink_d 0 0
+xrep_tsink rep_tsink_d rep_tsink_g 0 0 sg13_lv_nmos w=1u l=2u
+
 .control
 set num_threads=1
 op
 
 * Headroom is Vds minus the model's Vdsat for every device that must stay saturated. Diodes,
-* the off clamps and the limit devices (triode until the ceiling) are left out. The device
-* names exist on the schematic only.
+* the off clamps and the limit devices (triode until the ceiling) are left out. Replicas outside
+* the cell are set to the cell's node voltages and solved again, so this works on the extracted
+* cell too, where the devices have other names.
+let level = v(xconv.tbias)
+alter vrep_tail_g dc = $&level
+let level = v(xconv.tail)
+alter vrep_tail_d dc = $&level
+let level = v(vin)
+alter vrep_inp_g dc = $&level
+let level = v(xconv.load)
+alter vrep_inp_d dc = $&level
+let level = v(xconv.tail)
+alter vrep_inp_s dc = $&level
+let level = v(xconv.x)
+alter vrep_inx_g dc = $&level
+let level = v(xconv.gate)
+alter vrep_inx_d dc = $&level
+let level = v(xconv.tail)
+alter vrep_inx_s dc = $&level
+let level = v(xconv.load)
+alter vrep_lo_g dc = $&level
+let level = v(xconv.gate)
+alter vrep_lo_d dc = $&level
+let level = v(xconv.gate)
+alter vrep_gm_g dc = $&level
+let level = v(xconv.diode)
+alter vrep_gm_d dc = $&level
+let level = v(xconv.deg)
+alter vrep_gm_s dc = $&level
+let level = v(xconv.diode)
+alter vrep_pass_g dc = $&level
+let level = v(xconv.x)
+alter vrep_pass_d dc = $&level
+let level = v(xconv.diode)
+alter vrep_twin_g dc = $&level
+let level = v(iout)
+alter vrep_twin_d dc = $&level
+let level = v(vbp)
+alter vrep_lbias_g dc = $&level
+let level = v(xconv.vlim)
+alter vrep_lbias_d dc = $&level
+let level = v(vbp)
+alter vrep_ib_g dc = $&level
+let level = v(xconv.diode)
+alter vrep_ib_d dc = $&level
+let level = v(xconv.vlim)
+alter vrep_tsink_g dc = $&level
+let level = v(xconv.tbias)
+alter vrep_tsink_d dc = $&level
+op
 let margin = 10
-foreach device xtail xinp xinx xpass1 xpass2 xpass3 xpass4 xtwin1 xtwin2 xtwin3 xtwin4 xlbias
-  let margin = min(margin, abs(@n.xconv.{$device}.nsg13_lv_pmos[vds]) - @n.xconv.{$device}.nsg13_lv_pmos[vdss])
+foreach device tail inp inx pass twin lbias ib
+  let margin = min(margin, abs(@n.xrep_{$device}.nsg13_lv_pmos[vds]) - @n.xrep_{$device}.nsg13_lv_pmos[vdss])
 end
-foreach device xlo xgm xtsink
-  let margin = min(margin, abs(@n.xconv.{$device}.nsg13_lv_nmos[vds]) - @n.xconv.{$device}.nsg13_lv_nmos[vdss])
+foreach device lo gm tsink
+  let margin = min(margin, abs(@n.xrep_{$device}.nsg13_lv_nmos[vds]) - @n.xrep_{$device}.nsg13_lv_nmos[vdss])
 end
 let min_margin_mv = margin*1000
 echo "min_margin_mv = $&min_margin_mv"

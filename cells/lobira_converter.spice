@@ -13,10 +13,10 @@ xtdio tbias tbias vdda vdda sg13_lv_pmos w=8u l=2u   $ wide for a low saturation
 xtail tail tbias vdda vdda sg13_lv_pmos w=8u l=2u   $ matches xtdio
 
 * input stage, x on the output side so the loop inverts through the transconductor
-xinp load vin tail vdda sg13_lv_pmos w=2u l=2u   $ Vsg high enough to saturate xinx and xlo at VIN 0.1 V
+xinp load vin tail vdda sg13_lv_pmos w=2u l=2u   $ Vsg high enough to saturate xinx and xlo at VIN 0.1 V, small gate for the VIN kick
 xinx gate x tail vdda sg13_lv_pmos w=2u l=2u   $ matches xinp
-xld load load vss vss sg13_lv_nmos w=2u l=8u   $ long for output resistance
-xlo gate load vss vss sg13_lv_nmos w=2u l=8u   $ matches xld
+xld load load vss vss sg13_lv_nmos w=2u l=16u   $ long, so the drain step between xld and xlo costs little offset
+xlo gate load vss vss sg13_lv_nmos w=2u l=16u   $ matches xld
 
 * dominant pole, four squares because the MIM generator stops at 30 um a side
 xcc1 gate vss cap_cmim w=29u l=29u   $ a quarter of 5 pF, crossover near 250 kHz
@@ -25,7 +25,10 @@ xcc3 gate vss cap_cmim w=29u l=29u
 xcc4 gate vss cap_cmim w=29u l=29u
 
 * transconductor, degeneration and limit
-xgm diode gate deg vss sg13_lv_nmos w=0.5u l=24u   $ Vgs lifts the OTA output clear of xlo's saturation when fast and hot
+* A standing current through xgm keeps the OTA output clear of xlo's saturation at VIN 0.1 V
+* when fast and hot, and the stage's gain up at low currents. It doesn't reach the pass device.
+xgm diode gate deg vss sg13_lv_nmos w=1u l=16u   $ long, Vgs keeps the OTA load saturated
+xib diode vbp vdda vdda sg13_lv_pmos w=1u l=14u   $ a quarter of a vbp unit
 xrdeg deg lim vss rppd w=1u l=385u   $ 100 kOhm, halves the stage gain
 * The limit devices sit in triode up to VIN 0.5 V and saturate near 1 uA.
 xlim1 lim vlim vss vss sg13_lv_nmos w=1u l=2u   $ four copies of xldio
@@ -49,6 +52,7 @@ xrset x vss vss rppd w=1u l=1158u   $ 300 kOhm with the pass and twin offsets
 
 * power-down clamps
 xofftb tbias en vdda vdda sg13_lv_pmos w=0.5u l=0.5u   $ tail off
+xofft tail enb vss vss sg13_lv_nmos w=0.5u l=0.5u   $ pair off, its source starts from ground at wake-up
 xoffg gate enb vss vss sg13_lv_nmos w=0.5u l=0.5u   $ transconductor off, little leakage into the pole
 xoffd diode en vdda vdda sg13_lv_pmos w=0.5u l=0.5u   $ pass and twin off
 xoffl vlim enb vss vss sg13_lv_nmos w=0.5u l=0.5u   $ limit off
