@@ -31,7 +31,7 @@ vrep_inx_s rep_inx_s 0 0
 xrep_inx rep_inx_d rep_inx_g rep_inx_s vdda sg13_lv_pmos w=2u l=2u
 vrep_lo_g rep_lo_g 0 0
 vrep_lo_d rep_lo_d 0 0
-xrep_lo rep_lo_d rep_lo_g 0 0 sg13_lv_nmos w=2u l=16u
+xrep_lo rep_lo_d rep_lo_g 0 0 sg13_lv_nmos w=2u l=8u
 vrep_gm_g rep_gm_g 0 0
 vrep_gm_d rep_gm_d 0 0
 vrep_gm_s rep_gm_s 0 0
@@ -47,7 +47,7 @@ vrep_lbias_d rep_lbias_d 0 0
 xrep_lbias rep_lbias_d rep_lbias_g vdda vdda sg13_lv_pmos w=1u l=4u
 vrep_ib_g rep_ib_g 0 0
 vrep_ib_d rep_ib_d 0 0
-xrep_ib rep_ib_d rep_ib_g vdda vdda sg13_lv_pmos w=1u l=14u
+xrep_ib rep_ib_d rep_ib_g vdda vdda sg13_lv_pmos w=2u l=3u
 vrep_tsink_g rep_tsink_g 0 0
 vrep_tsink_d rep_tsink_d 0 0
 xrep_tsink rep_tsink_d rep_tsink_g 0 0 sg13_lv_nmos w=1u l=2u
@@ -98,7 +98,7 @@ let level = v(vbp)
 alter vrep_lbias_g dc = $&level
 let level = v(xconv.vlim)
 alter vrep_lbias_d dc = $&level
-let level = v(vbp)
+let level = v(xconv.tbias)
 alter vrep_ib_g dc = $&level
 let level = v(xconv.diode)
 alter vrep_ib_d dc = $&level

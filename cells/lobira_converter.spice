@@ -15,8 +15,8 @@ xtail tail tbias vdda vdda sg13_lv_pmos w=8u l=2u   $ matches xtdio
 * input stage, x on the output side so the loop inverts through the transconductor
 xinp load vin tail vdda sg13_lv_pmos w=2u l=2u   $ Vsg high enough to saturate xinx and xlo at VIN 0.1 V, small gate for the VIN kick
 xinx gate x tail vdda sg13_lv_pmos w=2u l=2u   $ matches xinp
-xld load load vss vss sg13_lv_nmos w=2u l=16u   $ long, so the drain step between xld and xlo costs little offset
-xlo gate load vss vss sg13_lv_nmos w=2u l=16u   $ matches xld
+xld load load vss vss sg13_lv_nmos w=2u l=8u   $ long for output resistance
+xlo gate load vss vss sg13_lv_nmos w=2u l=8u   $ matches xld
 
 * dominant pole, four squares because the MIM generator stops at 30 um a side
 xcc1 gate vss cap_cmim w=29u l=29u   $ a quarter of 5 pF, crossover near 250 kHz
@@ -28,7 +28,7 @@ xcc4 gate vss cap_cmim w=29u l=29u
 * A standing current through xgm keeps the OTA output clear of xlo's saturation at VIN 0.1 V
 * when fast and hot, and the stage's gain up at low currents. It doesn't reach the pass device.
 xgm diode gate deg vss sg13_lv_nmos w=1u l=16u   $ long, Vgs keeps the OTA load saturated
-xib diode vbp vdda vdda sg13_lv_pmos w=1u l=14u   $ a quarter of a vbp unit
+xib diode tbias vdda vdda sg13_lv_pmos w=2u l=3u   $ about 40 nA, weak inversion like xtdio for headroom
 xrdeg deg lim vss rppd w=1u l=385u   $ 100 kOhm, halves the stage gain
 * The limit devices sit in triode up to VIN 0.5 V and saturate near 1 uA.
 xlim1 lim vlim vss vss sg13_lv_nmos w=1u l=2u   $ four copies of xldio

@@ -74,7 +74,7 @@ proc row {type y row devices} {
 
 set rows {
   mirror pmos {
-    {1 4 vlim vbp vdda} {1 14 diode vbp vdda} {0.5 0.5 diode en vdda} {0.5 0.5 enb en vdda}
+    {1 4 vlim vbp vdda} {2 3 diode tbias vdda} {0.5 0.5 diode en vdda} {0.5 0.5 enb en vdda}
     {2 4 iout diode vdda} {2 4 x diode vdda} {2 4 iout diode vdda} {2 4 x diode vdda}
     {2 4 diode diode vdda}
     {2 4 x diode vdda} {2 4 iout diode vdda} {2 4 x diode vdda} {2 4 iout diode vdda}
@@ -84,7 +84,7 @@ set rows {
     {1 2 load vin tail} {1 2 gate x tail} {1 2 gate x tail} {1 2 load vin tail}
   }
   sinks nmos {
-    {2 16 load load vss} {2 16 gate load vss} {1 2 tbias vlim vss}
+    {2 8 load load vss} {2 8 gate load vss} {1 2 tbias vlim vss}
     {1 2 lim vlim vss} {1 2 lim vlim vss} {1 2 vlim vlim vss} {1 2 lim vlim vss} {1 2 lim vlim vss}
     {0.5 0.5 enb en vss} {0.5 0.5 gate enb vss} {0.5 0.5 vlim enb vss} {0.5 0.5 tail enb vss}
   }
