@@ -98,7 +98,7 @@ set y 0.0
 set width 0.0
 set rowy_top {}
 foreach {name type devices} $rows {
-  set y [expr {$y - 30.0}]
+  set y [expr {$y - 24.0}]
   set right [row $type $y $name $devices]
   set width [expr {max($width, $right)}]
   set half 0.0
@@ -109,10 +109,10 @@ foreach {name type devices} $rows {
 
 # resistors
 # Equal straight segments in series, the chain running up and down so both ends are at the top,
-# and a shorted dummy strip at each end of the row.
+# and a shorted dummy strip at each end of the row, beside the device rows.
 set segment_rset 96.5
 set segment_rdeg 96.25
-set rtop [expr {$y - 24.0}]
+set rtop -14.0
 dict set rowy_top resistors_high [expr {$rtop + 0.7}]
 set pitch 2.0
 set strips {}
@@ -143,7 +143,7 @@ layout.write(sys.argv[2])
   gds read [file normalize lobira_converter_rseg_$tag.gds]
   load lobira_converter
 }
-set x 1.0
+set x [expr {$width + 3.0}]
 set padx {}
 foreach strip $strips {
   lassign $strip kind length
@@ -240,9 +240,10 @@ foreach cx $capx {
 }
 rect metal5 -84.1 -67.1 -21.9 -4.9
 rect metal6 -83.3 -66.3 -22.7 -5.7
-set strap_vss -10.0
-set strap_gate -40.0
+set strap_vss -3.0
+set strap_gate -6.0
 rect metal5 -22.0 [expr {$strap_vss-1.0}] [expr {[dict get $trunk vss]+0.5}] [expr {$strap_vss+1.0}]
+rect metal5 -23.0 -6.0 -21.9 [expr {$strap_vss+1.0}]
 set vx [dict get $trunk vss]
 rect metal4 [expr {$vx-0.3}] [expr {$strap_vss-0.3}] [expr {$vx+0.3}] [expr {$strap_vss+0.3}]
 via via4 $vx $strap_vss
