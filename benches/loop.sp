@@ -50,7 +50,8 @@ vrep_ib_d rep_ib_d 0 0
 xrep_ib rep_ib_d rep_ib_g vdda vdda sg13_lv_pmos w=2u l=3u
 vrep_tsink_g rep_tsink_g 0 0
 vrep_tsink_d rep_tsink_d 0 0
-xrep_tsink rep_tsink_d rep_tsink_g 0 0 sg13_lv_nmos w=1u l=2u
+vrep_tsink_s rep_tsink_s 0 0
+xrep_tsink rep_tsink_d rep_tsink_g rep_tsink_s 0 sg13_lv_nmos w=1u l=2u
 
 .control
 set num_threads=1
@@ -106,6 +107,8 @@ let level = v(xconv.vlim)
 alter vrep_tsink_g dc = $&level
 let level = v(xconv.tbias)
 alter vrep_tsink_d dc = $&level
+let level = v(xconv.tsrc)
+alter vrep_tsink_s dc = $&level
 op
 let margin = 10
 foreach device tail inp inx pass twin lbias ib

@@ -3,12 +3,14 @@
 .subckt lobira_converter vdda vss en vin vbp iout
 * enable complement
 xenp enb en vdda vdda sg13_lv_pmos w=0.5u l=0.5u   $ logic only, narrowest that the generator draws clean
-xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.5u   $ logic only, as xenp
+xenn enb en enb_mid vss sg13_lv_nmos w=0.5u l=0.5u   $ stacked, so it leaks little when off, hot and fast
+xenn2 enb_mid en vss vss sg13_lv_nmos w=0.5u l=0.5u
 
 * tail bias
 * The tail runs in weak inversion from its own diode rather than as a vbp unit, because a vbp
 * unit needs 40 mV more Vds and VIN 0.5 V at 1.14 V leaves the tail little room.
-xtsink tbias vlim vss vss sg13_lv_nmos w=1u l=2u   $ copy of xldio, 0.25 uA
+xtsink tbias vlim tsrc vss sg13_lv_nmos w=1u l=2u   $ copy of xldio, 0.25 uA
+xtsw tsrc en vss vss sg13_lv_nmos w=1u l=0.5u   $ stacked under xtsink, which leaks 15 nA when fast and hot
 xtdio tbias tbias vdda vdda sg13_lv_pmos w=8u l=2u   $ wide for a low saturation voltage
 xtail tail tbias vdda vdda sg13_lv_pmos w=8u l=2u   $ matches xtdio
 

@@ -1,4 +1,4 @@
-# Lobira V-to-I converter, drawn flat with the kit's device generators
+# Lobira V-to-I converter, placed from the kit's device generators and wired in straight metal
 
 load lobira_converter
 snap internal
@@ -42,8 +42,8 @@ proc mos {type x y w l d g s row} {
   terminal ${row}_low $d [expr {$x - $dx}] $y 2 $x
   terminal ${row}_low $s [expr {$x + $dx}] $y 2 $x
   terminal ${row}_high $g $x [expr {$y + $gy}]
-  # the lower gate contact of a narrow device is too small a metal2 area on its own
-  if {$w < 1} { rect metal2 [expr {$x-0.1}] [expr {$y-$gy-0.8}] [expr {$x+0.1}] [expr {$y-$gy}] }
+  # the lower gate contact of a small device is too small a metal2 area on its own
+  if {$w < 1 || $l < 1} { rect metal2 [expr {$x-0.1}] [expr {$y-$gy-0.8}] [expr {$x+0.1}] [expr {$y-$gy}] }
   return [list $dx $gy]
 }
 proc row {type y row devices} {
@@ -84,9 +84,9 @@ set rows {
     {1 2 load vin tail} {1 2 gate x tail} {1 2 gate x tail} {1 2 load vin tail}
   }
   sinks nmos {
-    {2 8 load load vss} {2 8 gate load vss} {1 2 tbias vlim vss}
+    {2 8 load load vss} {2 8 gate load vss} {1 2 tbias vlim tsrc} {1 0.5 tsrc en vss}
     {1 2 lim vlim vss} {1 2 lim vlim vss} {1 2 vlim vlim vss} {1 2 lim vlim vss} {1 2 lim vlim vss}
-    {0.5 0.5 enb en vss} {0.5 0.5 gate enb vss} {0.5 0.5 vlim enb vss} {0.5 0.5 tail enb vss}
+    {0.5 0.5 enb en enb_mid} {0.5 0.5 enb_mid en vss} {0.5 0.5 gate enb vss} {0.5 0.5 vlim enb vss} {0.5 0.5 tail enb vss}
   }
   stage nmos {
     {1 16 diode gate deg}
@@ -179,7 +179,7 @@ foreach strip [list [lindex $padx 0] [lindex $padx end]] {
 
 # routing bands
 # Each band holds one metal4 track a net, the tracks tie to metal3 trunks at the left edge.
-set nets {vdda vss en enb vin vbp iout x gate load tail tbias vlim diode deg lim}
+set nets {vdda vss en enb vin vbp iout x gate load tail tbias vlim diode deg lim tsrc enb_mid}
 set trunk {}
 set i 0
 foreach net $nets {
@@ -193,8 +193,6 @@ dict for {band list} $bands {
   set used {}
   foreach t $list { if {[lsearch $used [lindex $t 1]] < 0} { lappend used [lindex $t 1] } }
   set high [string match *_high $band]
-  set anchor [lindex $list 0 3]
-  # tracks start 2 um from the row, away from the devices
   set k 0
   foreach net $used {
     if {$high} {
