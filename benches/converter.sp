@@ -15,7 +15,7 @@ xicomp icomp icomp vdda vdda sg13_lv_pmos w=4u l=4u
 
 xconv vdda 0 en vin vbp iout lobira_converter
 vsense iout iin 0
-xload iin iin 0 0 sg13_lv_nmos w=4u l=4u   $ stage 1 input of the mirror
+xload iin iin 0 0 sg13_lv_nmos w=4u l=4u   $ stands in for the mirror input
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ xref vdda 0 en vbp icomp ready lobira_reference
 xicomp icomp icomp vdda vdda sg13_lv_pmos w=4u l=4u
 
 xconv vdda 0 en vin vbp iout lobira_converter
-xload iout iout 0 0 sg13_lv_nmos w=4u l=4u   $ stage 1 input of the mirror
+xload iout iout 0 0 sg13_lv_nmos w=4u l=4u   $ stands in for the mirror input
 
 * saturation replicas
 vrep_tail_g rep_tail_g 0 0

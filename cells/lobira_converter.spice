@@ -10,7 +10,7 @@ xenn2 enb_mid en vss vss sg13_lv_nmos w=0.5u l=0.5u
 * The tail runs in weak inversion from its own diode rather than as a vbp unit, because a vbp
 * unit needs 40 mV more Vds and VIN 0.5 V at 1.14 V leaves the tail little room.
 xtsink tbias vlim tsrc vss sg13_lv_nmos w=1u l=2u   $ copy of xldio, 0.25 uA
-xtsw tsrc en vss vss sg13_lv_nmos w=1u l=0.5u   $ stacked under xtsink, which leaks 15 nA when fast and hot
+xtsw tsrc en vss vss sg13_lv_nmos w=1u l=0.5u   $ stacked under xtsink, which alone leaks 15 nA when off, fast and hot
 xtdio tbias tbias vdda vdda sg13_lv_pmos w=8u l=2u   $ wide for a low saturation voltage
 xtail tail tbias vdda vdda sg13_lv_pmos w=8u l=2u   $ matches xtdio
 
