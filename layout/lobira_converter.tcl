@@ -1,5 +1,7 @@
 # Lobira V-to-I converter, placed from the kit's device generators and wired in straight metal
 
+# Magic would load the last run's cells from this folder and draw over them, so start clean.
+foreach old [glob -nocomplain lobira_converter*.mag lobira_converter*.gds] { file delete $old }
 load lobira_converter
 snap internal
 
