@@ -4,7 +4,7 @@ Magic writes one device for each drawn unit, and the channel then runs about thr
 schematic, which already draws each group of units as one device with a finger for each unit. Devices of one kind,
 length and finger width that share all four nets are folded the same way here. Widths, fingers and junction areas add up, so
 the drawn diffusion is kept, and the kit's mismatch (scaled by 1/sqrt(m l w)) is that of the group. Every other
-line, capacitors included, passes unchanged.
+line, capacitors, resistors and MIM devices included, passes unchanged.
 """
 
 import re
@@ -21,6 +21,11 @@ def value(text):
     if match is None:
         raise ValueError(f"not a SPICE number: {text!r}")
     return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def is_transistor(line):
+    model = next((field for field in line.split()[1:] if "=" not in field and field.endswith("mos")), None)
+    return model is not None
 
 
 def parse_device(line):
@@ -61,7 +66,7 @@ def fold(text):
     groups = {}
     others = []
     for line in lines[start + 1:end]:
-        if line[:1] in ("X", "x"):
+        if line[:1] in ("X", "x") and is_transistor(line):
             name, key, parameters = parse_device(line)
             if key in groups:
                 total = groups[key][1]

@@ -10,6 +10,7 @@ X1 vdda g a vdda sg13_lv_pmos ad=5p pd=6u as=7p ps=8u w=1u l=5u
 X2 b g vdda vdda sg13_lv_pmos ad=1p pd=2u as=3p ps=4u w=1u l=4u
 X4 a g vdda vdda sg13_lv_pmos ad=1p pd=2u as=3p ps=4u w=3u l=5u
 X3 a g vdda vdda sg13_lv_pmos ad=1p pd=2u as=3p ps=4u w=2u l=5u ng=2
+X5 a vss cap_cmim l=29u w=29u
 C0 a b 1.5f
 .ends
 """
@@ -20,7 +21,8 @@ def devices(text):
     for line in text.splitlines():
         if line.startswith("X"):
             fields = line.split()
-            found[fields[0]] = (fields[1:6], dict(field.split("=") for field in fields[6:]))
+            if fields[5].endswith("mos"):
+                found[fields[0]] = (fields[1:6], dict(field.split("=") for field in fields[6:]))
     return found
 
 
@@ -49,6 +51,7 @@ def test_other_length_and_capacitors_kept():
     assert float(parameters["l"]) == pytest.approx(4e-6)
     assert parameters["ng"] == "1"
     assert "C0 a b 1.5f" in text
+    assert "X5 a vss cap_cmim l=29u w=29u" in text
     assert text.splitlines()[1] == ".subckt cell vdda vss a b"
 
 
