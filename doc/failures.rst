@@ -141,3 +141,51 @@ Solver stalls in the mirror and power-down benches at the slow corner
    integration stalled the power-down bench at tt instead, and so did the default abstol. The trim sources of
    the mirror bench are now static (the code never changes during a run), and the power-down bench measures
    its idle current from 30 to 60 us after EN falls and ends at 1.26 ms.
+
+Converter headroom of 27 mV when fast and hot
+   At ff, 105 C and 1.14 V with VIN 0.1 V the OTA output sat at 0.18 V and left the OTA load 27 mV of Vds above
+   its saturation voltage, and at ss and -40 C the tail (a vbp unit) needed 0.13 V at VIN 0.5 V. The tail now
+   runs in weak inversion from its own 8u/2u diode, the pair is 2u/2u, and a standing current of about 40 nA
+   through the transconductor lifts the OTA output at low VIN. The worst margin is now 83.8 mV (ff, 105 C,
+   1.14 V, VIN 0.1 V), short of the 100 mV aim, because the stacked weak-inversion saturation voltages alone
+   take about 0.15 V when hot.
+
+Converter INL from a weaker transconductor
+   Lifting the OTA output with a narrower, longer transconductor (0.5u/24u) raised the converter's own INL from
+   0.30 to 0.37% at the fast corner. The standing current does the same job without that cost.
+
+Phase margin from a longer OTA load
+   Lengthening the OTA load to 16u and 24u put its mirror pole near the crossover (about 63 degrees), so the
+   load went back to 2u/8u.
+
+Generated devices with spacing errors
+   Magic's MOS generator for the kit draws 0.15 um and 0.3 um wide devices with contact and Metal1 spacing
+   errors, and 0.13 um long ones with Metal2 spacing errors. The converter's clamps became 0.5u/0.5u. In this
+   kit a 0.5 um NMOS leaks about 25 nA/um when off at ff and 105 C against 3.6 nA/um at 0.13 um, so the
+   enable NMOS is a stacked pair and the tail-bias sink has a stacked switch. In the mirror the narrow
+   devices are kept, generated without their vias, and Metal1 runs from each contact to a via clear of the
+   device.
+
+rppd without its extraction marker
+   Magic writes rppd without the EXTBlock layer, so LVS saw no resistors. The converter script writes each
+   segment to GDS, adds EXTBlock over its pSD and SalBlock as the kit's own rppd cell has, and reads the
+   segment back read-only.
+
+Layout drawn over the previous run
+   Magic's load read back the block's cells from the previous run in build/layout, so a rebuild drew over the
+   old geometry. In one fault copy this shorted EN to VSS, and in the mirror LVS still matched over stale
+   shapes. Each layout script now deletes its own old files first.
+
+Solver stall on the extracted mirror's supply
+   With the extracted mirror the mirror bench stopped with "timestep too small" on the supply branch while EN
+   was still low. The rail carries several pF of gate and wiring capacitance and under 1 nA, and the ideal
+   source's current jittered by about 0.3 nA against a tolerance near 1e-13 A. Gear integration or a larger
+   abstol each still stalled one case. The mirror benches now feed VDDA through 1 Ohm, as a supply pin would.
+
+Extracted mirror three times slower
+   Magic writes one device for every drawn unit, 325 in the mirror against 66 in the schematic, and one
+   channel transient took 52.5 s instead of 19 s. Extraction for the channel (``make extracted``) folds the
+   units that share all four nets, length and finger width into one multi-finger device with their widths
+   and junction areas added, which is the schematic's own form. The channel transient with the extracted
+   converter and mirror then takes 25 s. Magic's own merge was not used, because it writes a multiplier M
+   on the first unit's junction areas, which the kit's device multiplies again.
