@@ -19,7 +19,7 @@ xctl vddd 0 clk en ready fout window0 window1
 
 .control
 set num_threads=1
-tran 20n 1.25m 0 100n
+tran 20n 1.25m 0 20n
 
 * COUNT read 5 us after VALID
 meas tran tvalid when v(valid)=0.6 rise=1

@@ -28,7 +28,7 @@ xctl vddd 0 clk en ready fout window0 window1
 
 .control
 set num_threads=1
-tran 20n 1.26m 0 100n
+tran 20n 1.26m 0 20n
 meas tran tvalid when v(valid)=0.6 rise=1
 meas tran tfall when v(en)=0.6 fall=1
 

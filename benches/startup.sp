@@ -43,13 +43,16 @@ cw_icomp_b icomp_b 0 15f
 
 .control
 set num_threads=1
-save v(vdda_a) v(vdda_b) v(ready_a) v(ready_b) i(vprobe_a) i(vprobe_b)
+save v(vdda_a) v(vdda_b) v(ready_a) v(ready_b) @n.xprobe_a.nsg13_lv_pmos[ids] @n.xprobe_b.nsg13_lv_pmos[ids]
 tran 100n 1.2m uic
 
 * The probe is one vbp unit source. Its final value is taken at the end of the run,
 * 200 us after the ramp ends.
-let iprobe_a = i(vprobe_a)
-let iprobe_b = i(vprobe_b)
+* We read the probe's channel current, not the current in vprobe. The branch current also carries the
+* drain charge current, which trapezoidal integration leaves ringing from point to point (1.7% at ss,
+* -40 C) until the next source breakpoint, and the settling time then caught the ramp's 1 ms corner.
+let iprobe_a = @n.xprobe_a.nsg13_lv_pmos[ids]
+let iprobe_b = @n.xprobe_b.nsg13_lv_pmos[ids]
 meas tran final_a find iprobe_a at=1.19m
 meas tran final_b find iprobe_b at=1.19m
 let error_a = abs(iprobe_a/final_a - 1)
