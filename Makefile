@@ -9,7 +9,7 @@ CONFIG := signoff/lobira.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
 
-.PHONY: all rtl venv layout channel pytest signoff test clean
+.PHONY: all rtl venv layout channel crossings records wake-low drift-samples pytest signoff test clean
 
 all: rtl venv layout
 
@@ -37,6 +37,31 @@ build/layout/%.mag: layout/%.tcl
 # main job: the whole channel with its controller at typical
 channel: all
 	signoff sim $(CONFIG) channel --corner tt
+
+# block benches at the locked corners and the crossings, one table in build/crossings/spec
+CROSSINGS := benches/crossings.toml
+CROSSING_BENCHES := startup loop mirror untrimmed channel powerdown
+CROSSING_SAMPLES ?= 0
+CROSSING_JOBS ?= 2
+
+crossings: all
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j $(CROSSING_JOBS) --samples $(CROSSING_SAMPLES) --out build/crossings
+	cat build/crossings/spec/table.md
+
+# records outside CI: wake-up at VIN 0.1 V at the three corners, drift over the trim samples
+RECORDS := benches/records.toml
+DRIFT_SAMPLES ?= 12
+DRIFT_CORNERS ?= tt,slow,fast
+
+records: wake-low drift-samples
+
+wake-low: all
+	signoff sim $(RECORDS) wake -j 2 --samples 0 --out build/records/wake
+	cat build/records/wake/spec/table.md
+
+drift-samples: all
+	signoff sim $(RECORDS) drift -j 2 --corner $(DRIFT_CORNERS) --samples $(DRIFT_SAMPLES) --out build/records/drift
+	cat build/records/drift/spec/table.md
 
 pytest: all
 	$(PY) -m pytest -q tests

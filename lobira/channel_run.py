@@ -66,6 +66,10 @@ PERIODS = 4
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 
 
+# Gear reruns of stalled decks in this process, printed by each command bench as gear_reruns
+GEAR_RERUNS = {"count": 0}
+
+
 class ChannelRun(NamedTuple):
     period: float
     frequency: float
@@ -116,6 +120,7 @@ def run_channel(folder, name, vdd, vin, code, temp=None, periods=PERIODS, **opti
         # A few mismatch draws stall the trapezoidal solver at the electrode pin for no circuit reason
         # we could find. We rerun that deck once with Gear integration and say so in the bench output.
         print(f"note: {deck.name} stopped with 'timestep too small', rerun with Gear integration")
+        GEAR_RERUNS["count"] += 1
         deck = write_deck(folder, f"{name}_gear", vdd, vin, code, temp=temp, method="gear", **options)
         waveform = simulate(deck, retry=False)
 
@@ -151,10 +156,16 @@ def simulate(deck, retry=True):
     return waveform
 
 
+def gear_reruns():
+    return GEAR_RERUNS["count"]
+
+
 def bench_main(main, label):
     """Run a command bench's main, and exit non-zero with one line on stderr if it fails."""
     try:
-        sys.exit(main())
+        status = main()
+        print(f"gear_reruns = {gear_reruns()}")
+        sys.exit(status)
     except (RuntimeError, ValueError, OSError) as failure:
         print(f"{label}: {failure}", file=sys.stderr)
         sys.exit(1)

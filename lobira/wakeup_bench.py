@@ -1,8 +1,9 @@
 """FOUT's first periods after EN rises with a cold reference, for the wake-up rows."""
 
+import os
 from pathlib import Path
 
-from lobira.channel_run import bench_main, environment_path, run_channel
+from lobira.channel_run import STOP_TIME, bench_main, environment_path, run_channel
 from lobira.trim_bench import VIN, trim_channel
 
 EN_RISE = 1.005e-6
@@ -28,13 +29,24 @@ def wake_figures(crossings, enable=EN_RISE, settled_periods=SETTLED_PERIODS):
     }
 
 
+def wake_vin():
+    """VIN of the wake-up run: the row's 0.3 V, or a corner parameter vin for the records at other inputs."""
+    value = float(os.environ.get("SIGNOFF_VIN", VIN))
+    if not 0 < value <= 0.5:
+        raise ValueError(f"wake-up VIN must lie in (0, 0.5] V, got {value!r}")
+    return value
+
+
 def main():
     folder = Path(environment_path("SIGNOFF_DIR"))
     vdd = float(environment_path("SIGNOFF_VDD"))
     temp = float(environment_path("SIGNOFF_TEMP"))
+    vin = wake_vin()
 
+    # FOUT scales with VIN, so the run is stretched to hold the same number of periods
     result, _ = trim_channel(folder, 1.2, temp=27.0)
-    run = run_channel(folder, "wakeup", vdd, VIN, result.code, temp=temp)
+    run = run_channel(folder, "wakeup", vdd, vin, result.code, temp=temp, stop=STOP_TIME * max(1.0, VIN / vin))
+    print(f"vin = {vin:g}")
     print(f"code = {result.code}")
     for name, value in wake_figures(run.crossings).items():
         print(f"{name} = {value:.4f}")

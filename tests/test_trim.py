@@ -260,9 +260,30 @@ def test_stall_reruns_once_with_gear(signoff_files, tmp_path, monkeypatch):
         return waveform
 
     monkeypatch.setattr(channel_run, "simulate", fake_simulate)
+    before = channel_run.gear_reruns()
     run = run_channel(tmp_path, "code5", 1.2, 0.3, 5)
     assert calls == [("code5.sp", True, False), ("code5_gear.sp", False, True)]
     assert run.deck.name == "code5_gear.sp"
+    assert channel_run.gear_reruns() == before + 1
+
+
+def test_bench_prints_gear_reruns(capsys):
+    with pytest.raises(SystemExit) as stop:
+        channel_run.bench_main(lambda: 0, "bench")
+    assert stop.value.code == 0
+    assert f"gear_reruns = {channel_run.gear_reruns()}" in capsys.readouterr().out
+
+
+def test_wake_vin_from_corner(monkeypatch):
+    from lobira.wakeup_bench import wake_vin
+
+    monkeypatch.delenv("SIGNOFF_VIN", raising=False)
+    assert wake_vin() == 0.3
+    monkeypatch.setenv("SIGNOFF_VIN", "0.1")
+    assert wake_vin() == 0.1
+    monkeypatch.setenv("SIGNOFF_VIN", "0.9")
+    with pytest.raises(ValueError):
+        wake_vin()
 
 
 def test_stall_twice_fails(signoff_files, tmp_path, monkeypatch):
