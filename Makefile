@@ -40,7 +40,7 @@ channel: all
 
 # block benches at the locked corners and the crossings, one table in build/crossings/spec
 CROSSINGS := benches/crossings.toml
-CROSSING_BENCHES := startup loop mirror untrimmed channel powerdown
+CROSSING_BENCHES ?= startup loop mirror untrimmed channel powerdown linearity power
 CROSSING_SAMPLES ?= 0
 CROSSING_JOBS ?= 2
 

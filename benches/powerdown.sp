@@ -28,6 +28,10 @@ xctl vddd 0 clk en ready fout window0 window1
 
 .control
 set num_threads=1
+* 20 ns maximum step
+* With 100 ns steps a step could land on the start of FOUT's falling edge and the run stopped with
+* "timestep too small" at 1.25e-19 s. The stall needs the controller's input bridge on FOUT and did
+* not move with the bridge's thresholds or delays, or with Gear integration.
 tran 20n 1.26m 0 20n
 meas tran tvalid when v(valid)=0.6 rise=1
 meas tran tfall when v(en)=0.6 fall=1
