@@ -4,8 +4,7 @@ vddd vddd 0 {vdd}
 
 vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clk_src clk 1k
-* No pin capacitor on clk. With 10 fF the node's 10 ps time constant rang from step to step under
-* trapezoidal integration, and the power-down bench stalled 10 ns after a CLK falling edge.
+cclk clk 0 10f
 vwin window_src 0 0
 rwin0 window_src window0 1k
 rwin1 window_src window1 1k
