@@ -48,6 +48,22 @@ build/extracted/%.spice: build/layout/%.mag
 	cd build/extracted && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl < /dev/null > $*.log 2>&1
 	$(PYTHON) layout/channel_view.py build/extracted/$*.units.spice $@
 
+# layout pictures for the datasheet, committed as doc/plots/NAME_layout.png
+PYTHON_EXE ?= /opt/eda/bin/python3
+PICTURES := $(patsubst layout/%.tcl,doc/plots/%_layout.png,$(wildcard layout/*.tcl))
+
+pictures: $(PICTURES)
+
+build/pictures/%.gds: build/layout/%.mag
+	mkdir -p build/pictures
+	printf '%s\n' 'crashbackups stop' 'drc off' 'addpath ../layout' 'load $*' 'gds write $*.gds' 'quit -noprompt' \
+	  > build/pictures/$*.tcl
+	cd build/pictures && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl < /dev/null > $*.log 2>&1
+	test -s $@
+
+doc/plots/%_layout.png: build/pictures/%.gds doc/plots/layout_picture.py
+	$(PYTHON_EXE) doc/plots/layout_picture.py $< $@ --cell $* --width 900
+
 # main job: the whole channel with its controller at typical
 channel: all
 	signoff sim $(CONFIG) channel --corner tt

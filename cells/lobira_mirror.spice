@@ -59,6 +59,9 @@ x2f2 units icomp vdda vdda sg13_lv_pmos w=13u l=5u ng=13
 * whole output returns through two stacked switches that open with en.
 xout_sw1 units en out_mid vss sg13_lv_nmos w=0.3u l=0.13u   ; short, least leakage when hot
 xout_sw2 out_mid en iout vss sg13_lv_nmos w=0.3u l=0.13u
+* With en low the off units leave their drains near vdda, and the charge jumped into the ring's bias
+* diode when the switches closed, which gave a FOUT pulse at wake-up. The node is emptied instead.
+xout_empty units enb vss vss sg13_lv_nmos w=0.15u l=0.13u   ; minimum, off with only the units' 0.2 V across it
 
 * trim bit 0, 1 unit
 * Units of an off bit have their gates at vdda and their drains parked at vdda behind an

@@ -131,6 +131,7 @@ set devices {
     {logic_n stage1_gate enb vss}
     {out_n units en out_mid}
     {out_n out_mid en iout}
+    {logic_n units enb vss}
 }
 for {set k 0} {$k < 5} {incr k} {
     lappend devices [list logic_n trimb$k trim$k trimb${k}_mid]

@@ -15,7 +15,8 @@ DECK = """\
 .include {netlist}
 .include {channel}
 {extra}
-vvdda vdda 0 {vdd:g}
+vvdda vdda_pad 0 {vdd:g}
+rvdda vdda_pad vdda 1
 
 * electrode
 vemf emf 0 {vin:g}
