@@ -5,10 +5,7 @@
 .param code=16
 
 * supplies
-* The rail carries several pF of gate and wiring capacitance and under a nA when idle, so an
-* ideal source on it stalls the solver on its own branch current. 1 Ohm stands for the pad and grid.
-vdd vdda_pad 0 {vdd}
-rvdd vdda_pad vdda 1
+vdd vdda 0 {vdd}
 vbench bench 0 {vdd}
 
 * vbp stand-in for the reference

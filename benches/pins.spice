@@ -1,11 +1,7 @@
 * Lobira bench pins: supply, electrode and trim code
 * Needs the parameters vin_emf and code.
 
-* supply pin
-* The rail is fed through 1 Ohm, because an ideal source on the extracted rail's picofarads left its
-* sub-nanoampere idle current ringing from point to point and the solver stalled on it.
-vdda vdda_pad 0 {vdd}
-rvdda vdda_pad vdda 1
+vdda vdda 0 {vdd}
 
 * electrode, with pad and ESD load at the pin
 vemf emf 0 {vin_emf}

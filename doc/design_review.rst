@@ -88,12 +88,14 @@ or test that now covers it. Where that bench does not exist yet, the row says so
        see.
      - medium
      - Nominal drift at most 8.5%, and a drift run over the trim samples.
-     - Row drift. The drift-over-samples make target is not built yet.
+     - Row drift, and ``make drift-samples``, which trims each of the 12 samples of each corner and runs its drift
+       (recorded in ``doc/datasheet.rst``).
    * - 12
      - The loop's worst phase margin is cold with the bcs capacitor, a case that no judged corner holds.
      - medium
      - Size the OTA output capacitor for that case.
-     - Loop bench at -40 C with cap bcs, run as a crossing outside CI (not run yet). Row loop_phase_margin.
+     - Loop bench at ff, -40 C, 1.14 V with cap bcs, the crossing with the least margin, in ``make crossings``
+       (62.8 degrees at VIN 0.1 V on the extracted converter, run of 2026-12-23). Row loop_phase_margin.
    * - 13
      - The wake-up budget left out the first FOUT edge and put the blocks in series (102 us).
      - medium
@@ -125,3 +127,52 @@ A second reading of the plan found the following case.
      - Startup bench, supply ramp with EN high, prints ``ready_vdd`` (0.47 V at tt and 0.86 V at slow in the
        clean-clone sign-off run of 2026-12-23), which shows why ready alone cannot stand in for a supply monitor. The channel and power-down
        benches raise EN with the supply already up.
+
+Review of the first cut
+-----------------------
+
+The first cut's benches were run again at four crossings outside the locked corners (ff at -40 C and 1.14 V with
+wcs passives, ss at 105 C and 1.26 V with bcs passives, ff at 105 C and 1.14 V with wcs passives, and ss at -40 C
+and 1.14 V with bcs passives), with its netlists and benches unchanged. INL, the monotonic row, the loop's phase
+margin and the trim spans held there. These cases did not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - The channel bench stops with "timestep too small" at 415 us (ff, -40 C, 1.14 V) and 328 us (ss, -40 C,
+       1.14 V, bcs), so VALID never rises, and the power-down bench stops at 32 us (ss, 105 C, 1.26 V).
+     - high
+     - The channel stops came at FOUT's falling edge on the XSPICE bridges' inputs, and the two controller
+       benches now limit the step to 20 ns. The power-down stop was the ideal supply on a rail of a few pF with
+       a sub-nanoampere current, and every channel bench now feeds VDDA through 1 Ohm.
+     - ``make crossings`` runs the channel and power-down benches at all eight corners. Rows main_corners,
+       valid_after_settle and the power-down rows in CI.
+   * - R3-2
+     - startup.settle_us reads 41, 138 and 1000 us at three crossings against 20 us, while the reference alone
+       settles by about 10 us.
+     - medium
+     - The figure timed the trapezoidal ringing of the probe's source current, which the ramp's 1 ms breakpoint
+       reset. The bench now reads the probe's channel current.
+     - Row reference_startup, and the startup bench in ``make crossings``.
+   * - R3-3
+     - The converter's smallest Vds margin is 27 mV at ff, 105 C, 1.14 V and VIN 0.1 V, and 65 mV at ss, -40 C,
+       1.14 V with bcs passives and VIN 0.5 V.
+     - medium
+     - A weak-inversion tail from its own diode, a 2u/2u pair and a standing current through the transconductor.
+       The worst margin is now 83.8 mV (ff, 105 C, 1.14 V, VIN 0.1 V), short of the 100 mV aim and listed in
+       ``signoff/pending``.
+     - ``min_margin_mv`` of the loop bench at every corner and crossing in ``make crossings``.
+   * - R3-4
+     - FOUT falls by 0.008% from VIN 0.9 V to VIN at the supply at the slow corner, on the converter's current
+       ceiling.
+     - low
+     - The new converter's ceiling no longer sags (the largest fall of the twin current in a 5 mV DC sweep is
+       0.2 ppm, from the input pair's leakage as VIN passes the supply).
+     - Row monotonic in CI, and the linearity bench in ``make crossings``.

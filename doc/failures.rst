@@ -178,9 +178,11 @@ Layout drawn over the previous run
 
 Solver stall on the extracted mirror's supply
    With the extracted mirror the mirror bench stopped with "timestep too small" on the supply branch while EN
-   was still low. The rail carries several pF of gate and wiring capacitance and under 1 nA, and the ideal
-   source's current jittered by about 0.3 nA against a tolerance near 1e-13 A. Gear integration or a larger
-   abstol each still stalled one case. The mirror benches now feed VDDA through 1 Ohm, as a supply pin would.
+   was still low. Gear integration or a larger abstol each still stalled one case. Feeding VDDA through 1 Ohm
+   let the mirror benches run, but the same 1 Ohm in the channel benches made the free-running linearity and
+   power benches stop on the rail node instead, because 1 Ohm against a few pF is a picosecond pole that
+   trapezoidal integration leaves ringing at 20 to 50 ns steps. The supply is ideal again everywhere. The
+   floating node behind this stall is described under "FOUT pulse at wake-up with the extracted mirror".
 
 Extracted mirror three times slower
    Magic writes one device for every drawn unit, 325 in the mirror against 66 in the schematic, and one
@@ -189,3 +191,74 @@ Extracted mirror three times slower
    and junction areas added, which is the schematic's own form. The channel transient with the extracted
    converter and mirror then takes 25 s. Magic's own merge was not used, because it writes a multiplier M
    on the first unit's junction areas, which the kit's device multiplies again.
+
+Timestep too small at FOUT's falling edge
+   The channel and power-down benches stopped with "timestep too small" (a step of 1.25e-19 s, cause
+   unrecorded) at 415 us at ff, -40 C, 1.14 V and at 328 us at ss, -40 C, 1.14 V with bcs passives. Every such
+   stop came at the start of a FOUT falling edge after a step of 60 to 100 ns. With FOUT taken off the inputs
+   of the XSPICE bridges (the controller's and the power-down sequencer's) the same runs cleared with an
+   identical trajectory up to that point, and either bridge alone was enough to stall. Other bridge
+   thresholds and delays, Gear integration, xmu, itl4 and small wire loads on the output stage only moved
+   the stop. ngspice evaluates its mixed-signal models after every Newton attempt, so a bridge can react to
+   a trial step that spans the whole edge, which we take to be the mechanism without having proved it. The
+   two benches now limit the step to 20 ns, which cleared every corner and crossing, at about 4 CPU-minutes
+   a run.
+
+Start-up figure that timed the ramp's corner
+   startup.settle_us read 41, 138 and 1000 us at three crossings against 20 us. The probe current was read
+   as the current of the 0 V source in its drain, which also carries the drain's charging current, and
+   trapezoidal integration left that ringing by 1.7% from point to point until the ramp source's 1 ms
+   breakpoint reset it. The operating point gives 208.64 nA at ss, -40 C, 1.14 V with bcs passives. The bench
+   now reads the probe's channel current, which settles within 1% by 5.4 us.
+
+Supply-branch stall in the power-down idle window
+   The power-down bench stopped with "trouble with node vdda#branch" 10 ns after a CLK edge in the idle
+   window at ss, -40 C, 1.14 V with bcs passives, where the supply current is 0.28 nA. With EN low the
+   mirror's output node floated between off units and open switches, held only by leakage. Once that node
+   was emptied (next entry) the bench ran clean at tt, slow, fast and that crossing with an ideal supply.
+
+FOUT pulse at wake-up with the extracted mirror".
+
+Extracted mirror three times slower
+   Magic writes one device for every drawn unit, 325 in the mirror against 66 in the schematic, and one
+   channel transient took 52.5 s instead of 19 s. Extraction for the channel (``make extracted``) folds the
+   units that share all four nets, length and finger width into one multi-finger device with their widths
+   and junction areas added, which is the schematic's own form. The channel transient with the extracted
+   converter and mirror then takes 25 s. Magic's own merge was not used, because it writes a multiplier M
+   on the first unit's junction areas, which the kit's device multiplies again.
+
+Timestep too small at FOUT's falling edge
+   The channel and power-down benches stopped with "timestep too small" (a step of 1.25e-19 s, cause
+   unrecorded) at 415 us at ff, -40 C, 1.14 V and at 328 us at ss, -40 C, 1.14 V with bcs passives. Every such
+   stop came at the start of a FOUT falling edge after a step of 60 to 100 ns. With FOUT taken off the inputs
+   of the XSPICE bridges (the controller's and the power-down sequencer's) the same runs cleared with an
+   identical trajectory up to that point, and either bridge alone was enough to stall. Other bridge
+   thresholds and delays, Gear integration, xmu, itl4 and small wire loads on the output stage only moved
+   the stop. ngspice evaluates its mixed-signal models after every Newton attempt, so a bridge can react to
+   a trial step that spans the whole edge, which we take to be the mechanism without having proved it. The
+   two benches now limit the step to 20 ns, which cleared every corner and crossing, at about 4 CPU-minutes
+   a run.
+
+Start-up figure that timed the ramp's corner
+   startup.settle_us read 41, 138 and 1000 us at three crossings against 20 us. The probe current was read
+   as the current of the 0 V source in its drain, which also carries the drain's charging current, and
+   trapezoidal integration left that ringing by 1.7% from point to point until the ramp source's 1 ms
+   breakpoint reset it. The operating point gives 208.64 nA at ss, -40 C, 1.14 V with bcs passives. The bench
+   now reads the probe's channel current, which settles within 1% by 5.4 us.
+
+Supply-branch stall in the power-down idle window
+   The power-down bench stopped with "trouble with node vdda#branch" 10 ns after a CLK edge in the idle
+   window at ss, -40 C, 1.14 V with bcs passives, where the supply current is 0.28 nA. The ideal source on a
+   rail of several pF left its branch current ringing, as in the mirror bench, and the channel benches now
+   feed VDDA through 1 Ohm as well (benches/pins.spice and the trim runs), after which the power-down bench
+   ran clean at tt, slow, fast and that crossing.
+
+FOUT pulse at wake-up with the extracted mirror
+   With the drawn mirror in the channel, FOUT gave a 0.43 us pulse 0.23 us after EN rose, before the ring
+   current had built up, so the wake-up bench counted it as the first edge and the second period came out
+   3.5% short at tt (6.6% at VIN 0.1 V). With EN low the off stage-2 units leave their common drain node
+   floating near VDDA, and the extracted junctions on that node (about 13 um2 of area and 0.11 mm of
+   perimeter) dumped their charge into the ring's bias diode when the output switches closed, lifting it to
+   0.45 V. The schematic's small junction estimate had hidden it. A minimum NMOS now empties the node with
+   EN low, and the first edge comes 15.8 us after EN at tt with no pulse. The power-down current at the fast
+   corner rose from 53 to 63 nA, because the off units now leak into the emptied node.

@@ -15,8 +15,7 @@ DECK = """\
 .include {netlist}
 .include {channel}
 {extra}
-vvdda vdda_pad 0 {vdd:g}
-rvdda vdda_pad vdda 1
+vvdda vdda 0 {vdd:g}
 
 * electrode
 vemf emf 0 {vin:g}
