@@ -6,6 +6,8 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 VVP := build/rtl/lobira_controller.vvp
 CONFIG := signoff/lobira.toml
+# every configuration in signoff/, the drawn blocks first and the whole channel last
+CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CONFIG)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
 EXTRACTED := $(patsubst build/layout/%.mag,build/extracted/%.spice,$(LAYOUTS))
@@ -97,7 +99,7 @@ pytest: all
 	$(PY) -m pytest -q tests
 
 signoff: all
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff
 
