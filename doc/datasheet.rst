@@ -15,7 +15,8 @@ controller waits 128 CLK cycles for every block to settle. It then stops the rin
 it on the CLK edge that opens the gate window, counts FOUT's rising edges for the window and raises VALID with
 COUNT. The restart on a CLK edge makes COUNT depend on the ring current alone, not on the phase of FOUT to CLK.
 
-Every figure on this page is from the schematic with estimated wire loads. No block has been drawn yet.
+Every figure on this page simulates the drawn and extracted converter and trim mirror, with the reference and the
+oscillator as schematics with estimated wire loads.
 
 Pins
 ----
@@ -85,9 +86,9 @@ best code of the whole range.
 Characteristics
 ---------------
 
-The figures below are from the schematic with estimated wire loads, from the ``signoff run`` that ``.ci/run``
-made in a clean clone on 2026-12-23. The worst value over the tt, slow and fast corners is given, and the trim and
-sigma rows come from the kit's mismatch models with fixed seeds.
+The figures below are from the ``signoff run`` that a clean-clone ``.ci/run`` of commit cbd0fed made on
+2026-12-23, with the extracted converter and mirror. The worst value over the tt, slow and fast corners is given,
+and the trim and sigma rows come from the kit's mismatch models with fixed seeds.
 
 .. list-table::
    :header-rows: 1
@@ -98,59 +99,59 @@ sigma rows come from the kit's mismatch models with fixed seeds.
      - Limit
    * - FOUT, untrimmed
      - VIN 0.3 V, code 16, tt
-     - 51.24 kHz
+     - 51.14 kHz
      - 47.5 to 52.5 kHz
    * - FOUT spread before trim
      - VIN 0.3 V, code 16, tt, 30 samples
-     - 2.57% sigma/mean
+     - 3.36% sigma/mean
      - at most 6%
    * - FOUT error after trim
      - VIN 0.3 V, 27 C, 1.2 V, 12 samples at each corner
-     - -1.31 to +1.35%
+     - -1.18 to +1.44%
      - within 2%
    * - Trim codes chosen
      - same runs
-     - 13 to 17 (tt), 23 to 27 (slow), 5 to 8 (fast)
+     - 11 to 18 (tt), 21 to 29 (slow), 4 to 9 (fast)
      -
    * - Trimmed drift
      - -40 to 105 C, 1.14 to 1.26 V
-     - 5.41% (slow)
+     - 5.43% (slow)
      - at most 12%
    * - INL
      - VIN 0.1 to 0.5 V, code 16
-     - 0.85% of span (fast)
+     - 0.66% of span (fast)
      - at most 1.5%
    * - FOUT ceiling
      - VIN up to the supply
-     - 124.2 kHz (fast)
+     - 115.4 kHz (fast)
      - at most 250 kHz
    * - Wake-up
      - end of the second FOUT period after EN, VIN 0.3 V
-     - 54.5 us (fast)
+     - 58.1 us (slow)
      - at most 100 us
    * - Active power
      - VIN 0.5 V, tt
-     - 7.57 uW
+     - 8.14 uW
      - at most 10 uW
    * - Power-down current
      - EN low, fast, 1.26 V, 105 C
-     - 39.2 nA
+     - 62.7 nA
      - at most 100 nA
    * - Power-down current
      - EN low, tt and slow
-     - 1.30 nA
+     - 2.05 nA
      - at most 5 nA
    * - Converter loop phase margin
      - VIN 0.1, 0.3 and 0.5 V
-     - 70.1 deg (fast)
+     - 63.5 deg (fast, VIN 0.1 V)
      - at least 60 deg
    * - Reference settling
      - EN step and supply ramp
-     - 7.24 us (slow)
+     - 7.26 us (slow)
      - at most 20 us
    * - Trim span
      - code 16 to 0, and 16 to 31
-     - -38.0%, +35.7%
+     - -38.09%, +35.70%
      - at least 35% each way
 
 How the blocks were sized
@@ -158,12 +159,18 @@ How the blocks were sized
 
 The converter forces VIN across 300 kOhm with a PMOS-input OTA that drives an NMOS transconductor into a PMOS
 diode, mirrored 1:4 onto the pass device and 1:4 onto the twin. The OTA cannot drive the pass gate itself,
-because its output stays below the pair's common source. A 100 kOhm rppd in the transconductor's source halves
-the loop gain for stability, and four NMOS fed from one vbp unit cap the current near 1 uA, so FOUT stays under
-a quarter of CLK for any VIN up to the supply. A 5 pF cap_cmim at the OTA output sets the dominant pole.
+because its output stays below the pair's common source. The OTA's tail runs in weak inversion from its own 8u/2u
+diode, fed by a copy of the limit diode, because a vbp unit needs about 40 mV more Vds and VIN 0.5 V at 1.14 V
+leaves the tail little room. A standing current of about 40 nA through the transconductor keeps the OTA output
+clear of its load's saturation at VIN 0.1 V when fast and hot. A 100 kOhm rppd in the transconductor's source
+halves the loop gain for stability, and four NMOS fed from one vbp unit cap the current near 1 uA, so FOUT stays
+under a quarter of CLK for any VIN up to the supply. The loop's dominant pole is a 5 pF cap_cmim at the OTA
+output, drawn as four 29 um squares because the kit's Magic generator stops at 30 um a side.
 
 The mirror's stage 1 is a cascoded 24:5 NMOS mirror of 1u/12u units. Stage 2 is 176 PMOS diode units against 26
-fixed units plus binary bits of 1 to 16 units, all 1u/5u. Units that share all four nets are drawn in the
+fixed units plus binary bits of 1 to 16 units, all 1u/5u. With EN low a minimum NMOS empties the units' common
+drain node, because the charge that the off units leave there would otherwise jump into the ring's bias diode
+when the output switches close, and give a FOUT pulse at wake-up. Units that share all four nets are drawn in the
 netlist as one device with one finger for each unit. The kit's mismatch scales with the total gate area and each
 finger keeps the unit's width, so the spread and the ratio are those of the units, and the channel simulates
 several times faster than with one instance a unit.
@@ -178,16 +185,194 @@ The ring's stages are parked with EN low or run low. With EN low every stage is 
 sits across the supply, which keeps the gate leakage at tt near 1 nA. When run rises the stage that feeds the
 output stage is released first.
 
+Layout
+------
+
+The V-to-I converter and the trim mirror are drawn in Magic, one script each under ``layout/``, from the kit's
+device generators wired with straight metal. The reference and the oscillator are still schematics with
+estimated wire loads. Every row of the channel simulates the extracted converter and mirror (Magic's extraction
+with every capacitance), in which the parallel units of each group are folded into one multi-finger device with
+their widths and junction areas added, because one device a unit made the channel transient three times slower.
+Each block also has a sign-off configuration of its own with zero DRC errors, an LVS match and one row on the
+block alone. The figures below are from the clean-clone ``.ci/run`` of 2026-12-23 (``signoff run`` of
+``signoff/lobira_converter.toml`` and ``signoff/lobira_mirror.toml``, extracted, tt, slow and fast).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Matching
+     - Own row
+   * - Converter
+     - 21009 um2
+     - Input pair common-centroid (ABBA). Diode, pass and twin units in one row as T P T P D P T P T. The 300 kOhm
+       rppd is 12 straight segments of 96.5 um and the 100 kOhm one 4 of 96.25 um, each with a shorted dummy strip
+       at both ends. The four capacitor squares form a 2 x 2 array.
+     - Twin current INL over VIN 0.1 to 0.5 V, 0.25 to 0.31% of span (at most 0.5%)
+   * - Mirror
+     - 45790 um2
+     - Stage 1 is one row of 24 diode and 5 output units, interleaved, with a dummy at each end. Stage 2 is a
+       5 x 47 array, point-symmetric about bit 0 at its centre. The diode, the fixed units and bits 1 to 4 are
+       spread over one half by weighted round robin and mirrored into the other, with a dummy at each row end.
+     - Output against input current at code 16, 0.0499 to 0.0532 (0.045 to 0.055)
+
+.. image:: plots/lobira_converter_layout.png
+   :width: 100%
+
+.. image:: plots/lobira_mirror_layout.png
+   :width: 100%
+
+The pictures are made by ``make pictures`` (``doc/plots/layout_picture.py``, KLayout) from the GDS that Magic
+writes of each layout. The mirror's long stage-1 row (31 units of L = 12 um) sets most of its area, and a
+folded stage 1 is the obvious next step.
+
+Crossings
+---------
+
+Each block's short bench was run once outside CI at the crossings of the specification's ranges, on the extracted
+converter and mirror, by ``make crossings`` (``benches/crossings.toml``). The loop and start-up columns are from
+the run of 2026-12-23 that started at 05:13 UTC, and every other figure from the rerun of the supply-dependent
+benches at 06:15 UTC, after the channel benches went back to an ideal supply. The locked corners are in the
+Characteristics table. The loop crossing is ff at -40 C with cap bcs, which gave the least phase margin of the
+three processes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, -40 C, 1.14 V, wcs
+     - ss, 105 C, 1.26 V, bcs
+     - ff, 105 C, 1.14 V, wcs
+     - ss, -40 C, 1.14 V, bcs
+     - ff, -40 C, 1.14 V, cap bcs
+   * - Reference settling (us)
+     - 6.90
+     - 4.39
+     - 4.89
+     - 5.39
+     - 5.99
+   * - Loop phase margin, worst of VIN 0.1, 0.3, 0.5 V (deg)
+     - 67.0
+     - 66.7
+     - 67.9
+     - 68.1
+     - 62.8
+   * - Converter headroom, worst (mV)
+     - 141.6
+     - 109.6
+     - 83.8
+     - 87.1
+     - 141.6
+   * - Trim span low and high (%)
+     - 38.09, 35.71
+     - 38.08, 35.70
+     - 38.12, 36.03
+     - 38.09, 35.70
+     - 38.09, 35.71
+   * - FOUT at code 16 (kHz)
+     - 44.89
+     - 59.73
+     - 45.44
+     - 54.79
+     - 52.61
+   * - COUNT error (LSB)
+     - 0.05
+     - 0.86
+     - 0.42
+     - 0.89
+     - 0.13
+   * - Supply current with EN low (nA)
+     - 1.98
+     - 10.59
+     - 58.35
+     - 0.34
+     - 1.98
+   * - INL (% of span)
+     - 0.25
+     - no figure
+     - 0.85
+     - 0.41
+     - 0.33
+   * - FOUT reversals up to VIN at the supply
+     - 0
+     - no figure
+     - 0
+     - 1
+     - 0
+   * - Highest FOUT (kHz)
+     - 75.2
+     - no figure
+     - 79.2
+     - 92.7
+     - 88.2
+   * - Active power at VIN 0.5 V (uW)
+     - 6.75
+     - 10.02
+     - 7.77
+     - 7.64
+     - 6.76
+
+Two cases are open and listed in ``signoff/pending``. The linearity bench stops with "timestep too small" at the
+electrode pin (VIN 0.25 and 0.35 V) at ss, 105 C, 1.26 V with bcs passives, so that crossing has no INL, reversal
+or ceiling figure. At ss, -40 C, 1.14 V with bcs passives FOUT falls by 0.01% from VIN 0.9 V (92.656 kHz) to VIN
+at the supply (92.647 kHz), on the converter's current ceiling, above the input range. The active power of
+10.02 uW at ss, 105 C and 1.26 V is above 10 uW, a limit that the specification sets at the typical corner alone.
+The controller benches and the power-down bench ran clean at every crossing.
+
+Records
+-------
+
+These runs are too long for CI and are kept as make targets. Both simulate the extracted converter and mirror.
+
+Trimmed drift over the mismatch samples (``make drift-samples``, 2026-12-23, the same 12 fixed-seed samples at
+each corner as the trimmed_error row): each sample is trimmed at 27 C and 1.2 V and then run at -40, 27 and 105 C
+by 1.14, 1.2 and 1.26 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - Worst drift of the 12 samples
+     - Best
+     - Limit
+   * - tt
+     - 11 to 18
+     - 5.44%
+     - 1.19%
+     - at most 12% (8% stretch)
+   * - slow
+     - 21 to 29
+     - 7.22%
+     - 3.19%
+     - at most 12% (8% stretch)
+   * - fast
+     - 4 to 9
+     - 4.44%
+     - 2.12%
+     - at most 12% (8% stretch)
+
+The worst point is at -40 C and 1.14 V for every tt and slow sample. The spread about the nominal drift (5.43% at
+slow) is about 1.1% sigma, close to the plan's 3.3% at 3 sigma. The channel runner's Gear rerun fired in 8 of the
+576 transients (a stall at the electrode pin, each rerun once).
+
+Wake-up at VIN 0.1 V (``make wake-low``), where the ring runs slowest:
+
+WAKE_LOW_TABLE
+
 Known limitations
 -----------------
 
-- FOUT can fall by a few parts in 10^5 when VIN rises above about 0.9 V at the slow corner, because the
-  converter then sits on its current ceiling and the ceiling sags slightly (row monotonic, pending). Inside the
-  input range FOUT rises with VIN at every corner.
+- FOUT can fall by about 1 part in 10^4 when VIN rises from 0.9 V to the supply at ss, -40 C, 1.14 V with bcs
+  passives, a crossing, because the converter then sits on its current ceiling. Inside the input range FOUT rises
+  with VIN at every corner and crossing that ran.
 - The trim span above code 16 is 35.7% at tt and slow, close to the 35% row, because 15 of 42 units is 35.7%
   by construction.
-- A few mismatch draws stall ngspice's trapezoidal solver at the electrode pin. The trim, drift and wake-up
-  benches rerun such a deck once with Gear integration and say so in their output.
-- Nothing is drawn yet. Every figure is from the schematic, and the Verilog-A model, the controller's flow and
-  the planted faults are not built.
+- A few mismatch draws still stall ngspice's trapezoidal solver at the electrode pin. The trim, drift and wake-up
+  benches rerun such a deck once with Gear integration and print how often they did (``gear_reruns``). The
+  linearity bench stalls there at one crossing (see Crossings).
+- The converter's smallest Vds margin is 83.8 mV at ff, 105 C, 1.14 V and VIN 0.1 V, under the 100 mV aimed for.
+- Only the converter and the mirror are drawn. The reference and the oscillator are schematics with estimated wire
+  loads, and the Verilog-A model, the controller's flow and the logic fault are not built.
 - EN must be held low until both supplies are within range (see Operating conditions).

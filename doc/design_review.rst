@@ -152,15 +152,18 @@ margin and the trim spans held there. These cases did not.
      - The channel stops came at FOUT's falling edge on the XSPICE bridges' inputs, and the two controller
        benches now limit the step to 20 ns. The power-down stop was the ideal supply on a rail of a few pF with
        a sub-nanoampere current, and every channel bench now feeds VDDA through 1 Ohm.
-     - ``make crossings`` runs the channel and power-down benches at all eight corners. Rows main_corners,
-       valid_after_settle and the power-down rows in CI.
+     - ``make crossings`` runs the channel and power-down benches at all eight corners, and both ran clean in
+       the runs of 2026-12-23. Rows main_corners, valid_after_settle and the power-down rows in CI. The
+       free-running linearity bench still stops at the electrode pin at ss, 105 C, 1.26 V with bcs passives,
+       which stands in ``signoff/pending``.
    * - R3-2
      - startup.settle_us reads 41, 138 and 1000 us at three crossings against 20 us, while the reference alone
        settles by about 10 us.
      - medium
      - The figure timed the trapezoidal ringing of the probe's source current, which the ramp's 1 ms breakpoint
        reset. The bench now reads the probe's channel current.
-     - Row reference_startup, and the startup bench in ``make crossings``.
+     - Row reference_startup (7.26 us worst, at slow, in the clean-clone run), and the startup bench in
+       ``make crossings`` (6.90 us worst over the crossings).
    * - R3-3
      - The converter's smallest Vds margin is 27 mV at ff, 105 C, 1.14 V and VIN 0.1 V, and 65 mV at ss, -40 C,
        1.14 V with bcs passives and VIN 0.5 V.
@@ -175,4 +178,6 @@ margin and the trim spans held there. These cases did not.
      - low
      - The new converter's ceiling no longer sags (the largest fall of the twin current in a 5 mV DC sweep is
        0.2 ppm, from the input pair's leakage as VIN passes the supply).
-     - Row monotonic in CI, and the linearity bench in ``make crossings``.
+     - Row monotonic in CI, met at tt, slow and fast in the clean-clone run of commit cbd0fed. At the crossing
+       ss, -40 C, 1.14 V with bcs passives FOUT still falls by 0.01% from VIN 0.9 V to the supply in
+       ``make crossings``, which stands in ``signoff/pending``.

@@ -262,3 +262,15 @@ FOUT pulse at wake-up with the extracted mirror
    0.45 V. The schematic's small junction estimate had hidden it. A minimum NMOS now empties the node with
    EN low, and the first edge comes 15.8 us after EN at tt with no pulse. The power-down current at the fast
    corner rose from 53 to 63 nA, because the off units now leak into the emptied node.
+
+Linearity bench stall at the electrode pin, hot with bcs passives
+   In ``make crossings`` the linearity bench stopped with "timestep too small" and "trouble with node vin" at
+   VIN 0.25 and 0.35 V at ss, 105 C, 1.26 V with bcs passives, at 92 and 148 us into those points, on the
+   converter as redrawn here (the first cut ran there). The node carries picoamperes through 10 MOhm and the
+   pair's gate, and the cause has not been found. The case stands in ``signoff/pending``.
+
+FOUT reversal on the current ceiling at a crossing
+   With the redrawn converter the monotonic row is met at tt, slow and fast, but at ss, -40 C, 1.14 V with bcs
+   passives FOUT still falls by 0.01% from VIN 0.9 V to VIN at the supply. The twin current is flat there to
+   0.2 ppm in a converter DC sweep at the slow corner, so the fall comes from the mirror and ring at the
+   ceiling current. Not yet mended, and listed in ``signoff/pending``.
