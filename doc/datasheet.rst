@@ -359,7 +359,35 @@ slow) is about 1.1% sigma, close to the plan's 3.3% at 3 sigma. The channel runn
 
 Wake-up at VIN 0.1 V (``make wake-low``), where the ring runs slowest:
 
-WAKE_LOW_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - First edge after EN
+     - Second period against settled
+     - End of the second period
+     - Settled FOUT
+   * - tt
+     - 15
+     - 18.4 us
+     - -0.055%
+     - 66.0 us
+     - 39.38 kHz
+   * - slow
+     - 25
+     - 21.5 us
+     - -0.011%
+     - 74.8 us
+     - 34.41 kHz
+   * - fast
+     - 7
+     - 18.4 us
+     - -0.013%
+     - 64.0 us
+     - 41.33 kHz
+
+The run of 2026-12-23 meets the wake-up rows' 1% and 100 us at VIN 0.1 V too, at every corner.
 
 Known limitations
 -----------------
