@@ -274,3 +274,10 @@ FOUT reversal on the current ceiling at a crossing
    passives FOUT still falls by 0.01% from VIN 0.9 V to VIN at the supply. The twin current is flat there to
    0.2 ppm in a converter DC sweep at the slow corner, so the fall comes from the mirror and ring at the
    ceiling current. Not yet mended, and listed in ``signoff/pending``.
+
+Figures that moved between two identical runs
+   Two clean-clone CI runs of the same circuits gave figures that differed in the third or fourth digit (for
+   example reference_startup 7.257 and 7.233 us at slow, wake_settle 0.069 and -0.091% at tt). Magic wrote the
+   extracted capacitors in a different order each time, and the changed matrix order moved the solver's time
+   points. The channel view now sorts the folded devices, the other instances and the capacitors by their nets,
+   and two builds give the same netlist byte for byte.

@@ -64,25 +64,46 @@ def fold(text):
         raise ValueError("no complete subcircuit in the extracted netlist")
 
     groups = {}
+    instances = []
+    capacitors = []
     others = []
     for line in lines[start + 1:end]:
         if line[:1] in ("X", "x") and is_transistor(line):
-            name, key, parameters = parse_device(line)
+            _, key, parameters = parse_device(line)
             if key in groups:
                 total = groups[key][1]
                 for parameter in SUMMED:
                     total[parameter] += parameters[parameter]
             else:
-                groups[key] = (name, dict(parameters))
+                groups[key] = (None, dict(parameters))
+        elif line[:1] in ("X", "x"):
+            instances.append(line)
+        elif line[:1] in ("C", "c"):
+            capacitors.append(parse_capacitor(line))
         else:
             others.append(line)
 
+    # Magic writes its capacitors in a different order from run to run, which moved figures in the fourth
+    # digit, so every group is sorted by its nets.
     devices = []
-    for (model, drain, gate, source, body, *_), (name, parameters) in groups.items():
-        settings = " ".join(f"{key}={parameters[key]:.6g}" for key in ("w", "l", "as", "ad", "ps", "pd"))
-        devices.append(f"{name} {drain} {gate} {source} {body} {model} {settings} ng={round(parameters['ng'])}")
+    for index, key in enumerate(sorted(groups, key=lambda key: tuple(str(part) for part in key))):
+        model, drain, gate, source, body, *_ = key
+        parameters = groups[key][1]
+        settings = " ".join(f"{field}={parameters[field]:.6g}" for field in ("w", "l", "as", "ad", "ps", "pd"))
+        devices.append(f"Xunit{index} {drain} {gate} {source} {body} {model} {settings} ng={round(parameters['ng'])}")
+    instances = [f"Xpart{index} " + " ".join(fields)
+                 for index, fields in enumerate(sorted(line.split()[1:] for line in instances))]
+    capacitors = [f"C{index} {first} {second} {value}" for index, (first, second, value) in enumerate(sorted(capacitors))]
 
-    return "\n".join(lines[:start + 1] + devices + others + lines[end:]) + "\n"
+    return "\n".join(lines[:start + 1] + others + devices + instances + capacitors + lines[end:]) + "\n"
+
+
+def parse_capacitor(line):
+    fields = line.split("$")[0].split()
+    if len(fields) != 4:
+        raise ValueError(f"capacitor line without two nets and a value: {line.strip()}")
+    first, second = sorted(fields[1:3])
+    return first, second, fields[3]
 
 
 def main():

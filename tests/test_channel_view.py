@@ -17,21 +17,28 @@ C0 a b 1.5f
 
 
 def devices(text):
-    found = {}
+    found = []
     for line in text.splitlines():
         if line.startswith("X"):
             fields = line.split()
             if fields[5].endswith("mos"):
-                found[fields[0]] = (fields[1:6], dict(field.split("=") for field in fields[6:]))
+                found.append((fields[1:6], dict(field.split("=") for field in fields[6:])))
     return found
 
 
+def device(text, drain, length, width):
+    matches = [(nets, parameters) for nets, parameters in devices(text)
+               if nets[0] == drain and float(parameters["l"]) == pytest.approx(length)
+               and float(parameters["w"]) == pytest.approx(width)]
+    assert len(matches) == 1
+    return matches[0]
+
+
 def test_parallel_units_fold_with_summed_areas():
-    folded = devices(fold(NETLIST))
-    assert set(folded) == {"X0", "X2", "X4"}
-    nets, parameters = folded["X0"]
+    text = fold(NETLIST)
+    assert len(devices(text)) == 3
+    nets, parameters = device(text, "a", 5e-6, 4e-6)
     assert nets == ["a", "g", "vdda", "vdda", "sg13_lv_pmos"]
-    assert float(parameters["w"]) == pytest.approx(4e-6)
     assert parameters["ng"] == "4"
     # X1 has drain and source the other way round, so its source area belongs to net a
     assert float(parameters["ad"]) == pytest.approx((1 + 7 + 1) * 1e-12)
@@ -40,18 +47,16 @@ def test_parallel_units_fold_with_summed_areas():
 
 
 def test_other_finger_width_kept_apart():
-    nets, parameters = devices(fold(NETLIST))["X4"]
-    assert float(parameters["w"]) == pytest.approx(3e-6)
+    nets, parameters = device(fold(NETLIST), "a", 5e-6, 3e-6)
     assert parameters["ng"] == "1"
 
 
 def test_other_length_and_capacitors_kept():
     text = fold(NETLIST)
-    nets, parameters = devices(text)["X2"]
-    assert float(parameters["l"]) == pytest.approx(4e-6)
+    nets, parameters = device(text, "b", 4e-6, 1e-6)
     assert parameters["ng"] == "1"
     assert "C0 a b 1.5f" in text
-    assert "X5 a vss cap_cmim l=29u w=29u" in text
+    assert "Xpart0 a vss cap_cmim l=29u w=29u" in text
     assert text.splitlines()[1] == ".subckt cell vdda vss a b"
 
 
@@ -64,3 +69,16 @@ def test_other_length_and_capacitors_kept():
 def test_garbled_netlist_fails(broken):
     with pytest.raises(ValueError):
         fold(broken)
+
+
+def test_order_of_magic_lines_does_not_matter():
+    body = NETLIST.splitlines()[2:-1] + ["C1 b vss 2f"]
+    shuffled = NETLIST.splitlines()[:2] + list(reversed(body)) + [".ends"]
+    ordered = NETLIST.splitlines()[:2] + body + [".ends"]
+    assert fold("\n".join(shuffled) + "\n") == fold("\n".join(ordered) + "\n")
+
+
+def test_capacitors_sorted_and_renumbered():
+    text = fold(NETLIST.replace("C0 a b 1.5f", "C7 vss b 2f $ **FLOATING\nC3 b a 1.5f"))
+    capacitors = [line for line in text.splitlines() if line.startswith("C")]
+    assert capacitors == ["C0 a b 1.5f", "C1 b vss 2f"]
