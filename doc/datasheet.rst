@@ -324,6 +324,8 @@ Records
 -------
 
 These runs are too long for CI and are kept as make targets. Both simulate the extracted converter and mirror.
+They, and the crossings above, ran before the channel view sorted its netlist by nets, which changes only the
+order of the same devices and capacitors and moves figures by a few parts in 10^3 at most.
 
 Trimmed drift over the mismatch samples (``make drift-samples``, 2026-12-23, the same 12 fixed-seed samples at
 each corner as the trimmed_error row): each sample is trimmed at 27 C and 1.2 V and then run at -40, 27 and 105 C
