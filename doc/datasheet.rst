@@ -86,7 +86,7 @@ best code of the whole range.
 Characteristics
 ---------------
 
-The figures below are from the ``signoff run`` that a clean-clone ``.ci/run`` of commit cbd0fed made on
+The figures below are from the ``signoff run`` that a clean-clone ``.ci/run`` of commit 6725c14 made on
 2026-12-23, with the extracted converter and mirror. The worst value over the tt, slow and fast corners is given,
 and the trim and sigma rows come from the kit's mismatch models with fixed seeds.
 
@@ -103,15 +103,15 @@ and the trim and sigma rows come from the kit's mismatch models with fixed seeds
      - 47.5 to 52.5 kHz
    * - FOUT spread before trim
      - VIN 0.3 V, code 16, tt, 30 samples
-     - 3.36% sigma/mean
+     - 3.32% sigma/mean
      - at most 6%
    * - FOUT error after trim
      - VIN 0.3 V, 27 C, 1.2 V, 12 samples at each corner
-     - -1.18 to +1.44%
+     - -1.33 to +1.32%
      - within 2%
    * - Trim codes chosen
      - same runs
-     - 11 to 18 (tt), 21 to 29 (slow), 4 to 9 (fast)
+     - 12 to 18 (tt), 21 to 28 (slow), 4 to 8 (fast)
      -
    * - Trimmed drift
      - -40 to 105 C, 1.14 to 1.26 V
@@ -119,7 +119,7 @@ and the trim and sigma rows come from the kit's mismatch models with fixed seeds
      - at most 12%
    * - INL
      - VIN 0.1 to 0.5 V, code 16
-     - 0.66% of span (fast)
+     - 0.67% of span (fast)
      - at most 1.5%
    * - FOUT ceiling
      - VIN up to the supply
@@ -147,7 +147,7 @@ and the trim and sigma rows come from the kit's mismatch models with fixed seeds
      - at least 60 deg
    * - Reference settling
      - EN step and supply ramp
-     - 7.26 us (slow)
+     - 7.23 us (slow)
      - at most 20 us
    * - Trim span
      - code 16 to 0, and 16 to 31
@@ -195,7 +195,7 @@ with every capacitance), in which the parallel units of each group are folded in
 their widths and junction areas added, because one device a unit made the channel transient three times slower.
 Each block also has a sign-off configuration of its own with zero DRC errors, an LVS match and one row on the
 block alone. The figures below are from the clean-clone ``.ci/run`` of 2026-12-23 (``signoff run`` of
-``signoff/lobira_converter.toml`` and ``signoff/lobira_mirror.toml``, extracted, tt, slow and fast).
+``signoff/lobira_converter.toml`` and ``signoff/lobira_mirror.toml``, extracted, tt, slow and fast, commit 6725c14).
 
 .. list-table::
    :header-rows: 1

@@ -162,7 +162,7 @@ margin and the trim spans held there. These cases did not.
      - medium
      - The figure timed the trapezoidal ringing of the probe's source current, which the ramp's 1 ms breakpoint
        reset. The bench now reads the probe's channel current.
-     - Row reference_startup (7.26 us worst, at slow, in the clean-clone run), and the startup bench in
+     - Row reference_startup (7.23 us worst, at slow, in the clean-clone run), and the startup bench in
        ``make crossings`` (6.90 us worst over the crossings).
    * - R3-3
      - The converter's smallest Vds margin is 27 mV at ff, 105 C, 1.14 V and VIN 0.1 V, and 65 mV at ss, -40 C,
@@ -178,6 +178,6 @@ margin and the trim spans held there. These cases did not.
      - low
      - The new converter's ceiling no longer sags (the largest fall of the twin current in a 5 mV DC sweep is
        0.2 ppm, from the input pair's leakage as VIN passes the supply).
-     - Row monotonic in CI, met at tt, slow and fast in the clean-clone run of commit cbd0fed. At the crossing
+     - Row monotonic in CI, met at tt, slow and fast in the clean-clone run of commit 6725c14. At the crossing
        ss, -40 C, 1.14 V with bcs passives FOUT still falls by 0.01% from VIN 0.9 V to the supply in
        ``make crossings``, which stands in ``signoff/pending``.

@@ -19,7 +19,7 @@ devices over -40 to 105 C, and EN low turns every bias off so that it can sleep 
 
 ## Results
 
-All figures are from one clean-clone `bash .ci/run` of commit cbd0fed on 2026-12-23, which ran `signoff run` on
+All figures are from one clean-clone `bash .ci/run` of commit 6725c14 on 2026-12-23, which ran `signoff run` on
 `signoff/lobira_converter.toml`, `signoff/lobira_mirror.toml` and `signoff/lobira.toml`. The converter and the
 trim mirror are drawn in Magic and every row simulates their extracted netlists, while the reference and the
 oscillator are still schematics with estimated wire loads, so `signoff` reports each row as met on the
@@ -31,12 +31,12 @@ schematic. Corners are tt (1.2 V, 27 C), slow (ss, wcs passives, 1.14 V, -40 C) 
 | FOUT at code 16, whole channel with controller (main_typical) | 47.5 to 52.5 kHz | 51.14 kHz | | | met |
 | COUNT against window times FOUT (main_corners) | within 1 LSB | 0.64 | 0.07 | 0.65 | met |
 | VALID after the first settled period (valid_after_settle) | at least 0 us | 1132 us | 1121 us | 1137 us | met |
-| Trimmed error at 0.3 V, 12 samples a corner (trimmed_error) | within 2% | -0.94 to 1.17% | -0.89 to 0.51% | -1.18 to 1.44% | met |
-| Untrimmed sigma/mean, 30 samples (untrimmed_sigma) | at most 6% | 3.36% | | | met |
-| INL over 0.1 to 0.5 V (inl) | at most 1.5% of span | 0.36% | 0.46% | 0.66% | met |
-| Trimmed drift over supply and temperature (drift) | at most 12% | 3.62% | 5.43% | 1.92% | met |
-| Same, stretch (drift_tight) | at most 8% | 3.62% | 5.43% | 1.92% | met |
-| Second period after EN against settled (wake_settle) | within 1% | 0.07% | 0.01% | 0.05% | met |
+| Trimmed error at 0.3 V, 12 samples a corner (trimmed_error) | within 2% | -1.26 to 1.07% | -0.79 to 0.78% | -1.33 to 1.32% | met |
+| Untrimmed sigma/mean, 30 samples (untrimmed_sigma) | at most 6% | 3.32% | | | met |
+| INL over 0.1 to 0.5 V (inl) | at most 1.5% of span | 0.37% | 0.46% | 0.67% | met |
+| Trimmed drift over supply and temperature (drift) | at most 12% | 3.63% | 5.43% | 1.92% | met |
+| Same, stretch (drift_tight) | at most 8% | 3.63% | 5.43% | 1.92% | met |
+| Second period after EN against settled (wake_settle) | within 1% | -0.07% | 0.01% | 0.05% | met |
 | End of the second period after EN (wake_time) | at most 100 us | 53.5 us | 58.1 us | 54.2 us | met |
 | Analog power at VIN 0.5 V (active_power) | at most 10 uW | 8.14 uW | | | met |
 | Supply current with EN low (powerdown_current) | at most 100 nA | | | 62.7 nA | met |
@@ -48,7 +48,7 @@ schematic. Corners are tt (1.2 V, 27 C), slow (ss, wcs passives, 1.14 V, -40 C) 
 | Trim span, code 16 to 0 (trim_span_low) | at least 35% | 38.09% | 38.09% | 38.11% | met |
 | Trim span, code 16 to 31 (trim_span_high) | at least 35% | 35.71% | 35.70% | 36.05% | met |
 | Converter loop phase margin, VIN 0.1, 0.3, 0.5 V (loop_phase_margin) | at least 60 deg | 67.0 deg | 71.2 deg | 63.5 deg | met |
-| Reference start-up, EN step and supply ramp (reference_startup) | at most 20 us | 5.53 us | 7.26 us | 3.79 us | met |
+| Reference start-up, EN step and supply ramp (reference_startup) | at most 20 us | 5.53 us | 7.23 us | 3.79 us | met |
 | Converter alone: twin current INL (converter_inl, own row) | at most 0.5% of span | 0.25 to 0.31% over the three corners | | | met, DRC and LVS clean |
 | Mirror alone: output against input at code 16 (mirror_ratio, own row) | 0.045 to 0.055 | 0.0499 to 0.0532 over the three corners | | | met, DRC and LVS clean |
 | Model against transistors, logic bench, reset test, flow | | | | | not built, pending |
@@ -57,7 +57,7 @@ Three planted faults are caught in that run: a trim unit wired to the wrong bit 
 trim bit drawn one unit short in both the mirror's schematic and its layout (trim_span_high), and a converter
 limit device drawn one unit short (converter_inl). The verdict of the channel is `SIGNOFF OPEN`, because the
 model, the logic bench, the reset test and the flow rows are not built yet, and every open item is in
-`signoff/pending`. The run took 27 min of wall time on 8 cores, shared with a record run of four simulations, and 139 CPU-minutes.
+`signoff/pending`. The run took 20 min of wall time on 8 cores and 129 CPU-minutes (user 128.6 min, sys 0.9 min).
 
 The design follows the plan of blocks and budgets, with two departures that the datasheet explains: icomp is a
 replica of the ring's switch pair alone, with no PTAT part, and mirror units that share all four nets are one
