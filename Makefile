@@ -11,6 +11,8 @@ CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CO
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
 EXTRACTED := $(patsubst build/layout/%.mag,build/extracted/%.spice,$(LAYOUTS))
+# opening lines of a Magic batch script that reads a drawn block from build/layout
+MAGIC_LOAD = 'crashbackups stop' 'drc off' 'addpath ../layout' 'load $*'
 
 .PHONY: all rtl venv layout extracted channel crossings records wake-low drift-samples pictures pytest signoff test clean
 
@@ -43,7 +45,7 @@ extracted: $(EXTRACTED)
 
 build/extracted/%.spice: build/layout/%.mag
 	mkdir -p build/extracted
-	printf '%s\n' 'crashbackups stop' 'drc off' 'addpath ../layout' 'load $*' 'select top cell' 'expand' \
+	printf '%s\n' $(MAGIC_LOAD) 'select top cell' 'expand' \
 	  'extract no resistance' 'extract do aliases' 'extract all' 'ext2spice lvs' \
 	  'ext2spice cthresh 0' 'ext2spice hierarchy off' 'ext2spice subcircuit top on' 'ext2spice -o $*.units.spice' \
 	  'quit -noprompt' > build/extracted/$*.tcl
@@ -58,7 +60,7 @@ pictures: $(PICTURES)
 
 build/pictures/%.gds: build/layout/%.mag
 	mkdir -p build/pictures
-	printf '%s\n' 'crashbackups stop' 'drc off' 'addpath ../layout' 'load $*' 'gds write $*.gds' 'quit -noprompt' \
+	printf '%s\n' $(MAGIC_LOAD) 'gds write $*.gds' 'quit -noprompt' \
 	  > build/pictures/$*.tcl
 	cd build/pictures && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl < /dev/null > $*.log 2>&1
 	test -s $@

@@ -1,10 +1,11 @@
 """Channel view of an extracted block: parallel units folded into one multi-finger device.
 
 Magic writes one device for each drawn unit, and the channel then runs about three times slower than with the
-schematic, which already draws each group of units as one device with a finger for each unit. Devices of one kind,
-length and finger width that share all four nets are folded the same way here. Widths, fingers and junction areas add up, so
-the drawn diffusion is kept, and the kit's mismatch (scaled by 1/sqrt(m l w)) is that of the group. Every other
-line, capacitors, resistors and MIM devices included, passes unchanged.
+schematic, which already draws each group of units as one device with a finger for each unit. Devices of one
+kind, length and finger width that share all four nets are folded the same way here. Widths, fingers and junction
+areas add up, so the drawn diffusion is kept, and the kit's mismatch (scaled by 1/sqrt(m l w)) is that of the
+group. Resistors, MIM devices and capacitors pass with their values unchanged, sorted by their nets and numbered
+afresh, because Magic's order changes from run to run.
 """
 
 import re
@@ -32,7 +33,7 @@ def parse_device(line):
     fields = line.split()
     if len(fields) < 6 or any("=" in field for field in fields[1:6]):
         raise ValueError(f"device line without four nets and a model: {line.strip()}")
-    name, drain, gate, source, body, model = fields[:6]
+    drain, gate, source, body, model = fields[1:6]
     parameters = {}
     for field in fields[6:]:
         key, separator, text = field.partition("=")
@@ -53,7 +54,7 @@ def parse_device(line):
         parameters["as"], parameters["ad"] = parameters["ad"], parameters["as"]
         parameters["ps"], parameters["pd"] = parameters["pd"], parameters["ps"]
     finger = round(parameters["w"] / parameters["ng"], 12)
-    return name, (model, drain, gate, source, body, parameters["l"], finger), parameters
+    return (model, drain, gate, source, body, parameters["l"], finger), parameters
 
 
 def fold(text):
@@ -69,13 +70,12 @@ def fold(text):
     others = []
     for line in lines[start + 1:end]:
         if line[:1] in ("X", "x") and is_transistor(line):
-            _, key, parameters = parse_device(line)
+            key, parameters = parse_device(line)
             if key in groups:
-                total = groups[key][1]
                 for parameter in SUMMED:
-                    total[parameter] += parameters[parameter]
+                    groups[key][parameter] += parameters[parameter]
             else:
-                groups[key] = (None, dict(parameters))
+                groups[key] = parameters
         elif line[:1] in ("X", "x"):
             instances.append(line)
         elif line[:1] in ("C", "c"):
@@ -83,12 +83,11 @@ def fold(text):
         else:
             others.append(line)
 
-    # Magic writes its capacitors in a different order from run to run, which moved figures in the fourth
-    # digit, so every group is sorted by its nets.
+    # Magic's order moved figures in the fourth digit from run to run, so every group is sorted by its nets
     devices = []
     for index, key in enumerate(sorted(groups, key=lambda key: tuple(str(part) for part in key))):
         model, drain, gate, source, body, *_ = key
-        parameters = groups[key][1]
+        parameters = groups[key]
         settings = " ".join(f"{field}={parameters[field]:.6g}" for field in ("w", "l", "as", "ad", "ps", "pd"))
         devices.append(f"Xunit{index} {drain} {gate} {source} {body} {model} {settings} ng={round(parameters['ng'])}")
     instances = [f"Xpart{index} " + " ".join(fields)
