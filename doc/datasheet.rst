@@ -67,8 +67,8 @@ Operating conditions
 
 VDDA and VDDD are 1.14 to 1.26 V and the junction temperature is -40 to 105 C. EN must stay low until both
 supplies are within range. The reference's ready only says that its core current is established, and the core
-runs from well below 1 V. On a 1 ms ramp ready rose at 0.47 V at tt and 0.86 V at the slow corner
-(``benches/startup.sp`` in the clean-clone sign-off run of 2026-12-23). With EN tied high during a slow supply ramp the controller would start its blank and
+runs from well below 1 V. On a 1 ms ramp ready rose at 0.47 V at tt and 0.84 V at the slow corner
+(``benches/startup.sp`` in the clean-clone sign-off run of commit 6725c14, 2026-12-23). With EN tied high during a slow supply ramp the controller would start its blank and
 window while the supply is still low, and VALID would then hold a COUNT taken at the wrong supply. The host's
 power-on reset must therefore hold EN low until the supplies have settled. EN may then rise at any time, and
 every conversion starts from reset.

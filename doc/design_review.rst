@@ -124,8 +124,8 @@ A second reading of the plan found the following case.
      - The case holds. The pin table and the datasheet now require EN to stay low until both supplies are within
        range (the host's power-on reset holds it), and no document claims that a ramp with EN tied high starts
        cleanly. Every conversion then starts from reset on EN rising.
-     - Startup bench, supply ramp with EN high, prints ``ready_vdd`` (0.47 V at tt and 0.86 V at slow in the
-       clean-clone sign-off run of 2026-12-23), which shows why ready alone cannot stand in for a supply monitor. The channel and power-down
+     - Startup bench, supply ramp with EN high, prints ``ready_vdd`` (0.47 V at tt and 0.84 V at slow in the
+       clean-clone sign-off run of commit 6725c14, 2026-12-23), which shows why ready alone cannot stand in for a supply monitor. The channel and power-down
        benches raise EN with the supply already up.
 
 Review of the first cut
