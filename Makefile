@@ -5,6 +5,7 @@ PDK_ROOT ?= /opt/pdk
 VENV := build/venv
 PY := $(VENV)/bin/python
 VVP := build/rtl/lobira_controller.vvp
+OSDI := build/model/lobira_channel.osdi
 CONFIG := signoff/lobira.toml
 # every configuration in signoff/, the drawn blocks first and the whole channel last
 CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CONFIG)
@@ -14,15 +15,22 @@ EXTRACTED := $(patsubst build/layout/%.mag,build/extracted/%.spice,$(LAYOUTS))
 # opening lines of a Magic batch script that reads a drawn block from build/layout
 MAGIC_LOAD = 'crashbackups stop' 'drc off' 'addpath ../layout' 'load $*'
 
-.PHONY: all rtl venv layout extracted channel crossings records wake-low drift-samples pictures pytest signoff test clean
+.PHONY: all rtl model venv layout extracted channel crossings records wake-low drift-samples pictures pytest signoff test clean
 
-all: rtl venv layout extracted
+all: rtl model venv layout extracted
 
 rtl: $(VVP)
 
 $(VVP): rtl/lobira_controller.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# channel model, compiled for ngspice's OSDI interface
+model: $(OSDI)
+
+$(OSDI): model/lobira_channel.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 venv: $(VENV)/.done
 

@@ -1,0 +1,91 @@
+// Lobira channel, behavioural model with the ports of lobira_channel
+`include "constants.vams"
+`include "disciplines.vams"
+
+module lobira_channel(vdda, vss, en, run, vin, trim0, trim1, trim2, trim3, trim4, fout, ready);
+    inout vdda, vss, en, run, vin, trim0, trim1, trim2, trim3, trim4, fout, ready;
+    electrical vdda, vss, en, run, vin, trim0, trim1, trim2, trim3, trim4, fout, ready;
+    electrical wake, signal, phase;
+
+    // converter, twin current against VIN
+    parameter real converter_gain = 3.333e-6 from (0:inf);      // A/V
+    parameter real converter_offset = 0.0;                     // A
+
+    // mirror, stage 1 ratio and stage 2 gain of each trim bit
+    parameter real stage1_ratio = 0.2083 from (0:inf);
+    parameter real stage2_fixed = 0.1468 from [0:inf);
+    parameter real stage2_bit0 = 0.00565 from [0:inf);
+    parameter real stage2_bit1 = 0.0113 from [0:inf);
+    parameter real stage2_bit2 = 0.0226 from [0:inf);
+    parameter real stage2_bit3 = 0.0452 from [0:inf);
+    parameter real stage2_bit4 = 0.0904 from [0:inf);
+    parameter real icomp = 0.38e-6 from [0:inf);                // A, sunk at the stage 2 input
+
+    // ring frequency through two measured points
+    parameter real ring_current_low = 100e-9 from (0:inf);      // A
+    parameter real ring_frequency_low = 36e3 from (0:inf);      // Hz
+    parameter real ring_current_high = 200e-9 from (0:inf);
+    parameter real ring_frequency_high = 72e3 from (0:inf);
+
+    // mismatch, as a relative frequency error of spread times a standard normal sample
+    parameter real spread = 0.0 from [0:inf);
+    parameter real sample = 0.0;
+
+    // wake-up and supply
+    parameter real ready_delay = 7e-6 from (0:inf);             // s, reference start-up
+    parameter real settle_time = 10e-6 from (0:inf);            // s, converter and mirror settling
+    parameter real park_time = 0.2e-6 from (0:inf);             // s, ring parked by run low
+    parameter real supply_current = 6.8e-6 from [0:inf);        // A, analog blocks with EN high
+    parameter real output_resistance = 1e3 from (0:inf);        // Ohm, FOUT driver
+
+    // Logic levels are smooth steps 20 mV wide, and FOUT edges take about 1.6% of a period, so the
+    // solver sees only continuous functions.
+    parameter real level_width = 0.02 from (0:inf);
+    parameter real edge_sharpness = 20 from (0:inf);
+
+    real supply, enabled, running, code_gain, target_current, frequency, tilt, shaped;
+    real bit[0:4];
+
+    analog function real level;
+        input voltage, supply, width;
+        real voltage, supply, width;
+        level = 0.5*(1 + tanh((voltage - 0.5*supply)/width));
+    endfunction
+
+    analog begin
+        supply = V(vdda, vss);
+        enabled = level(V(en, vss), supply, level_width);
+        running = enabled*level(V(run, vss), supply, level_width);
+
+        bit[0] = level(V(trim0, vss), supply, level_width);
+        bit[1] = level(V(trim1, vss), supply, level_width);
+        bit[2] = level(V(trim2, vss), supply, level_width);
+        bit[3] = level(V(trim3, vss), supply, level_width);
+        bit[4] = level(V(trim4, vss), supply, level_width);
+
+        // ring current, I = G(code) (s1 (gm VIN + offset) + icomp)
+        code_gain = stage2_fixed + bit[0]*stage2_bit0 + bit[1]*stage2_bit1 + bit[2]*stage2_bit2
+                    + bit[3]*stage2_bit3 + bit[4]*stage2_bit4;
+        target_current = enabled*code_gain*(stage1_ratio*(converter_gain*V(vin, vss) + converter_offset) + icomp);
+
+        // blocks settle after EN with one time constant, and ready follows the reference
+        I(signal) <+ ddt(settle_time*V(signal)) + V(signal) - target_current*1e6;
+        I(wake) <+ ddt(ready_delay*V(wake)) + V(wake) - enabled;
+
+        // frequency linear in the ring current, scaled by the mismatch sample
+        frequency = ring_frequency_low + (ring_frequency_high - ring_frequency_low)
+                    *(V(signal)*1e-6 - ring_current_low)/(ring_current_high - ring_current_low);
+        frequency = max(frequency, 0.0)*(1 + spread*sample);
+
+        // phase in cycles, held at zero while the ring is parked
+        I(phase) <+ ddt(V(phase)) - running*frequency + (1 - running)*V(phase)/park_time;
+
+        // FOUT low at zero phase, rising a twentieth of a period later as from the first ring stage
+        tilt = sin(`M_TWO_PI*(V(phase) - 0.05));
+        shaped = running*supply*0.5*(1 + tanh(edge_sharpness*tilt));
+        I(fout, vss) <+ (V(fout, vss) - shaped)/output_resistance;
+
+        I(ready, vss) <+ (V(ready, vss) - supply*level(V(wake), 1.0, 0.05))/output_resistance;
+        I(vdda, vss) <+ enabled*supply_current;
+    end
+endmodule
