@@ -15,7 +15,7 @@ EXTRACTED := $(patsubst build/layout/%.mag,build/extracted/%.spice,$(LAYOUTS))
 # opening lines of a Magic batch script that reads a drawn block from build/layout
 MAGIC_LOAD = 'crashbackups stop' 'drc off' 'addpath ../layout' 'load $*'
 
-.PHONY: all rtl model venv layout extracted channel crossings records wake-low drift-samples pictures pytest signoff test clean
+.PHONY: all rtl model venv layout extracted channel crossings records wake-low drift-samples wave noise plots pictures pytest signoff test clean
 
 all: rtl model venv layout extracted
 
@@ -104,6 +104,28 @@ wake-low: all
 drift-samples: all
 	signoff sim $(RECORDS) drift -j 2 --corner $(DRIFT_CORNERS) --samples $(DRIFT_SAMPLES) --out build/records/drift
 	cat build/records/drift/spec/table.md
+
+wave: all
+	signoff sim $(RECORDS) wave --corner tt --samples 0 --out build/records/wave
+
+noise: all
+	signoff sim $(RECORDS) noise -j 2 --samples 0 --out build/records/noise
+	cat build/records/noise/spec/table.md
+
+# datasheet curves, from the sign-off run in SIGNOFF_RUN and the records above
+PLOTS_VENV := build/plots-venv
+SIGNOFF_RUN ?= build/signoff/lobira
+MODEL_RECORDS ?= build/records/model
+
+$(PLOTS_VENV)/.done: requirements-plots.txt
+	$(PYTHON) -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
+	touch $@
+
+plots: $(PLOTS_VENV)/.done
+	$(PLOTS_VENV)/bin/python doc/plots/datasheet_plots.py --signoff $(SIGNOFF_RUN) \
+	  --wave build/records/wave/spec/wave/tt/wakeup_wave.dat \
+	  --model-transfer $(MODEL_RECORDS)/transfer.csv --model-trim-table $(MODEL_RECORDS)/trim_table.csv
 
 pytest: all
 	$(PY) -m pytest -q tests

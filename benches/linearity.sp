@@ -60,5 +60,14 @@ echo "fout_max_khz = $&fout_max_khz"
 echo "fout_low_khz = $&fout_low_khz"
 echo "fout_high_khz = $&fout_high_khz"
 echo "fout_supply_khz = $&fout_supply_khz"
+
+* every point of the range, for the transfer plot
+let k = 0
+while k lt 9
+  let mv = 100 + 50*k
+  let point_khz = freqs[k]/1e3
+  echo "fout_khz_vin$&mv = $&point_khz"
+  let k = k + 1
+end
 .endc
 .end

@@ -1,0 +1,147 @@
+"""Datasheet curves of the Lobira channel, from a sign-off run folder and the records."""
+
+import argparse
+import re
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+CORNERS = ("tt", "slow", "fast")
+COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
+DRIFT_POINT = re.compile(r"^\s*([-0-9.]+) C\s+([0-9.]+) V: ([0-9.]+) kHz\s*$", re.MULTILINE)
+
+
+def figures(log):
+    if not Path(log).is_file():
+        raise SystemExit(f"missing run log {log}")
+    return {name: float(value) for name, value in FIGURE.findall(Path(log).read_text())}
+
+
+def read_table(path, columns):
+    """Rows of a CSV record with a title row, as arrays by column name."""
+    if not Path(path).is_file():
+        raise SystemExit(f"missing record {path}")
+    lines = Path(path).read_text().strip().split("\n")
+    title = lines[0].split(",")
+    missing = [column for column in columns if column not in title]
+    if missing:
+        raise SystemExit(f"{path} has no column {', '.join(missing)}")
+    rows = [line.split(",") for line in lines[1:]]
+    return {column: [row[title.index(column)] for row in rows] for column in columns}
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+def transfer(signoff, model_record, out):
+    figure, axes = plt.subplots(figsize=(6, 4))
+    if model_record:
+        table = read_table(model_record, ["corner", "vin", "fout_khz"])
+        for corner in CORNERS:
+            picked = [index for index, name in enumerate(table["corner"]) if name == corner]
+            vin = [float(table["vin"][index]) for index in picked]
+            fout = [float(table["fout_khz"][index]) for index in picked]
+            axes.plot(vin, fout, color=COLOURS[corner], linewidth=1, label=f"{corner}, model")
+    for corner in CORNERS:
+        values = figures(signoff / "spec" / "linearity" / corner / "run.log")
+        points = sorted((int(name[len("fout_khz_vin"):]), value)
+                        for name, value in values.items() if name.startswith("fout_khz_vin"))
+        if len(points) != 9:
+            raise SystemExit(f"{corner}: expected 9 transfer points in the linearity log, found {len(points)}")
+        axes.plot([mv / 1e3 for mv, _ in points], [khz for _, khz in points], "o", color=COLOURS[corner],
+                  markersize=4, label=f"{corner}, extracted")
+    axes.set_xlabel("VIN (V)")
+    axes.set_ylabel("FOUT (kHz)")
+    axes.set_title("FOUT against VIN, trim code 16")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, out / "transfer.png")
+
+
+def trim_table(model_record, out):
+    table = read_table(model_record, ["corner", "code", "fout_khz"])
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for corner in CORNERS:
+        picked = [index for index, name in enumerate(table["corner"]) if name == corner]
+        codes = [int(table["code"][index]) for index in picked]
+        fout = [float(table["fout_khz"][index]) for index in picked]
+        axes.plot(codes, fout, "-", color=COLOURS[corner], linewidth=1, label=f"{corner}, model")
+    axes.axhspan(49, 51, color="grey", alpha=0.2, label="50 kHz within 2%")
+    axes.set_xlabel("TRIM code")
+    axes.set_ylabel("FOUT (kHz)")
+    axes.set_title("FOUT at VIN 0.3 V against the trim code")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, out / "trim_table.png")
+
+
+def drift(signoff, out):
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for corner in CORNERS:
+        log = signoff / "spec" / "drift" / corner / "command.log"
+        if not log.is_file():
+            raise SystemExit(f"missing drift log {log}")
+        points = [(float(temp), float(vdd), float(khz)) for temp, vdd, khz in DRIFT_POINT.findall(log.read_text())]
+        if len(points) != 9:
+            raise SystemExit(f"{corner}: expected 9 drift points in {log}, found {len(points)}")
+        reference = figures(log)["trimmed_khz"]
+        for vdd, style in ((1.14, ":"), (1.2, "-"), (1.26, "--")):
+            row = sorted((temp, khz) for temp, supply, khz in points if supply == vdd)
+            axes.plot([temp for temp, _ in row], [100 * (khz / reference - 1) for _, khz in row], style,
+                      marker="o", markersize=3, color=COLOURS[corner], label=f"{corner}, {vdd:g} V")
+    axes.axhspan(-12, 12, color="grey", alpha=0.1)
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("change from 27 C, 1.2 V (%)")
+    axes.set_title("Trimmed FOUT at VIN 0.3 V, extracted")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, ncol=3)
+    save(figure, out / "drift.png")
+
+
+def wakeup(wave, out):
+    if not Path(wave).is_file():
+        raise SystemExit(f"missing wake-up waveform {wave}")
+    data = np.loadtxt(wave, skiprows=1)
+    time = 1e6 * data[:, 0]
+    figure, (logic, current) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    logic.plot(time, data[:, 1], label="EN", linewidth=1)
+    logic.plot(time, data[:, 2] + 1.5, label="ready (+1.5 V)", linewidth=1)
+    logic.plot(time, data[:, 3] + 3.0, label="FOUT (+3 V)", linewidth=1)
+    logic.set_ylabel("V")
+    logic.legend(fontsize=7, loc="upper right")
+    logic.set_title("Wake-up from EN, VIN 0.3 V, code 16, tt")
+    current.plot(time, -1e6 * data[:, 4], linewidth=1, color="tab:purple")
+    current.set_ylabel("analog supply (uA)")
+    current.set_xlabel("time (us)")
+    for axes in (logic, current):
+        axes.grid(alpha=0.3)
+    save(figure, out / "wakeup.png")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--signoff", type=Path, required=True, help="folder of a signoff run of lobira.toml")
+    parser.add_argument("--wave", type=Path, required=True, help="wakeup_wave.dat of the wave record")
+    parser.add_argument("--model-transfer", type=Path, help="CSV of the model transfer record")
+    parser.add_argument("--model-trim-table", type=Path, required=True, help="CSV of the model trim-table record")
+    parser.add_argument("--out", type=Path, default=Path("doc/plots"))
+    arguments = parser.parse_args()
+
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    transfer(arguments.signoff, arguments.model_transfer, arguments.out)
+    trim_table(arguments.model_trim_table, arguments.out)
+    drift(arguments.signoff, arguments.out)
+    wakeup(arguments.wave, arguments.out)
+
+
+if __name__ == "__main__":
+    main()
