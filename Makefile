@@ -14,7 +14,7 @@ EXTRACTED := $(patsubst build/layout/%.mag,build/extracted/%.spice,$(LAYOUTS))
 # opening lines of a Magic batch script that reads a drawn block from build/layout
 MAGIC_LOAD = 'crashbackups stop' 'drc off' 'addpath ../layout' 'load $*'
 
-.PHONY: all rtl venv layout extracted channel crossings records wake-low drift-samples pictures pytest signoff test clean
+.PHONY: all rtl venv layout extracted channel crossings records wake-low drift-samples pictures flow pytest signoff test clean
 
 all: rtl venv layout extracted
 
@@ -96,6 +96,10 @@ wake-low: all
 drift-samples: all
 	signoff sim $(RECORDS) drift -j 2 --corner $(DRIFT_CORNERS) --samples $(DRIFT_SAMPLES) --out build/records/drift
 	cat build/records/drift/spec/table.md
+
+# controller through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) flow/run_flow.py build/flow
 
 pytest: all
 	$(PY) -m pytest -q tests

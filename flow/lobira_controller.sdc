@@ -1,0 +1,30 @@
+# Lobira controller constraints, 1 MHz CLK
+
+set clk_period 1000.0
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# 5% on every cell and net, early and late
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# pins
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.010 [all_outputs]
+
+# WINDOW comes from a host register on CLK. A fifth of the period covers its clock-to-output and the wiring.
+set_input_delay -max [expr {0.2 * $clk_period}] -clock clk [get_ports {window[*]}]
+set_input_delay -min 0.0 -clock clk [get_ports {window[*]}]
+
+# COUNT and VALID go to host registers on CLK, and RUN to the oscillator. A fifth of the period covers the
+# wiring and the host's setup.
+set_output_delay -max [expr {0.2 * $clk_period}] -clock clk [get_ports {count[*] valid run}]
+set_output_delay -min 0.0 -clock clk [get_ports {count[*] valid run}]
+
+# FOUT has no relation to CLK and enters the two-flop synchroniser, and EN and READY clear every flop at once
+# and are released through the reset synchroniser. We bound them at 1% of the period instead of a false path,
+# so a long detour from the pins cannot hide, and take no hold check.
+set_input_delay 0.0 -clock clk [get_ports {fout en ready}]
+set_max_delay [expr {0.01 * $clk_period}] -ignore_clock_latency -from [get_ports {fout en ready}]
+set_false_path -hold -from [get_ports {fout en ready}]
