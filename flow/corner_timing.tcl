@@ -10,7 +10,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # The flow has one set of extraction rules, at nominal. We scale its R and C by the corner's factor, which
-# stands in for the 11 to 17% that the kit's own max and min rules lie from their nominal.
+# stands in for the 10 to 17% that the kit's own max and min rules lie from their nominal.
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(LOBIRA_RCX)
 set scale $::env(LOBIRA_RC_SCALE)
