@@ -13,7 +13,9 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-# WINDOW comes from a host register on CLK. A fifth of the period covers its clock-to-output and the wiring.
+# WINDOW stays still through a conversion and is sampled once after reset release, but it comes from a host
+# register on CLK, so we time it as a plain input and need no exception. A fifth of the period covers the
+# register's clock-to-output and the wiring.
 set_input_delay -max [expr {0.2 * $clk_period}] -clock clk [get_ports {window[*]}]
 set_input_delay -min 0.0 -clock clk [get_ports {window[*]}]
 
