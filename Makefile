@@ -15,7 +15,7 @@ EXTRACTED := $(patsubst build/layout/%.mag,build/extracted/%.spice,$(LAYOUTS))
 # opening lines of a Magic batch script that reads a drawn block from build/layout
 MAGIC_LOAD = 'crashbackups stop' 'drc off' 'addpath ../layout' 'load $*'
 
-.PHONY: all rtl model venv layout extracted channel crossings records wake-low drift-samples wave noise plots pictures pytest signoff test clean
+.PHONY: all rtl model venv layout extracted channel crossings records wake-low drift-samples wave noise plots pictures flow pytest signoff test clean
 
 all: rtl model venv layout extracted
 
@@ -126,6 +126,10 @@ plots: $(PLOTS_VENV)/.done
 	$(PLOTS_VENV)/bin/python doc/plots/datasheet_plots.py --signoff $(SIGNOFF_RUN) \
 	  --wave build/records/wave/spec/wave/tt/wakeup_wave.dat \
 	  --model-transfer $(MODEL_RECORDS)/transfer.csv --model-trim-table $(MODEL_RECORDS)/trim_table.csv
+
+# controller through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) flow/run_flow.py build/flow
 
 pytest: all
 	$(PY) -m pytest -q tests
