@@ -1,0 +1,134 @@
+`timescale 1ns/1ps
+
+// Reset test of the conversion controller in Icarus
+module lobira_reset_tb;
+
+    // Reset is EN low or ready low, so while one of them holds the controller in reset, the other one can
+    // be 0, 1 or x, and so can FOUT, both WINDOW bits and CLK (which also runs in a fourth case). One
+    // controller is placed for each case, 216 in all. Every input is x up to 100 ns, as on a supply ramp.
+    // The outputs are sampled every 1 us from 1 ns after reset is applied, through a release with every
+    // input known, a conversion of window 0, and a second reset with the held values of the case.
+    localparam int HOLDERS = 2;
+    localparam int LEVELS = 3;
+    localparam int CLOCKS = 4;
+    localparam int CASES = HOLDERS * LEVELS * LEVELS * LEVELS * CLOCKS;
+
+    localparam real APPLY_NS = 100.0;
+    localparam real KNOWN_NS = 20000.25;
+    localparam real RELEASE_NS = 25000.25;
+    localparam real AGAIN_NS = 1325000.25;
+    localparam real END_NS = 1345000.25;
+
+    typedef enum int {POWER_UP, HELD, KNOWN, RUNNING, HELD_AGAIN} phase_t;
+    phase_t phase = POWER_UP;
+
+    function automatic logic level(input int code);
+        case (code)
+            0: return 1'b0;
+            1: return 1'b1;
+            default: return 1'bx;
+        endcase
+    endfunction
+
+    function automatic string name(input int code);
+        case (code)
+            0: return "0";
+            1: return "1";
+            2: return "x";
+            default: return "running";
+        endcase
+    endfunction
+
+    logic clock = 1'b0;
+    always #500 clock = ~clock;
+
+    // free-running FOUT of 50 kHz once the inputs are known
+    logic ring = 1'b0;
+    always #10000 ring = ~ring;
+
+    bit unknown [CASES];
+    real first_unknown [CASES];
+    bit valid_seen [CASES];
+
+    for (genvar index = 0; index < CASES; index++) begin : cases
+        localparam int HOLDER = index % HOLDERS;
+        localparam int OTHER = index / HOLDERS % LEVELS;
+        localparam int FOUT_LEVEL = index / (HOLDERS * LEVELS) % LEVELS;
+        localparam int WINDOW_LEVEL = index / (HOLDERS * LEVELS * LEVELS) % LEVELS;
+        localparam int CLOCK = index / (HOLDERS * LEVELS * LEVELS * LEVELS);
+
+        logic clk;
+        logic en;
+        logic ready;
+        logic fout;
+        logic [1:0] window;
+        logic [15:0] count;
+        logic valid;
+        logic run;
+
+        logic held;
+        assign held = phase == HELD || phase == HELD_AGAIN;
+
+        assign en = phase == POWER_UP ? 1'bx
+                  : held ? (HOLDER == 0 ? 1'b0 : level(OTHER))
+                  : phase == KNOWN ? HOLDER != 0
+                  : 1'b1;
+        assign ready = phase == POWER_UP ? 1'bx
+                     : held ? (HOLDER == 1 ? 1'b0 : level(OTHER))
+                     : phase == KNOWN ? HOLDER != 1
+                     : 1'b1;
+        assign fout = phase == POWER_UP ? 1'bx : held ? level(FOUT_LEVEL) : phase == KNOWN ? 1'b0 : ring;
+        assign window = phase == POWER_UP ? 2'bxx : held ? {2{level(WINDOW_LEVEL)}} : 2'b00;
+        assign clk = phase == POWER_UP ? 1'bx : held && CLOCK < LEVELS ? level(CLOCK) : clock;
+
+        lobira_controller dut (.*);
+
+        always @(posedge valid) valid_seen[index] = 1'b1;
+
+        initial begin
+            unknown[index] = 1'b0;
+            valid_seen[index] = 1'b0;
+        end
+
+        // sampling
+        initial begin
+            #(APPLY_NS + 1.0);
+            while ($realtime < END_NS) begin
+                if ($isunknown({count, valid, run}) && !unknown[index]) begin
+                    unknown[index] = 1'b1;
+                    first_unknown[index] = $realtime;
+                end
+                #1000;
+            end
+        end
+    end
+
+    initial begin
+        int failed;
+        int converted;
+
+        #(APPLY_NS) phase = HELD;
+        #(KNOWN_NS - APPLY_NS) phase = KNOWN;
+        #(RELEASE_NS - KNOWN_NS) phase = RUNNING;
+        #(AGAIN_NS - RELEASE_NS) phase = HELD_AGAIN;
+        #(END_NS - AGAIN_NS);
+
+        failed = 0;
+        converted = 0;
+        for (int i = 0; i < CASES; i++) begin
+            if (unknown[i])
+                $display("unknown outputs from %.3f us: %s low, %s at %s, FOUT %s, WINDOW %s, CLK %s",
+                         first_unknown[i] / 1000.0, i % HOLDERS == 0 ? "EN" : "ready",
+                         i % HOLDERS == 0 ? "ready" : "EN", name(i / HOLDERS % LEVELS),
+                         name(i / (HOLDERS * LEVELS) % LEVELS), name(i / (HOLDERS * LEVELS * LEVELS) % LEVELS),
+                         name(i / (HOLDERS * LEVELS * LEVELS * LEVELS)));
+            failed += unknown[i];
+            converted += valid_seen[i];
+        end
+        $display("reset_cases = %0d", CASES);
+        $display("reset_conversions = %0d", converted);
+        $display("unknown_outputs = %0d", failed);
+        $finish;
+    end
+
+endmodule
