@@ -201,7 +201,7 @@ def parse_checks(text):
     checks = []
     for line in text.splitlines():
         line = line.strip()
-        if not line.startswith("check"):
+        if not line.startswith("check "):
             continue
         match = CHECK_LINE.match(line)
         if not match:
