@@ -264,7 +264,8 @@ module lobira_logic_checker (
 endmodule
 
 
-// Controller and checker as one image, because ngspice loads one Icarus simulation for each process
+// Controller and checker as one image, because a second Icarus instance in the same ngspice process stops
+// with "This VVP simulation has already run and can not be reused".
 module lobira_logic_top (
     input  logic        clk,
     input  logic        en,

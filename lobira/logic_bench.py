@@ -17,7 +17,10 @@ MODEL = ROOT / "build" / "model" / "lobira_channel.osdi"
 
 # No corner bears on the logic, so the bench runs at the nominal supply.
 VDD = 1.2
-BLANK_US = 128
+
+# schedule in us
+# The window opens about 140 us after EN: ready 5 us, two cycles of release, the blank and two of restart.
+OPEN_US = 140.0
 IDLE_US = 100.0
 SETTLE_US = 400.0
 HOLD_US = 40.0
@@ -85,12 +88,12 @@ def build_schedule(plan=PLAN):
 
         start = time
         enable.append((start, 1))
-        opened = start + BLANK_US + 12
+        opened = start + OPEN_US
         length = window_us(step.window)
 
         if step.change_to is not None:
             if step.change_in == "blank":
-                moment = start + BLANK_US / 2
+                moment = start + OPEN_US / 2
             elif step.change_in == "gate":
                 moment = opened + length / 2
             else:

@@ -21,8 +21,8 @@ def test_schedule_window_changes_and_cut():
         Conversion(window=1, vin=0.3, cut=True, change_to=0, change_in="blank"),
     )
     schedule = build_schedule(plan)
-    # gate change half a window after the window opens, blank change half a blank after EN
-    assert schedule.window == [(0.0, 0), (100.25 + 140 + 512, 1), (1404.25 + 64, 0)]
+    # gate change half a window after the window opens, blank change half way to the window
+    assert schedule.window == [(0.0, 0), (100.25 + 140 + 512, 1), (1404.25 + 70, 0)]
     # the cut conversion loses EN half way through its 4096-cycle window
     assert schedule.enable[3:] == [(1404.25, 1), (1404.25 + 140 + 2048, 0)]
 
