@@ -1,3 +1,7 @@
+import re
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from lobira.logic_bench import (
@@ -130,3 +134,45 @@ def test_judge_refuses_missing_duplicate_and_unexpected_checks():
         judge(checks + [Check("count_value", 5, True, "")], expected)
     with pytest.raises(ValueError):
         judge([], expected)
+
+
+# checker in Icarus with a ring of fixed period
+
+ROOT = Path(__file__).resolve().parent.parent
+CHECKER_BENCH = ROOT / "tests" / "cases" / "logic_checker_tb.sv"
+CONVERSION_LINE = re.compile(r"^conversion 1 window 0 count (\d+) frequency_hz (\S+)$", re.MULTILINE)
+
+
+@pytest.fixture(scope="module")
+def checker_image(tmp_path_factory):
+    image = tmp_path_factory.mktemp("checker") / "checker_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "logic_checker_tb", "-o", str(image), str(ROOT / "rtl" /
+                    "lobira_controller.sv"), str(ROOT / "benches" / "logic_checker.sv"), str(CHECKER_BENCH)],
+                   check=True)
+    return image
+
+
+def run_checker(image, *plusargs):
+    result = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    conversion = CONVERSION_LINE.search(result.stdout)
+    assert conversion, result.stdout
+    return parse_checks(result.stdout), int(conversion.group(1)), float(conversion.group(2))
+
+
+@pytest.mark.parametrize("period, frequency, count", [(20000, 50000.0, 52), (40000, 25000.0, 26)])
+def test_checker_known_frequency(checker_image, period, frequency, count):
+    checks, counted, measured = run_checker(checker_image, f"+period={period}")
+    assert measured == pytest.approx(frequency, abs=0.01)
+    assert counted == count
+    failed = [check for check in checks if not check.passed]
+    assert failed == []
+    assert {check.name for check in checks} >= {"count_value", "window_length", "valid_after_blank", "en_low_clears"}
+
+
+@pytest.mark.parametrize("offset", [2, -2])
+def test_checker_catches_wrong_count(checker_image, offset):
+    checks, counted, _ = run_checker(checker_image, f"+offset={offset}")
+    assert counted == 52 + offset
+    failed = {check.name for check in checks if not check.passed}
+    assert failed == {"count_value"}
