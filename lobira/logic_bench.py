@@ -112,8 +112,8 @@ def pwl(corners, scale, edge_us=0.01):
     """PWL text of a stepped source, each step taking edge_us."""
     points = [f"0 {corners[0][1] * scale:g}"]
     for (moment, level), (_, before) in zip(corners[1:], corners):
-        points.append(f"{moment:.6g}u {before * scale:g}")
-        points.append(f"{moment + edge_us:.6g}u {level * scale:g}")
+        points.append(f"{moment:.3f}u {before * scale:g}")
+        points.append(f"{moment + edge_us:.3f}u {level * scale:g}")
     return " ".join(points)
 
 
@@ -168,7 +168,7 @@ xlogic vddd 0 clk en ready fout window0 window1
 set num_threads=1
 pre_osdi {model}
 save v(fout)
-tran 1u {stop:.6g}u 0 1u
+tran 1u {stop:.3f}u 0 1u
 let last = time[length(time) - 1]
 echo "stop_time = $&last"
 .endc

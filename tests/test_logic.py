@@ -52,7 +52,7 @@ def test_schedule_refuses_bad_plans(plan):
 
 
 def test_pwl_steps():
-    assert pwl([(0.0, 0), (10.25, 1), (20.25, 0)], 1.2) == "0 0 10.25u 0 10.26u 1.2 20.25u 1.2 20.26u 0"
+    assert pwl([(0.0, 0), (10.25, 1), (88960.25, 0)], 1.2) == "0 0 10.250u 0 10.260u 1.2 88960.250u 1.2 88960.260u 0"
 
 
 # checker lines
