@@ -32,11 +32,9 @@ module lobira_logic_checker (
 
     // reporting
     int conversion = 0;
-    int failures = 0;
 
     task automatic report(input string name, input bit ok, input string detail);
         $display("check %s %0d %s %s", name, conversion, ok ? "pass" : "fail", detail);
-        if (!ok) failures++;
     endtask
 
     function automatic int window_cycles(input logic [1:0] code);
@@ -50,7 +48,6 @@ module lobira_logic_checker (
     bit window_moved;
     int run_rises;
     int open_cycle;
-    real open_time;
     bit valid_seen;
     int valid_cycle;
     bit count_sampled;
@@ -104,7 +101,6 @@ module lobira_logic_checker (
             run_rises++;
             if (run_rises == 2) begin
                 open_cycle = cycle;
-                open_time = $realtime;
                 counting_edges = 1'b1;
             end
         end
