@@ -281,3 +281,35 @@ Figures that moved between two identical runs
    extracted capacitors in a different order each time, and the changed matrix order moved the solver's time
    points. The channel view now sorts the folded devices, the other instances and the capacitors by their nets,
    and two builds give the same netlist byte for byte.
+
+Asynchronous controller inputs reported as unconstrained
+   In the first pass of the controller through the OpenROAD flow, FOUT, EN and ready had only a max-delay bound,
+   and check_setup reported three inputs without an input delay and the synchroniser's first flop as an
+   unconstrained endpoint. The SDC now gives them an input delay of 0 on CLK, keeps the 10 ns bound and drops
+   their hold check.
+
+Controller placement density below the block's own
+   The placer warned that a density of 0.6 was below what the controller needs, because its cells fill about
+   69% of the rows. The density is 0.75 now.
+
+Flow metrics parser took an array
+   The flow script's reader of the flow's metrics file accepted a JSON array in place of an object. A test with
+   a garbled report caught it, and the reader now accepts only an object.
+
+Second Icarus instance in one ngspice run
+   The first logic bench ran the checker as a second d_cosim instance beside the controller. The second Icarus
+   instance stopped with "This VVP simulation has already run and can not be reused" and ngspice crashed. The
+   checker is now compiled into the same image as the controller, under a wrapper with the controller's ports.
+
+EN-low check missed at time zero
+   EN starts low without an edge in the co-simulation, so the checker's watch of EN falling never started for the
+   first low phase. An initial block now starts that watch.
+
+Logic bench time points
+   d_cosim advances Icarus at every accepted time point through a thread switch, and ngspice restarted its step
+   at every corner of the clock source, about 30 to 36 time points per microsecond. The clock now has 20 ns
+   edges and the run a 1 us maximum step, which keeps the 99.7 ms run near 2 CPU-minutes.
+
+Rounded stimulus times
+   The logic bench wrote PWL corner times with six significant digits, which rounded 22744.25 us to 22744.2 us,
+   moved EN's edges and stretched its 10 ns edges to 100 ns. Corner times are written to the nanosecond.
