@@ -15,7 +15,7 @@ EXTRACTED := $(patsubst build/layout/%.mag,build/extracted/%.spice,$(LAYOUTS))
 # opening lines of a Magic batch script that reads a drawn block from build/layout
 MAGIC_LOAD = 'crashbackups stop' 'drc off' 'addpath ../layout' 'load $*'
 
-.PHONY: all rtl model venv layout extracted channel crossings records wake-low drift-samples pictures pytest signoff test clean
+.PHONY: all rtl model venv layout extracted channel crossings records wake-low drift-samples model-records model-trim model-transfer model-trim-table model-drift pictures pytest signoff test clean
 
 all: rtl model venv layout extracted
 
@@ -104,6 +104,28 @@ wake-low: all
 drift-samples: all
 	signoff sim $(RECORDS) drift -j 2 --corner $(DRIFT_CORNERS) --samples $(DRIFT_SAMPLES) --out build/records/drift
 	cat build/records/drift/spec/table.md
+
+# records on the channel model at the three corners, each from its own block runs
+MODEL_CORNERS ?= tt,slow,fast
+MODEL_RECORDS := build/records/model
+
+model-records: model-trim model-transfer model-trim-table model-drift
+
+model-trim: all
+	signoff sim $(RECORDS) model_trim -j 2 --corner $(MODEL_CORNERS) --samples 0 --out $(MODEL_RECORDS)/trim
+	cat $(MODEL_RECORDS)/trim/spec/table.md
+
+model-transfer: all
+	signoff sim $(RECORDS) model_transfer -j 2 --corner $(MODEL_CORNERS) --samples 0 --out $(MODEL_RECORDS)/transfer
+	cat $(MODEL_RECORDS)/transfer/spec/table.md
+
+model-trim-table: all
+	signoff sim $(RECORDS) model_trim_table -j 2 --corner $(MODEL_CORNERS) --samples 0 --out $(MODEL_RECORDS)/trim_table
+	cat $(MODEL_RECORDS)/trim_table/spec/table.md
+
+model-drift: all
+	signoff sim $(RECORDS) model_drift -j 2 --corner $(MODEL_CORNERS) --samples 0 --out $(MODEL_RECORDS)/drift
+	cat $(MODEL_RECORDS)/drift/spec/table.md
 
 pytest: all
 	$(PY) -m pytest -q tests

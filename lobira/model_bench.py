@@ -22,7 +22,7 @@ CONVERTER_VIN = (0.1, 0.5)
 MIRROR_CODES = (0, 1, 2, 4, 8, 16)
 BIT_NAMES = ("stage2_bit0", "stage2_bit1", "stage2_bit2", "stage2_bit3", "stage2_bit4")
 
-# The ring is measured 10% either side of the current that the block runs expect at VIN 0.3 V and code 16.
+# The ring is measured at the current that the block runs expect at VIN 0.3 V and code 16, and 10% either side.
 # Its 100 MOhm source resistor adds about (vdd - 0.4 V)/100 MOhm, so the source is set that much lower.
 RING_STEP = 0.1
 RING_NODE = 0.4
@@ -33,8 +33,9 @@ RING_STOP = 160e-6
 SPREAD = 0.0332
 
 PARAMETER_NAMES = (
-    "converter_gain", "converter_offset", "stage1_ratio", "stage2_fixed", *BIT_NAMES, "icomp",
-    "ring_current_low", "ring_frequency_low", "ring_current_high", "ring_frequency_high", "spread",
+    "converter_gain", "converter_offset", "converter_bend", "converter_vin_low", "converter_vin_high",
+    "stage1_ratio", "stage2_fixed", *BIT_NAMES, "icomp",
+    "ring_current_low", "ring_frequency_low", "ring_current_high", "ring_frequency_high", "ring_bend", "spread",
 )
 
 
@@ -341,7 +342,7 @@ def run_converter(folder, vdd, temp=None, prefix="model"):
     labels = [f"{vin * 1e3:.0f}mv" for vin in (CONVERTER_VIN[0], VIN, CONVERTER_VIN[1])]
     names = [f"{vector}_{label}" for label in labels for vector in ("emf", "twin", "sink", "ring")]
     figures = read_figures(output, names)
-    converter = {figures[f"emf_{label}"]: figures[f"twin_{label}"] for label in (labels[0], labels[2])}
+    converter = {figures[f"emf_{label}"]: figures[f"twin_{label}"] for label in labels}
     return converter, figures[f"sink_{labels[1]}"], figures[f"ring_{labels[1]}"], figures[f"twin_{labels[1]}"]
 
 
@@ -385,16 +386,19 @@ def mean_over(time, value, start, stop):
 # parameters
 
 def converter_parameters(points):
-    """Gain and offset of the line through two (VIN, twin current) points."""
-    if len(points) != 2:
-        raise ValueError(f"converter needs two VIN points, got {len(points)}")
-    (low_vin, low_current), (high_vin, high_current) = sorted(points.items())
-    if not high_vin > low_vin:
-        raise ValueError("converter points must have two different VIN")
+    """Line through the end points of three (VIN, twin current) points, and the bow at the middle one."""
+    if len(points) != 3:
+        raise ValueError(f"converter needs three VIN points, got {len(points)}")
+    (low_vin, low_current), (middle_vin, middle_current), (high_vin, high_current) = sorted(points.items())
     gain = (high_current - low_current) / (high_vin - low_vin)
     if not gain > 0:
-        raise ValueError(f"twin current falls with VIN ({gain:g} A/V)")
-    return {"converter_gain": gain, "converter_offset": low_current - gain * low_vin}
+        raise ValueError(f"twin current does not rise with VIN ({gain:g} A/V)")
+    offset = low_current - gain * low_vin
+    bend = (middle_current - gain * middle_vin - offset) / ((middle_vin - low_vin) * (middle_vin - high_vin))
+    return {
+        "converter_gain": gain, "converter_offset": offset, "converter_bend": bend,
+        "converter_vin_low": low_vin, "converter_vin_high": high_vin,
+    }
 
 
 def mirror_parameters(runs):
@@ -434,17 +438,20 @@ def mirror_parameters(runs):
 
 
 def ring_parameters(points):
-    """The model's two ring points from (current, frequency) pairs, lower current first."""
-    if len(points) != 2:
-        raise ValueError(f"ring needs two points, got {len(points)}")
-    (low_current, low_frequency), (high_current, high_frequency) = sorted(points)
-    if not high_current > low_current > 0:
-        raise ValueError("ring points need two different positive currents")
-    if not high_frequency > low_frequency > 0:
+    """The model's ring line through the outer two of three (current, frequency) points, and its bow."""
+    if len(points) != 3:
+        raise ValueError(f"ring needs three points, got {len(points)}")
+    (low_current, low_frequency), (middle_current, middle_frequency), (high_current, high_frequency) = sorted(points)
+    if not high_current > middle_current > low_current > 0:
+        raise ValueError("ring points need three different positive currents")
+    if not high_frequency > middle_frequency > low_frequency > 0:
         raise ValueError("ring frequency must rise with its current")
+    slope = (high_frequency - low_frequency) / (high_current - low_current)
+    line = low_frequency + slope * (middle_current - low_current)
+    bend = (middle_frequency - line) / ((middle_current - low_current) * (middle_current - high_current))
     return {
         "ring_current_low": low_current, "ring_frequency_low": low_frequency,
-        "ring_current_high": high_current, "ring_frequency_high": high_frequency,
+        "ring_current_high": high_current, "ring_frequency_high": high_frequency, "ring_bend": bend,
     }
 
 
@@ -456,7 +463,8 @@ def code_gain(parameters, code):
 
 
 def ring_current(parameters, vin, code):
-    twin = parameters["converter_gain"] * vin + parameters["converter_offset"]
+    bow = (vin - parameters["converter_vin_low"]) * (vin - parameters["converter_vin_high"])
+    twin = parameters["converter_gain"] * vin + parameters["converter_offset"] + parameters["converter_bend"] * bow
     return code_gain(parameters, code) * (parameters["stage1_ratio"] * twin + parameters["icomp"])
 
 
@@ -464,7 +472,9 @@ def model_frequency(parameters, vin, code, sample=0.0):
     """Settled FOUT of the model's own equations."""
     low, high = parameters["ring_current_low"], parameters["ring_current_high"]
     slope = (parameters["ring_frequency_high"] - parameters["ring_frequency_low"]) / (high - low)
-    frequency = parameters["ring_frequency_low"] + slope * (ring_current(parameters, vin, code) - low)
+    current = ring_current(parameters, vin, code)
+    frequency = (parameters["ring_frequency_low"] + slope * (current - low)
+                 + parameters["ring_bend"] * (current - low) * (current - high))
     return max(frequency, 0.0) * (1 + parameters["spread"] * sample)
 
 
@@ -489,7 +499,7 @@ def extract(folder, vdd, temp=None, prefix="model"):
     expected = ring_current(parameters, VIN, CODE)
     ring = [
         run_ring(folder, vdd, expected * scale, temp, f"{prefix}_ring{index}")
-        for index, scale in enumerate((1 - RING_STEP, 1 + RING_STEP))
+        for index, scale in enumerate((1 - RING_STEP, 1.0, 1 + RING_STEP))
     ]
     parameters.update(ring_parameters(ring))
     parameters["spread"] = SPREAD

@@ -7,9 +7,12 @@ module lobira_channel(vdda, vss, en, run, vin, trim0, trim1, trim2, trim3, trim4
     electrical vdda, vss, en, run, vin, trim0, trim1, trim2, trim3, trim4, fout, ready;
     electrical wake, signal, phase;
 
-    // converter, twin current against VIN
+    // converter, twin current against VIN, with a bow that is zero at the two end points
     parameter real converter_gain = 3.333e-6 from (0:inf);      // A/V
     parameter real converter_offset = 0.0;                     // A
+    parameter real converter_bend = 0.0;                       // A/V2
+    parameter real converter_vin_low = 0.1;                    // V
+    parameter real converter_vin_high = 0.5;                   // V
 
     // mirror, stage 1 ratio and stage 2 gain of each trim bit
     parameter real stage1_ratio = 0.2083 from (0:inf);
@@ -21,11 +24,12 @@ module lobira_channel(vdda, vss, en, run, vin, trim0, trim1, trim2, trim3, trim4
     parameter real stage2_bit4 = 0.0904 from [0:inf);
     parameter real icomp = 0.38e-6 from [0:inf);                // A, sunk at the stage 2 input
 
-    // ring frequency through two measured points
+    // ring frequency through two measured points, with a bow that is zero at both
     parameter real ring_current_low = 100e-9 from (0:inf);      // A
     parameter real ring_frequency_low = 36e3 from (0:inf);      // Hz
     parameter real ring_current_high = 200e-9 from (0:inf);
     parameter real ring_frequency_high = 72e3 from (0:inf);
+    parameter real ring_bend = 0.0;                            // Hz/A2
 
     // mismatch, as a relative frequency error of spread times a standard normal sample
     parameter real spread = 0.0 from [0:inf);
@@ -43,7 +47,7 @@ module lobira_channel(vdda, vss, en, run, vin, trim0, trim1, trim2, trim3, trim4
     parameter real level_width = 0.02 from (0:inf);
     parameter real edge_sharpness = 20 from (0:inf);
 
-    real supply, enabled, running, code_gain, target_current, frequency, tilt, shaped;
+    real supply, enabled, running, twin, code_gain, target_current, ring, frequency, tilt, shaped;
     real bit[0:4];
 
     analog function real level;
@@ -63,18 +67,22 @@ module lobira_channel(vdda, vss, en, run, vin, trim0, trim1, trim2, trim3, trim4
         bit[3] = level(V(trim3, vss), supply, level_width);
         bit[4] = level(V(trim4, vss), supply, level_width);
 
-        // ring current, I = G(code) (s1 (gm VIN + offset) + icomp)
+        // ring current, I = G(code) (s1 twin + icomp)
+        twin = converter_gain*V(vin, vss) + converter_offset
+               + converter_bend*(V(vin, vss) - converter_vin_low)*(V(vin, vss) - converter_vin_high);
         code_gain = stage2_fixed + bit[0]*stage2_bit0 + bit[1]*stage2_bit1 + bit[2]*stage2_bit2
                     + bit[3]*stage2_bit3 + bit[4]*stage2_bit4;
-        target_current = enabled*code_gain*(stage1_ratio*(converter_gain*V(vin, vss) + converter_offset) + icomp);
+        target_current = enabled*code_gain*(stage1_ratio*twin + icomp);
 
         // blocks settle after EN with one time constant, and ready follows the reference
         I(signal) <+ ddt(settle_time*V(signal)) + V(signal) - target_current*1e6;
         I(wake) <+ ddt(ready_delay*V(wake)) + V(wake) - enabled;
 
-        // frequency linear in the ring current, scaled by the mismatch sample
+        // frequency against the ring current, scaled by the mismatch sample
+        ring = V(signal)*1e-6;
         frequency = ring_frequency_low + (ring_frequency_high - ring_frequency_low)
-                    *(V(signal)*1e-6 - ring_current_low)/(ring_current_high - ring_current_low);
+                    *(ring - ring_current_low)/(ring_current_high - ring_current_low)
+                    + ring_bend*(ring - ring_current_low)*(ring - ring_current_high);
         frequency = max(frequency, 0.0)*(1 + spread*sample);
 
         // phase in cycles, held at zero while the ring is parked

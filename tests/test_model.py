@@ -1,0 +1,255 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lobira import model_bench
+from lobira.model_bench import (
+    MirrorRun, converter_parameters, error_pct, mean_over, mirror_parameters, model_card,
+    model_frequency, read_figures, ring_parameters,
+)
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# the defaults of model/lobira_channel.va
+DEFAULTS = {
+    "converter_gain": 3.333e-6, "converter_offset": 0.0, "stage1_ratio": 0.2083,
+    "stage2_fixed": 0.1468, "stage2_bit0": 0.00565, "stage2_bit1": 0.0113, "stage2_bit2": 0.0226,
+    "stage2_bit3": 0.0452, "stage2_bit4": 0.0904, "icomp": 0.38e-6,
+    "ring_current_low": 100e-9, "ring_frequency_low": 36e3,
+    "ring_current_high": 200e-9, "ring_frequency_high": 72e3, "spread": 0.0,
+    "converter_bend": 0.0, "converter_vin_low": 0.1, "converter_vin_high": 0.5, "ring_bend": 0.0,
+}
+
+# Both bows at once: the twin at 0.3 V drops by 2e-7 x 0.2 x 0.2 = 8 nA to 0.9919 uA, the ring current
+# to 0.2372 (0.2083 x 0.9919 uA + 0.38 uA) = 139.1445 nA, and the ring adds
+# -2e16 x 39.1445 nA x -60.8555 nA = 47.64 Hz to its line's 50092.04 Hz.
+BENT = {"converter_bend": 2e-7, "ring_bend": -2e16}
+BENT_CODE16 = 50139.68
+
+# FOUT at VIN 0.3 V worked by hand from the defaults: the ring current is
+# (0.1468 + 0.0904) (0.2083 x 0.9999 uA + 0.38 uA) = 139.5398 nA at code 16, and
+# (0.1468 + 0.17515) (same) = 189.3965 nA at code 31, on a line of 360 Hz/nA from 36 kHz at 100 nA.
+DEFAULT_CODE16 = 50234.33
+DEFAULT_CODE31 = 68182.73
+
+
+# converter
+
+def test_converter_known_answer():
+    # end points on 3.35 uA/V, and the middle point 4 nA under that line
+    parameters = converter_parameters({0.1: 0.33e-6, 0.3: 0.996e-6, 0.5: 1.67e-6})
+    assert parameters["converter_gain"] == pytest.approx(3.35e-6, rel=1e-9)
+    assert parameters["converter_offset"] == pytest.approx(-5e-9, rel=1e-6)
+    assert parameters["converter_bend"] == pytest.approx(4e-9 / 0.04, rel=1e-6)
+    assert (parameters["converter_vin_low"], parameters["converter_vin_high"]) == (0.1, 0.5)
+
+
+def test_converter_points_in_either_order():
+    forward = converter_parameters({0.1: 0.34e-6, 0.3: 1.0e-6, 0.5: 1.66e-6})
+    backward = converter_parameters({0.5: 1.66e-6, 0.3: 1.0e-6, 0.1: 0.34e-6})
+    assert forward == backward
+    assert forward["converter_offset"] == pytest.approx(+10e-9, rel=1e-6)
+    assert forward["converter_bend"] == pytest.approx(0.0, abs=1e-15)
+
+
+@pytest.mark.parametrize("points", [
+    {0.1: 1.67e-6, 0.3: 1e-6, 0.5: 0.33e-6},
+    {0.1: 1e-6, 0.3: 1e-6, 0.5: 1e-6},
+    {0.1: 0.3e-6, 0.5: 1.7e-6},
+    {0.1: 0.3e-6, 0.2: 0.6e-6, 0.3: 1e-6, 0.5: 1.7e-6},
+])
+def test_converter_bad_points(points):
+    with pytest.raises(ValueError):
+        converter_parameters(points)
+
+
+# mirror
+
+RATIO = 0.2
+GAINS = {0: 0.15, 1: 0.1561, 2: 0.1618, 4: 0.1745, 8: 0.1962, 16: 0.2436}
+
+
+def mirror_runs(sink=0.4e-6, second_sink=0.01e-6, iin=1e-6):
+    runs = [MirrorRun(code, iin, sink, GAINS[code] * (RATIO * iin + sink)) for code in GAINS]
+    runs.append(MirrorRun(16, iin * 1.01, second_sink, GAINS[16] * (RATIO * iin * 1.01 + second_sink)))
+    return runs
+
+
+def test_mirror_known_answer():
+    parameters = mirror_parameters(mirror_runs())
+    assert parameters["stage1_ratio"] == pytest.approx(RATIO, rel=1e-9)
+    assert parameters["stage2_fixed"] == pytest.approx(0.15, rel=1e-9)
+    expected = [0.0061, 0.0118, 0.0245, 0.0462, 0.0936]
+    for bit, weight in enumerate(expected):
+        assert parameters[f"stage2_bit{bit}"] == pytest.approx(weight, rel=1e-7)
+
+
+def test_mirror_run_order_does_not_matter():
+    runs = mirror_runs()
+    assert mirror_parameters(runs) == pytest.approx(mirror_parameters(runs[::-1]), rel=1e-12)
+
+
+def test_mirror_sink_in_either_run():
+    # the known sink in the code runs or in the second code-16 run
+    one = mirror_parameters(mirror_runs(sink=0.4e-6, second_sink=0.0))
+    other = mirror_parameters(mirror_runs(sink=0.0, second_sink=0.4e-6))
+    assert one["stage1_ratio"] == pytest.approx(RATIO, rel=1e-9)
+    assert other["stage1_ratio"] == pytest.approx(RATIO, rel=1e-9)
+    assert other["stage2_bit4"] == pytest.approx(0.0936, rel=1e-7)
+
+
+def test_mirror_missing_code():
+    runs = [run for run in mirror_runs() if run.code != 4]
+    with pytest.raises(ValueError, match="code 4"):
+        mirror_parameters(runs)
+
+
+def test_mirror_needs_two_code16_runs():
+    runs = mirror_runs()
+    with pytest.raises(ValueError, match="two code-16"):
+        mirror_parameters(runs[:-1])
+    with pytest.raises(ValueError, match="two code-16"):
+        mirror_parameters(runs + [runs[-1]])
+
+
+def test_mirror_same_sink_twice():
+    with pytest.raises(ValueError, match="separate"):
+        mirror_parameters(mirror_runs(sink=0.4e-6, second_sink=0.4e-6 * 1.01))
+
+
+def test_mirror_dead_bit():
+    # code 2 gives no more than code 0
+    runs = [run._replace(iout=GAINS[0] * (RATIO * run.iin + run.sink)) if run.code == 2 else run
+            for run in mirror_runs()]
+    with pytest.raises(ValueError, match="stage2_bit1"):
+        mirror_parameters(runs)
+
+
+# ring
+
+def test_ring_known_answer():
+    # 40 and 60 kHz at 130 and 170 nA, and 30 Hz above that line at 150 nA
+    parameters = ring_parameters([(130e-9, 40e3), (150e-9, 50.03e3), (170e-9, 60e3)])
+    assert parameters["ring_current_low"] == 130e-9
+    assert parameters["ring_frequency_high"] == 60e3
+    assert parameters["ring_bend"] == pytest.approx(30 / (20e-9 * -20e-9), rel=1e-6)
+
+
+def test_ring_points_sorted():
+    low, middle, high = (130e-9, 46e3), (145e-9, 51e3), (160e-9, 56e3)
+    assert ring_parameters([low, middle, high]) == ring_parameters([high, low, middle])
+
+
+@pytest.mark.parametrize("points", [
+    [(130e-9, 46e3), (160e-9, 56e3)],
+    [(130e-9, 46e3), (130e-9, 47e3), (160e-9, 56e3)],
+    [(130e-9, 56e3), (145e-9, 51e3), (160e-9, 46e3)],
+    [(-130e-9, 46e3), (145e-9, 51e3), (160e-9, 56e3)],
+])
+def test_ring_bad_points(points):
+    with pytest.raises(ValueError):
+        ring_parameters(points)
+
+
+# model equations and error figure
+
+def test_model_frequency_known_answer():
+    assert model_frequency(DEFAULTS, 0.3, 16) == pytest.approx(DEFAULT_CODE16, rel=1e-6)
+    assert model_frequency(DEFAULTS, 0.3, 31) == pytest.approx(DEFAULT_CODE31, rel=1e-6)
+
+
+def test_model_frequency_bows():
+    assert model_frequency(dict(DEFAULTS, **BENT), 0.3, 16) == pytest.approx(BENT_CODE16, rel=1e-6)
+    # the converter bow is zero at its end points
+    assert model_frequency(dict(DEFAULTS, **BENT), 0.1, 16) == pytest.approx(
+        model_frequency(dict(DEFAULTS, ring_bend=BENT["ring_bend"]), 0.1, 16), rel=1e-12)
+
+
+def test_model_frequency_spread():
+    spread = dict(DEFAULTS, spread=0.04)
+    assert model_frequency(spread, 0.3, 16, sample=-1.5) == pytest.approx(DEFAULT_CODE16 * 0.94, rel=1e-6)
+
+
+def test_model_frequency_bad_code():
+    with pytest.raises(ValueError):
+        model_frequency(DEFAULTS, 0.3, 32)
+
+
+def test_error_known_answer_and_sign():
+    assert error_pct(51e3, 50e3) == pytest.approx(2.0)
+    assert error_pct(50e3, 51e3) == pytest.approx(-1.960784, rel=1e-6)
+
+
+@pytest.mark.parametrize("model, transistor", [(0.0, 50e3), (50e3, 0.0), (math.nan, 50e3), (50e3, -1.0)])
+def test_error_bad_input(model, transistor):
+    with pytest.raises(ValueError):
+        error_pct(model, transistor)
+
+
+def test_mean_over_known_answer():
+    time = np.linspace(0.0, 10.0, 11)
+    assert mean_over(time, 2.0 * time, 2.5, 7.5) == pytest.approx(10.0)
+    with pytest.raises(ValueError):
+        mean_over(time, time, 5.0, 5.0)
+
+
+# figures printed by the block decks
+
+def test_figures_read():
+    text = "noise\ntwin_300mv = 9.8945628036e-07\nsink_300mv = 4.0280419378e-07\nother = 3\n"
+    figures = read_figures(text, ["twin_300mv", "sink_300mv"])
+    assert figures == {"twin_300mv": 9.8945628036e-07, "sink_300mv": 4.0280419378e-07}
+
+
+@pytest.mark.parametrize("text", [
+    "twin_300mv = 1e-6\n",
+    "twin_300mv = 1e-6\nsink_300mv = nan\n",
+    "twin_300mv = 1e-6\nsink_300mv = 4e-07A\n",
+    "twin_300mv = 1e-6\nsink_300mv = 4e-7\ntwin_300mv = 1e-6\n",
+    "",
+])
+def test_figures_missing_or_garbled(text):
+    with pytest.raises(ValueError):
+        read_figures(text, ["twin_300mv", "sink_300mv"])
+
+
+def test_card_holds_every_parameter():
+    card = model_card(DEFAULTS, sample=-0.5)
+    for name, value in DEFAULTS.items():
+        assert f"+ {name}={value:.9g}" in card
+    assert "+ sample=-0.5" in card
+    incomplete = dict(DEFAULTS)
+    del incomplete["icomp"]
+    with pytest.raises(ValueError, match="icomp"):
+        model_card(incomplete)
+
+
+# the compiled model in ngspice
+
+@pytest.fixture
+def compiled_model(tmp_path, monkeypatch):
+    if shutil.which("openvaf") is None:
+        pytest.fail("openvaf is not installed")
+    osdi = tmp_path / "lobira_channel.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "lobira_channel.va"), "-o", str(osdi)], check=True)
+    monkeypatch.setattr(model_bench, "OSDI", osdi)
+    card = tmp_path / "defaults.spice"
+    card.write_text(".model channel lobira_channel\n")
+    return card
+
+
+@pytest.mark.parametrize("code, expected", [(16, DEFAULT_CODE16), (31, DEFAULT_CODE31)])
+def test_model_in_ngspice_at_defaults(compiled_model, tmp_path, code, expected):
+    frequency = model_bench.run_model(tmp_path, compiled_model, 1.2, 0.3, code, f"defaults_code{code}")
+    assert frequency == pytest.approx(expected, rel=1e-3)
+
+
+def test_model_in_ngspice_with_bows(compiled_model, tmp_path):
+    card = tmp_path / "bent.spice"
+    card.write_text(".model channel lobira_channel converter_bend=2e-7 ring_bend=-2e16\n")
+    frequency = model_bench.run_model(tmp_path, card, 1.2, 0.3, 16, "bent")
+    assert frequency == pytest.approx(BENT_CODE16, rel=3e-4)
