@@ -22,12 +22,12 @@ CONVERTER_VIN = (0.1, 0.5)
 MIRROR_CODES = (0, 1, 2, 4, 8, 16)
 BIT_NAMES = ("stage2_bit0", "stage2_bit1", "stage2_bit2", "stage2_bit3", "stage2_bit4")
 
-# The ring is measured at the current that the block runs expect at VIN 0.3 V and code 16, and 10% either side.
-# Its 100 MOhm source resistor adds about (vdd - 0.4 V)/100 MOhm, so the source is set that much lower.
-RING_STEP = 0.1
+# The ring is measured at the current that the block runs expect at VIN 0.3 V and code 16, and 30% either side,
+# which covers the currents of VIN 0.1 to 0.5 V and most of the trim range. Its 100 MOhm source resistor adds
+# about (vdd - 0.4 V)/100 MOhm, so the source is set that much lower.
+RING_STEP = 0.3
 RING_NODE = 0.4
 SOURCE_RESISTANCE = 100e6
-RING_STOP = 160e-6
 
 # untrimmed_sigma at tt, sign-off run of commit 6725c14 on 2026-12-23
 SPREAD = 0.0332
@@ -128,6 +128,10 @@ set numdgt=10
 """
 
 RING = """\
+* Trapezoidal integration rang step by step on the enable nodes (1 kOhm into a few fF of gate) and stopped
+* one ring run with "timestep too small", so this deck integrates with Gear.
+.option method=gear
+
 * reference for vbp, its icomp into a diode like the stage-2 input
 xref vdda 0 en vbp icomp_ref ready lobira_reference
 xicomp icomp_ref icomp_ref vdda vdda sg13_lv_pmos w=4u l=4u   $ stands in for the stage-2 diode
@@ -251,7 +255,7 @@ def ring_deck(vdd, current, name, temp=None):
     source = current - (vdd - RING_NODE) / SOURCE_RESISTANCE
     if not source > 0:
         raise ValueError(f"ring current {current:g} A is below what the source resistor carries")
-    body = RING.format(current=source, name=name, step=MAX_STEP, stop=RING_STOP)
+    body = RING.format(current=source, name=name, step=MAX_STEP, stop=STOP_TIME)
     return preamble(
         f"oscillator at {current * 1e9:.1f} nA, vbp from the reference", vdd, None, temp,
         enable=f"pwl(0 0 1u 0 1.01u {vdd:g})", run=f"pwl(0 0 10u 0 10.02u {vdd:g})",

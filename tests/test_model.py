@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from lobira import model_bench
+from lobira.model_records import end_point_inl, reversals, trim_samples, trim_summary
 from lobira.model_bench import (
     MirrorRun, converter_parameters, error_pct, mean_over, mirror_parameters, model_card,
     model_frequency, read_figures, ring_parameters,
@@ -253,3 +254,75 @@ def test_model_in_ngspice_with_bows(compiled_model, tmp_path):
     card.write_text(".model channel lobira_channel converter_bend=2e-7 ring_bend=-2e16\n")
     frequency = model_bench.run_model(tmp_path, card, 1.2, 0.3, 16, "bent")
     assert frequency == pytest.approx(BENT_CODE16, rel=3e-4)
+
+
+# records
+
+def test_inl_known_answer():
+    vin = [0.1, 0.2, 0.3, 0.4, 0.5]
+    # the line runs 40 to 60 kHz, and 0.2 V sits 100 Hz above it: 0.5% of span
+    frequency = [40e3, 45.1e3, 50e3, 55e3, 60e3]
+    inl, where = end_point_inl(vin, frequency)
+    assert inl == pytest.approx(0.5)
+    assert where == 0.2
+
+
+def test_inl_largest_of_either_sign():
+    vin = [0.1, 0.2, 0.3, 0.4, 0.5]
+    above = end_point_inl(vin, [40e3, 45.1e3, 49.8e3, 55e3, 60e3])
+    below = end_point_inl(vin, [40e3, 44.8e3, 50.1e3, 55e3, 60e3])
+    assert above == (pytest.approx(1.0), 0.3)
+    assert below == (pytest.approx(1.0), 0.2)
+
+
+@pytest.mark.parametrize("vin, frequency", [
+    ([0.1, 0.5], [40e3, 60e3]),
+    ([0.1, 0.3, 0.5], [40e3, 50e3]),
+    ([0.1, 0.3, 0.3], [40e3, 50e3, 60e3]),
+    ([0.1, 0.3, 0.5], [60e3, 50e3, 40e3]),
+    ([0.1, 0.3, 0.5], [40e3, math.nan, 60e3]),
+])
+def test_inl_bad_input(vin, frequency):
+    with pytest.raises(ValueError):
+        end_point_inl(vin, frequency)
+
+
+def test_reversals_counted():
+    assert reversals([1.0, 2.0, 3.0]) == 0
+    assert reversals([1.0, 3.0, 2.0, 4.0, 3.5]) == 2
+
+
+def architecture_table(code16=51.5e3):
+    return [code16 * (26 + code) / 42 for code in range(32)]
+
+
+def test_trim_samples_known_answer():
+    # a sample 6% low lands on code 17 at 49.56 kHz of the (26 + code) table
+    results = trim_samples(architecture_table(), 0.03, [0.0, -2.0])
+    assert [result.code for result in results] == [15, 17]
+    assert results[1].frequency == pytest.approx(49.563e3, rel=1e-4)
+
+
+def test_trim_summary_worst_in_both_orders():
+    results = trim_samples(architecture_table(), 0.03, [0.0, -2.0])
+    forward, _ = trim_summary(results)
+    backward, codes = trim_summary(results[::-1])
+    assert forward == backward
+    worst = max(abs(result.error_pct) for result in results)
+    assert forward["worst_pct"] == pytest.approx(worst)
+    assert codes[15] == 1 and codes[17] == 1 and codes.sum() == 2
+
+
+def test_trim_summary_counts_clamped_samples():
+    # far low samples run out of codes and clamp at 31
+    results = trim_samples(architecture_table(), 0.1, [0.0, -3.0, -4.0])
+    summary, codes = trim_summary(results)
+    assert codes[31] == 2
+    assert summary["outside"] == 2
+    assert summary["lowest_pct"] < -2
+
+
+@pytest.mark.parametrize("table", [architecture_table()[:31], []])
+def test_trim_samples_bad_table(table):
+    with pytest.raises(ValueError):
+        trim_samples(table, 0.03, [0.0])
