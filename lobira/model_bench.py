@@ -9,7 +9,8 @@ from typing import NamedTuple
 import numpy as np
 
 from lobira.channel_run import (
-    ERROR_LINE, MAX_STEP, PERIODS, STOP_TIME, bench_main, environment_path, run_channel, simulate,
+    ERROR_LINE, GEAR_RERUNS, MAX_STEP, PERIODS, STOP_TIME, StalledRun, bench_main, environment_path, run_channel,
+    simulate,
 )
 from lobira.period import measure_period, read_wrdata, rising_crossings
 
@@ -34,7 +35,7 @@ SPREAD = 0.0332
 
 PARAMETER_NAMES = (
     "converter_gain", "converter_offset", "converter_bend", "converter_vin_low", "converter_vin_high",
-    "stage1_ratio", "stage2_fixed", *BIT_NAMES, "icomp",
+    "stage1_ratio", "stage2_fixed", *BIT_NAMES, "icomp", "icomp_slope", "icomp_vin",
     "ring_current_low", "ring_frequency_low", "ring_current_high", "ring_frequency_high", "ring_bend", "spread",
 )
 
@@ -96,7 +97,7 @@ let emf_sweep = v(emf)
 let twin_sweep = i(vtwin)
 let sink_sweep = i(vicomp)
 let ring_sweep = i(viring)
-{echoes}
+{prints}
 .endc
 .end
 """
@@ -128,10 +129,6 @@ set numdgt=10
 """
 
 RING = """\
-* Trapezoidal integration rang step by step on the enable nodes (1 kOhm into a few fF of gate) and stopped
-* one ring run with "timestep too small", so this deck integrates with Gear.
-.option method=gear
-
 * reference for vbp, its icomp into a diode like the stage-2 input
 xref vdda 0 en vbp icomp_ref ready lobira_reference
 xicomp icomp_ref icomp_ref vdda vdda sg13_lv_pmos w=4u l=4u   $ stands in for the stage-2 diode
@@ -144,6 +141,11 @@ vring_sense feed ring 0
 xosc vdda 0 en run vbp ring fout lobira_oscillator
 cload fout 0 10f
 
+* wire loads of the channel on these nets
+cw_vbp vbp 0 20f
+cw_iring ring 0 8f
+cw_fout fout 0 5f
+{extra}
 .control
 set num_threads=1
 set numdgt=12
@@ -220,16 +222,15 @@ def preamble(title, vdd, code, temp=None, enable=None, run=None):
 
 def chain_deck(vdd, temp=None):
     low, high = CONVERTER_VIN
-    points = (low, VIN, high)
-    echoes = []
-    for index, vin in enumerate(points):
-        label = f"{vin * 1e3:.0f}mv"
-        for vector in ("emf", "twin", "sink", "ring"):
-            echoes.append(f"let {vector}_{label} = {vector}_sweep[{index}]")
-            echoes.append(f"print {vector}_{label}")
-    body = CHAIN.format(vin=VIN, low=low, high=high, step=VIN - low, echoes="\n".join(echoes))
     if not math.isclose(high - VIN, VIN - low):
         raise ValueError("the chain sweep needs VIN 0.3 V halfway between its converter points")
+    prints = []
+    for index, vin in enumerate((low, VIN, high)):
+        label = f"{vin * 1e3:.0f}mv"
+        for vector in ("emf", "twin", "sink", "ring"):
+            prints.append(f"let {vector}_{label} = {vector}_sweep[{index}]")
+            prints.append(f"print {vector}_{label}")
+    body = CHAIN.format(vin=VIN, low=low, high=high, step=VIN - low, prints="\n".join(prints))
     return preamble("converter transfer and icomp, blocks wired as in the channel", vdd, CODE, temp) + body
 
 
@@ -251,11 +252,12 @@ def mirror_deck(vdd, input_current, sink_current, temp=None):
     return preamble("mirror with the oscillator as load, trim codes and stage-2 gain", vdd, CODE, temp) + body
 
 
-def ring_deck(vdd, current, name, temp=None):
+def ring_deck(vdd, current, name, temp=None, method=None):
     source = current - (vdd - RING_NODE) / SOURCE_RESISTANCE
     if not source > 0:
         raise ValueError(f"ring current {current:g} A is below what the source resistor carries")
-    body = RING.format(current=source, name=name, step=MAX_STEP, stop=STOP_TIME)
+    extra = "" if method is None else f".option method={method}\n"
+    body = RING.format(current=source, name=name, step=MAX_STEP, stop=STOP_TIME, extra=extra)
     return preamble(
         f"oscillator at {current * 1e9:.1f} nA, vbp from the reference", vdd, None, temp,
         enable=f"pwl(0 0 1u 0 1.01u {vdd:g})", run=f"pwl(0 0 10u 0 10.02u {vdd:g})",
@@ -334,20 +336,21 @@ class MirrorRun(NamedTuple):
 
 class Blocks(NamedTuple):
     converter: dict
-    icomp: float
+    icomp: dict
     chain_ring: float
     mirror: list
     ring: list
 
 
 def run_converter(folder, vdd, temp=None, prefix="model"):
-    """Twin current at the converter points, and icomp and the ring current at VIN 0.3 V."""
+    """Twin current and icomp at VIN 0.1, 0.3 and 0.5 V, and the ring current and twin at 0.3 V."""
     _, output = run_block(folder, f"{prefix}_chain", chain_deck(vdd, temp))
     labels = [f"{vin * 1e3:.0f}mv" for vin in (CONVERTER_VIN[0], VIN, CONVERTER_VIN[1])]
     names = [f"{vector}_{label}" for label in labels for vector in ("emf", "twin", "sink", "ring")]
     figures = read_figures(output, names)
     converter = {figures[f"emf_{label}"]: figures[f"twin_{label}"] for label in labels}
-    return converter, figures[f"sink_{labels[1]}"], figures[f"ring_{labels[1]}"], figures[f"twin_{labels[1]}"]
+    icomp = {figures[f"emf_{label}"]: figures[f"sink_{label}"] for label in labels}
+    return converter, icomp, figures[f"ring_{labels[1]}"], figures[f"twin_{labels[1]}"]
 
 
 def run_mirror(folder, vdd, input_current, sink_current, temp=None, prefix="model"):
@@ -368,7 +371,19 @@ def run_ring(folder, vdd, current, temp=None, name="model_ring"):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(ring_deck(vdd, current, name, temp))
-    waveform = simulate(deck, retry=False)
+    try:
+        waveform = simulate(deck)
+    except StalledRun:
+        # Two of about a hundred ring runs stopped with "trouble with node en", where EN sits still at the
+        # supply behind its 1 kOhm, one with trapezoidal and one with Gear integration. Any small change of
+        # step, tolerance or source resistance let them finish, and no circuit cause was found, so a stalled
+        # run is rerun once with Gear as in the channel runner, and counted in gear_reruns.
+        print(f"note: {deck.name} stopped with 'timestep too small', rerun with Gear integration")
+        GEAR_RERUNS["count"] += 1
+        name = f"{name}_gear"
+        deck = folder / f"{name}.sp"
+        deck.write_text(ring_deck(vdd, current, name, temp, method="gear"))
+        waveform = simulate(deck, retry=False)
     time, voltage = read_wrdata(waveform)
     measured = measure_period(time, voltage, supply=vdd, periods=PERIODS)
     current_time, drawn = read_wrdata(folder / f"{name}_current.dat")
@@ -402,6 +417,19 @@ def converter_parameters(points):
     return {
         "converter_gain": gain, "converter_offset": offset, "converter_bend": bend,
         "converter_vin_low": low_vin, "converter_vin_high": high_vin,
+    }
+
+
+def icomp_parameters(points):
+    """icomp at the middle of three (VIN, icomp) points, and its slope through the outer two."""
+    if len(points) != 3:
+        raise ValueError(f"icomp needs three VIN points, got {len(points)}")
+    (low_vin, low_current), (middle_vin, middle_current), (high_vin, high_current) = sorted(points.items())
+    if not all(current > 0 for current in (low_current, middle_current, high_current)):
+        raise ValueError("the reference must sink icomp at every VIN point")
+    return {
+        "icomp": middle_current, "icomp_vin": middle_vin,
+        "icomp_slope": (high_current - low_current) / (high_vin - low_vin),
     }
 
 
@@ -469,7 +497,8 @@ def code_gain(parameters, code):
 def ring_current(parameters, vin, code):
     bow = (vin - parameters["converter_vin_low"]) * (vin - parameters["converter_vin_high"])
     twin = parameters["converter_gain"] * vin + parameters["converter_offset"] + parameters["converter_bend"] * bow
-    return code_gain(parameters, code) * (parameters["stage1_ratio"] * twin + parameters["icomp"])
+    icomp = parameters["icomp"] + parameters["icomp_slope"] * (vin - parameters["icomp_vin"])
+    return code_gain(parameters, code) * (parameters["stage1_ratio"] * twin + icomp)
 
 
 def model_frequency(parameters, vin, code, sample=0.0):
@@ -493,11 +522,9 @@ def extract(folder, vdd, temp=None, prefix="model"):
     """Model parameters from the converter, icomp, mirror and ring runs at one corner."""
     converter, icomp, chain_ring, twin = run_converter(folder, vdd, temp, prefix)
     parameters = converter_parameters(converter)
-    parameters["icomp"] = icomp
-    if not icomp > 0:
-        raise ValueError(f"the reference sinks no icomp ({icomp:g} A)")
+    parameters.update(icomp_parameters(icomp))
 
-    mirror = run_mirror(folder, vdd, twin, icomp, temp, prefix)
+    mirror = run_mirror(folder, vdd, twin, parameters["icomp"], temp, prefix)
     parameters.update(mirror_parameters(mirror))
 
     expected = ring_current(parameters, VIN, CODE)
@@ -545,6 +572,8 @@ def main():
     for run in blocks.mirror:
         print(f"mirror code {run.code:2d}: iin {run.iin * 1e9:.3f} nA, sink {run.sink * 1e9:.3f} nA, "
               f"iout {run.iout * 1e9:.3f} nA")
+    for vin, current in sorted(blocks.icomp.items()):
+        print(f"icomp at {vin:.4f} V: {current * 1e9:.3f} nA")
     for current, frequency in blocks.ring:
         print(f"ring at {current * 1e9:.3f} nA: {frequency / 1e3:.4f} kHz")
     for name in PARAMETER_NAMES:

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from lobira.channel_run import bench_main, environment_path
-from lobira.model_bench import CODE, VIN, extract, model_frequency, run_model, write_card
+from lobira.model_bench import CODE, PARAMETER_NAMES, VIN, extract, model_frequency, run_model, write_card
 from lobira.trim import HIGHEST_CODE, LOWEST_CODE, search_code
 
 TARGET = 50e3
@@ -185,9 +185,8 @@ def drift_record():
             prefix = f"drift_{temp:g}C_{vdd:g}V"
             parameters, _ = extract(folder, vdd, temp=temp, prefix=prefix)
             cards[(temp, vdd)] = write_card(folder, parameters, f"{prefix}.spice")
-            rows.append([temp, vdd] + [f"{parameters[name]:.6g}" for name in sorted(parameters)])
-            names = sorted(parameters)
-    write_csv(folder / "model_drift_parameters.csv", ["temp_c", "vdd_v"] + names, rows)
+            rows.append([temp, vdd] + [f"{parameters[name]:.6g}" for name in PARAMETER_NAMES])
+    write_csv(folder / "model_drift_parameters.csv", ["temp_c", "vdd_v", *PARAMETER_NAMES], rows)
 
     reference = cards[(TRIM_TEMP, TRIM_VDD)]
     trim = search_code(

@@ -22,7 +22,9 @@ module lobira_channel(vdda, vss, en, run, vin, trim0, trim1, trim2, trim3, trim4
     parameter real stage2_bit2 = 0.0226 from [0:inf);
     parameter real stage2_bit3 = 0.0452 from [0:inf);
     parameter real stage2_bit4 = 0.0904 from [0:inf);
-    parameter real icomp = 0.38e-6 from [0:inf);                // A, sunk at the stage 2 input
+    parameter real icomp = 0.38e-6 from [0:inf);                // A, sunk at the stage 2 input at icomp_vin
+    parameter real icomp_slope = 0.0;                          // A/V, falls as the stage 2 input rises
+    parameter real icomp_vin = 0.3;                            // V
 
     // ring frequency through two measured points, with a bow that is zero at both
     parameter real ring_current_low = 100e-9 from (0:inf);      // A
@@ -72,7 +74,7 @@ module lobira_channel(vdda, vss, en, run, vin, trim0, trim1, trim2, trim3, trim4
                + converter_bend*(V(vin, vss) - converter_vin_low)*(V(vin, vss) - converter_vin_high);
         code_gain = stage2_fixed + bit[0]*stage2_bit0 + bit[1]*stage2_bit1 + bit[2]*stage2_bit2
                     + bit[3]*stage2_bit3 + bit[4]*stage2_bit4;
-        target_current = enabled*code_gain*(stage1_ratio*twin + icomp);
+        target_current = enabled*code_gain*(stage1_ratio*twin + icomp + icomp_slope*(V(vin, vss) - icomp_vin));
 
         // blocks settle after EN with one time constant, and ready follows the reference
         I(signal) <+ ddt(settle_time*V(signal)) + V(signal) - target_current*1e6;

@@ -9,8 +9,8 @@ import pytest
 from lobira import model_bench
 from lobira.model_records import end_point_inl, reversals, trim_samples, trim_summary
 from lobira.model_bench import (
-    MirrorRun, converter_parameters, error_pct, mean_over, mirror_parameters, model_card,
-    model_frequency, read_figures, ring_parameters,
+    MirrorRun, converter_parameters, error_pct, icomp_parameters, mean_over, mirror_parameters, model_card,
+    model_frequency, read_figures, ring_current, ring_parameters,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +23,7 @@ DEFAULTS = {
     "ring_current_low": 100e-9, "ring_frequency_low": 36e3,
     "ring_current_high": 200e-9, "ring_frequency_high": 72e3, "spread": 0.0,
     "converter_bend": 0.0, "converter_vin_low": 0.1, "converter_vin_high": 0.5, "ring_bend": 0.0,
+    "icomp_slope": 0.0, "icomp_vin": 0.3,
 }
 
 # Both bows at once: the twin at 0.3 V drops by 2e-7 x 0.2 x 0.2 = 8 nA to 0.9919 uA, the ring current
@@ -66,6 +67,33 @@ def test_converter_points_in_either_order():
 def test_converter_bad_points(points):
     with pytest.raises(ValueError):
         converter_parameters(points)
+
+
+# icomp
+
+def test_icomp_known_answer():
+    parameters = icomp_parameters({0.5: 0.398e-6, 0.1: 0.408e-6, 0.3: 0.403e-6})
+    assert parameters["icomp"] == 0.403e-6
+    assert parameters["icomp_vin"] == 0.3
+    assert parameters["icomp_slope"] == pytest.approx(-25e-9, rel=1e-9)
+
+
+def test_icomp_slope_in_the_ring_current():
+    # 25 nA/V less icomp at 0.1 V than the model at 0.3 V takes, times G(16) = 0.2372
+    sloped = dict(DEFAULTS, icomp_slope=-25e-9)
+    change = ring_current(sloped, 0.1, 16) - ring_current(DEFAULTS, 0.1, 16)
+    assert change == pytest.approx(0.2372 * 25e-9 * 0.2, rel=1e-9)
+    assert ring_current(sloped, 0.3, 16) == pytest.approx(ring_current(DEFAULTS, 0.3, 16), rel=1e-12)
+
+
+@pytest.mark.parametrize("points", [
+    {0.1: 0.408e-6, 0.5: 0.398e-6},
+    {0.1: 0.408e-6, 0.3: 0.0, 0.5: 0.398e-6},
+    {0.1: -0.408e-6, 0.3: 0.403e-6, 0.5: 0.398e-6},
+])
+def test_icomp_bad_points(points):
+    with pytest.raises(ValueError):
+        icomp_parameters(points)
 
 
 # mirror
@@ -326,3 +354,11 @@ def test_trim_summary_counts_clamped_samples():
 def test_trim_samples_bad_table(table):
     with pytest.raises(ValueError):
         trim_samples(table, 0.03, [0.0])
+
+
+def test_model_in_ngspice_with_icomp_slope(compiled_model, tmp_path):
+    # at VIN 0.1 V the ring current is 0.2372 (0.2083 x 0.3333 uA + 0.38 uA + 5 nA) = 107.7899 nA
+    card = tmp_path / "sloped.spice"
+    card.write_text(".model channel lobira_channel icomp_slope=-25e-9\n")
+    frequency = model_bench.run_model(tmp_path, card, 1.2, 0.1, 16, "sloped", stop=300e-6)
+    assert frequency == pytest.approx(38804.38, rel=3e-4)
