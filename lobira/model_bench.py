@@ -366,7 +366,7 @@ def run_mirror(folder, vdd, input_current, sink_current, temp=None, prefix="mode
 
 
 def run_ring(folder, vdd, current, temp=None, name="model_ring"):
-    """Frequency of the oscillator over its last periods, and the mean current that it drew meanwhile."""
+    """Mean current into the oscillator over its last periods, and its frequency over them."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -567,8 +567,8 @@ def main():
     above = run_model(folder, card, vdd, VIN + 0.05, CODE, "model_channel_above")
     gain = (above - below) / 0.1
 
-    for low_vin, current in sorted(blocks.converter.items()):
-        print(f"twin at {low_vin:.4f} V: {current * 1e9:.3f} nA")
+    for vin, current in sorted(blocks.converter.items()):
+        print(f"twin at {vin:.4f} V: {current * 1e9:.3f} nA")
     for run in blocks.mirror:
         print(f"mirror code {run.code:2d}: iin {run.iin * 1e9:.3f} nA, sink {run.sink * 1e9:.3f} nA, "
               f"iout {run.iout * 1e9:.3f} nA")
