@@ -7,11 +7,11 @@ import numpy as np
 import pytest
 
 from lobira import model_bench
-from lobira.model_records import end_point_inl, reversals, trim_samples, trim_summary
 from lobira.model_bench import (
     MirrorRun, converter_parameters, error_pct, icomp_parameters, mean_over, mirror_parameters, model_card,
     model_frequency, read_figures, ring_current, ring_parameters,
 )
+from lobira.model_records import end_point_inl, reversals, trim_samples, trim_summary
 
 ROOT = Path(__file__).resolve().parent.parent
 
