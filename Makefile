@@ -126,7 +126,7 @@ $(PLOTS_VENV)/.done: requirements-plots.txt
 plots: $(PLOTS_VENV)/.done
 	$(PLOTS_VENV)/bin/python doc/plots/datasheet_plots.py --signoff $(SIGNOFF_RUN) \
 	  --wave build/records/wave/spec/wave/tt/wakeup_wave.dat \
-	  --model-transfer $(MODEL_RECORDS)/transfer.csv --model-trim-table $(MODEL_RECORDS)/trim_table.csv
+	  --model-records $(MODEL_RECORDS)
 
 # controller through the stock OpenROAD flow, timed at the slow and fast corners
 flow:

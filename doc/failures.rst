@@ -313,3 +313,32 @@ Logic bench time points
 Rounded stimulus times
    The logic bench wrote PWL corner times with six significant digits, which rounded 22744.25 us to 22744.2 us,
    moved EN's edges and stretched its 10 ns edges to 100 ns. Corner times are written to the nanosecond.
+
+Model straight line through the converter's end points
+   The first model took the twin current as a straight line through its values at VIN 0.1 and 0.5 V, which put
+   it 0.35% high at 0.3 V, and the model read about 0.12% high at every corner. The model now has a bow through
+   the converter's value at 0.3 V, which the block deck already ran.
+
+Constant icomp in the model
+   icomp falls from 407.7 to 398.7 nA over VIN 0.1 to 0.5 V at tt, because the stage-2 input voltage rises with
+   the signal. With a constant icomp the model was 0.96% low at VIN 0.1 V (39.92 against 40.30 kHz on the
+   transistors). The model takes icomp's slope from the block runs, and then agreed within 0.06% at 0.1 and
+   0.5 V.
+
+Ring frequency not proportional to its current
+   The ring's frequency through two points was a straight line that crossed 1.7 kHz at zero current, and the
+   model's trim table bent away from the transistors at the codes far from 16. The ring runs at three currents,
+   30% either side of the expected one, and the model carries the bow.
+
+Model ring runs stalled at EN
+   Two of about a hundred ring runs of the model bench stopped with "timestep too small" at node en, which sits
+   still at the supply behind its 1 kOhm, with step-to-step ringing of the trapezoidal solution there. Any small
+   change of step, tolerance or source resistance let them finish, and no circuit cause was found. A stalled
+   ring run is rerun once with Gear and counted in gear_reruns, as in the channel runner. None fired in the last
+   runs.
+
+One model trim sample outside 2% at slow
+   In ``make model-trim`` (1,000 samples a corner), one slow sample drawn at -3.55 sigma needed more than code 31
+   and ended at -2.08%. Code 31 lifts FOUT only 34.7% over code 16 at slow, less than the mirror's 35.7%,
+   because the ring's frequency is not proportional to its current. This is a record of yield, not a row, and
+   is kept in the datasheet.

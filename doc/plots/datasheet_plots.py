@@ -42,15 +42,13 @@ def save(figure, path):
     print(f"wrote {path}")
 
 
-def transfer(signoff, model_record, out):
+def transfer(signoff, records, out):
     figure, axes = plt.subplots(figsize=(6, 4))
-    if model_record:
-        table = read_table(model_record, ["corner", "vin", "fout_khz"])
-        for corner in CORNERS:
-            picked = [index for index, name in enumerate(table["corner"]) if name == corner]
-            vin = [float(table["vin"][index]) for index in picked]
-            fout = [float(table["fout_khz"][index]) for index in picked]
-            axes.plot(vin, fout, color=COLOURS[corner], linewidth=1, label=f"{corner}, model")
+    for corner in CORNERS:
+        table = read_table(records / "transfer/spec/model_transfer" / corner / "model_transfer.csv",
+                           ["vin_v", "fout_hz"])
+        axes.plot([float(vin) for vin in table["vin_v"]], [float(hz) / 1e3 for hz in table["fout_hz"]],
+                  color=COLOURS[corner], linewidth=1, label=f"{corner}, model")
     for corner in CORNERS:
         values = figures(signoff / "spec" / "linearity" / corner / "run.log")
         points = sorted((int(name[len("fout_khz_vin"):]), value)
@@ -67,14 +65,13 @@ def transfer(signoff, model_record, out):
     save(figure, out / "transfer.png")
 
 
-def trim_table(model_record, out):
-    table = read_table(model_record, ["corner", "code", "fout_khz"])
+def trim_table(records, out):
     figure, axes = plt.subplots(figsize=(6, 4))
     for corner in CORNERS:
-        picked = [index for index, name in enumerate(table["corner"]) if name == corner]
-        codes = [int(table["code"][index]) for index in picked]
-        fout = [float(table["fout_khz"][index]) for index in picked]
-        axes.plot(codes, fout, "-", color=COLOURS[corner], linewidth=1, label=f"{corner}, model")
+        table = read_table(records / "trim_table/spec/model_trim_table" / corner / "model_trim_code_table.csv",
+                           ["code", "fout_hz"])
+        axes.plot([int(code) for code in table["code"]], [float(hz) / 1e3 for hz in table["fout_hz"]], "o-",
+                  color=COLOURS[corner], markersize=3, linewidth=1, label=f"{corner}, model")
     axes.axhspan(49, 51, color="grey", alpha=0.2, label="50 kHz within 2%")
     axes.set_xlabel("TRIM code")
     axes.set_ylabel("FOUT (kHz)")
@@ -131,14 +128,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--signoff", type=Path, required=True, help="folder of a signoff run of lobira.toml")
     parser.add_argument("--wave", type=Path, required=True, help="wakeup_wave.dat of the wave record")
-    parser.add_argument("--model-transfer", type=Path, help="CSV of the model transfer record")
-    parser.add_argument("--model-trim-table", type=Path, required=True, help="CSV of the model trim-table record")
+    parser.add_argument("--model-records", type=Path, required=True, help="folder of the model records")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     arguments = parser.parse_args()
 
     arguments.out.mkdir(parents=True, exist_ok=True)
-    transfer(arguments.signoff, arguments.model_transfer, arguments.out)
-    trim_table(arguments.model_trim_table, arguments.out)
+    transfer(arguments.signoff, arguments.model_records, arguments.out)
+    trim_table(arguments.model_records, arguments.out)
     drift(arguments.signoff, arguments.out)
     wakeup(arguments.wave, arguments.out)
 
