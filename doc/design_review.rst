@@ -43,8 +43,8 @@ or test that now covers it. Where that bench does not exist yet, the row says so
        higher VIN (52 at 50.740 kHz against 51 at 50.770 kHz).
      - medium
      - The controller restarts the ring (run) on the CLK edge that opens the window.
-     - Controller tests in ``tests/test_controller.py``. Rows monotonic and main_corners. The logic bench row
-       (logic_bench) is not built yet.
+     - Controller tests in ``tests/test_controller.py``. The logic bench steps VIN by 0.5 mV across the COUNT
+       step from 51 to 52 and checks that COUNT never falls (row logic_bench). Rows monotonic and main_corners.
    * - 5
      - VIN near VDDA turns the pass device and the twin fully on, FOUT reaches the MHz range and the 1 MHz
        synchroniser aliases it to a low count.
@@ -63,8 +63,9 @@ or test that now covers it. Where that bench does not exist yet, the row says so
      - high
      - The reference gives ready, and the controller resets on EN low or ready low. Case R2-1 below limits
        what ready can do on a supply ramp.
-     - Startup bench, supply ramp with EN high, prints ``ready_vdd`` and ``ready_current_pct``. Controller tests
-       start from reset with ready low. The logic bench row (logic_bench) is not built yet.
+     - Startup bench, supply ramp with EN high, prints ``ready_vdd`` and ``ready_current_pct``. The reset test
+       (row logic_reset) holds reset with EN low or with ready low and every other input at 0, 1 or x, and
+       finds no unknown output. Controller tests start from reset with ready low.
    * - 8
      - Holding EN low from the start never exercises clearing COUNT or stopping a high FOUT, and a 15 nA bias
        left on hides under the fast corner's leakage.
