@@ -15,8 +15,9 @@ controller waits 128 CLK cycles for every block to settle. It then stops the rin
 it on the CLK edge that opens the gate window, counts FOUT's rising edges for the window and raises VALID with
 COUNT. The restart on a CLK edge makes COUNT depend on the ring current alone, not on the phase of FOUT to CLK.
 
-Every figure on this page simulates the drawn and extracted converter and trim mirror, with the reference and the
-oscillator as schematics with estimated wire loads.
+Every figure on this page names its run and says whether it comes from the model, from schematics or from the
+drawn and extracted converter and trim mirror (with the reference and the oscillator as schematics with
+estimated wire loads).
 
 Pins
 ----
@@ -68,10 +69,55 @@ Operating conditions
 VDDA and VDDD are 1.14 to 1.26 V and the junction temperature is -40 to 105 C. EN must stay low until both
 supplies are within range. The reference's ready only says that its core current is established, and the core
 runs from well below 1 V. On a 1 ms ramp ready rose at 0.47 V at tt and 0.84 V at the slow corner
-(``benches/startup.sp`` in the clean-clone sign-off run of commit 6725c14, 2026-12-23). With EN tied high during a slow supply ramp the controller would start its blank and
-window while the supply is still low, and VALID would then hold a COUNT taken at the wrong supply. The host's
-power-on reset must therefore hold EN low until the supplies have settled. EN may then rise at any time, and
-every conversion starts from reset.
+(``benches/startup.sp`` in the clean-clone sign-off run of commit b8af30a, 2026-12-23). With EN tied high
+during a slow supply ramp the controller would start its blank and window while the supply is still low, and
+VALID would then hold a COUNT taken at the wrong supply. The host's power-on reset must therefore hold EN low
+until the supplies have settled. EN may then rise at any time, and every conversion starts from reset.
+
+Conversion sequence
+-------------------
+
+A conversion runs from EN rising to VALID, on CLK at 1 MHz. The times below are for the shortest window at tt,
+from the channel bench of the clean-clone sign-off run of commit b8af30a (2026-12-23) and the wake-up waveform
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Length
+     - What happens
+   * - Reference start-up
+     - 4.5 us at tt, up to 7.2 us (slow)
+     - The reference core starts and raises ready. COUNT and VALID are held at zero.
+   * - Reset release
+     - 2 cycles
+     - The controller leaves reset on two CLK edges after EN and ready are both high.
+   * - Blank
+     - 128 cycles
+     - The ring runs (run high) while the converter, the mirror and VIN settle.
+   * - Restart
+     - 2 cycles
+     - run is low, and the ring is parked with FOUT low.
+   * - Gate window
+     - 2^(10+2*WINDOW) cycles
+     - run rises on the CLK edge that opens the window, and synchronised FOUT rising edges are counted.
+   * - Result
+     - 2 cycles after the window
+     - COUNT is loaded and VALID rises. Both hold until EN or ready falls.
+
+VALID therefore rises about 136 us plus the window after EN (1160.5 us for WINDOW = 0 at tt). WINDOW is sampled
+once, at the start of the blank, so a change during a conversion takes effect at the next one. COUNT is
+FOUT times the window, within one count, and saturates at 65535, although FOUT below a quarter of CLK cannot
+reach that count in any window. The ring keeps running after VALID, so the host should drop EN once it has read
+COUNT.
+
+.. image:: plots/wakeup.png
+   :width: 70%
+
+The waveform is the record ``make wave`` of 2026-12-23 (``benches/wakeup_wave.sp``, tt, VIN 0.3 V, code 16,
+extracted converter and mirror), with EN rising at 1 us and the reference cold. ready rises at 4.5 us, the first
+FOUT edge comes at 16.9 us, and the analog supply settles at 5.0 uA.
 
 Trim
 ----
@@ -83,12 +129,20 @@ or six measurements, because the code below the answer has always been measured 
 not monotonic the search still returns the closer of one neighbouring pair around 50 kHz, which need not be the
 best code of the whole range.
 
+.. image:: plots/trim_table.png
+   :width: 70%
+
+The code table is the record ``make model-trim-table`` (the channel model at each corner's own supply and
+temperature, 2026-12-23). Each step of the code is 2.4% at code 16 and at most 3.8% (fast, low codes).
+
 Characteristics
 ---------------
 
-The figures below are from the ``signoff run`` that a clean-clone ``.ci/run`` of commit 6725c14 made on
-2026-12-23, with the extracted converter and mirror. The worst value over the tt, slow and fast corners is given,
-and the trim and sigma rows come from the kit's mismatch models with fixed seeds.
+Unless the source says otherwise, the figures are from the ``signoff run`` that a clean-clone ``.ci/run`` of
+commit b8af30a made on 2026-12-23 (22 min 18 s on 8 cores), which ended ``SIGNOFF PASS`` for the channel, the
+converter and the mirror. The worst value over the tt, slow and fast corners is given. "Extracted" means that
+the converter and the mirror are their extracted layouts, while the reference and the oscillator are schematics
+with estimated wire loads. The trim and sigma rows use the kit's mismatch models with fixed seeds.
 
 .. list-table::
    :header-rows: 1
@@ -97,62 +151,387 @@ and the trim and sigma rows come from the kit's mismatch models with fixed seeds
      - Condition
      - Value
      - Limit
+     - Source
    * - FOUT, untrimmed
      - VIN 0.3 V, code 16, tt
      - 51.14 kHz
      - 47.5 to 52.5 kHz
+     - extracted
    * - FOUT spread before trim
      - VIN 0.3 V, code 16, tt, 30 samples
      - 3.32% sigma/mean
      - at most 6%
+     - extracted
    * - FOUT error after trim
      - VIN 0.3 V, 27 C, 1.2 V, 12 samples at each corner
      - -1.33 to +1.32%
      - within 2%
-   * - Trim codes chosen
-     - same runs
-     - 12 to 18 (tt), 21 to 28 (slow), 4 to 8 (fast)
-     -
-   * - Trimmed drift
+     - extracted
+   * - FOUT error after trim, 1,000 samples
+     - same, at each corner
+     - -2.08 to +1.51%, 1 sample of 3,000 outside 2% (slow)
+     - within 2%
+     - model, ``make model-trim``
+   * - Trimmed drift at VIN 0.3 V
      - -40 to 105 C, 1.14 to 1.26 V
      - 5.43% (slow)
-     - at most 12%
+     - at most 12% (8% stretch)
+     - extracted
+   * - Trimmed drift at VIN 0.1 V
+     - same
+     - 10.36% (slow)
+     -
+     - model, ``make model-drift``
+   * - Trimmed drift at VIN 0.5 V
+     - same
+     - 3.64% (slow)
+     -
+     - model, ``make model-drift``
    * - INL
      - VIN 0.1 to 0.5 V, code 16
      - 0.67% of span (fast)
      - at most 1.5%
+     - extracted
    * - FOUT ceiling
      - VIN up to the supply
      - 115.4 kHz (fast)
      - at most 250 kHz
+     - extracted
+   * - COUNT error
+     - WINDOW 0, against FOUT of the same run
+     - 0.65 LSB (fast)
+     - within 1 LSB
+     - extracted, with the controller in co-simulation
+   * - VALID margin
+     - VALID after the first period within 1% of the settled one
+     - 1121 us (slow)
+     - at least 0
+     - extracted, with the controller in co-simulation
    * - Wake-up
      - end of the second FOUT period after EN, VIN 0.3 V
-     - 58.1 us (slow)
-     - at most 100 us
+     - 58.1 us (slow), second period within 0.07% of settled
+     - at most 100 us, within 1%
+     - extracted
    * - Active power
      - VIN 0.5 V, tt
      - 8.14 uW
      - at most 10 uW
+     - extracted
    * - Power-down current
      - EN low, fast, 1.26 V, 105 C
      - 62.7 nA
      - at most 100 nA
+     - extracted
    * - Power-down current
      - EN low, tt and slow
      - 2.05 nA
      - at most 5 nA
+     - extracted
    * - Converter loop phase margin
      - VIN 0.1, 0.3 and 0.5 V
      - 63.5 deg (fast, VIN 0.1 V)
      - at least 60 deg
+     - extracted
    * - Reference settling
      - EN step and supply ramp
      - 7.23 us (slow)
      - at most 20 us
+     - schematic
    * - Trim span
      - code 16 to 0, and 16 to 31
      - -38.09%, +35.70%
      - at least 35% each way
+     - extracted
+   * - Model against transistors
+     - VIN 0.3 V, code 16
+     - -0.010 to +0.012%
+     - within 3%
+     - model and extracted
+   * - Conversion gain
+     - VIN 0.3 V, code 16
+     - 54.5 (tt), 52.9 (slow), 57.8 (fast) Hz/mV
+     -
+     - model bench, from extracted block runs
+   * - Offset
+     - FOUT extrapolated to VIN 0, code 16
+     - 34.8 (tt), 23.1 (slow), 45.5 (fast) kHz
+     -
+     - model bench, from extracted block runs
+
+Transfer, resolution and noise
+------------------------------
+
+FOUT rises linearly with VIN, from about 40 kHz at 0.1 V to 62 kHz at 0.5 V at code 16 and tt. The offset is
+icomp, the compensation current that joins the signal at the mirror's second stage, so FOUT at VIN 0 would be
+about two thirds of FOUT at 0.3 V. The trim scales gain and offset together.
+
+.. image:: plots/transfer.png
+   :width: 70%
+
+The points are the linearity bench of the sign-off run above (extracted) and the lines the record ``make
+model-transfer`` (10 mV steps, 2026-12-23), whose end-point INL is 0.15 to 0.26% against the transistors' 0.37
+to 0.67%. The model's three-point bows follow the curve less closely than the transistors, so the model is not
+used for INL.
+
+The model carries one mismatch factor, so gain and offset spread together with FOUT (3.32% sigma before trim),
+and the trim at VIN 0.3 V takes the spread out of both. Over temperature and supply the trimmed gain and offset
+move in opposite directions, as the drift record at VIN 0.1, 0.3 and 0.5 V shows (``make model-drift``,
+2026-12-23, trimmed at 27 C and 1.2 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim code
+     - Gain at 27 C, 1.2 V
+     - Gain change over -40 to 105 C, 1.14 to 1.26 V
+     - Offset at 27 C, 1.2 V
+     - Offset change
+   * - tt
+     - 15
+     - 53.3 Hz/mV
+     - -10.2 to +11.6%
+     - 34.0 kHz
+     - -10.7 to +7.2%
+   * - slow
+     - 25
+     - 57.5 Hz/mV
+     - -10.0 to +11.1%
+     - 32.6 kHz
+     - -14.2 to +11.5%
+   * - fast
+     - 7
+     - 49.9 Hz/mV
+     - -8.9 to +12.1%
+     - 35.8 kHz
+     - -7.7 to +2.7%
+
+The worst drift of the trimmed FOUT is at VIN 0.1 V, -40 C and 1.14 V at every corner, where the gain is
+highest and the offset lowest.
+
+.. image:: plots/drift.png
+   :width: 70%
+
+The drift plot is the drift bench of the sign-off run (extracted, trimmed at 27 C and 1.2 V, VIN 0.3 V).
+
+One count of the shortest window is worth about 18 mV of VIN, so the longer windows are the ones for
+measurement. The resolution below uses the trimmed gains of the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - WINDOW
+     - Gate time
+     - COUNT at 50 kHz
+     - Resolution
+     - Count noise (estimate)
+   * - 0
+     - 1.024 ms
+     - 51
+     - 17.0 to 19.6 mV a count
+     - 0.018 counts rms (0.021 slow)
+   * - 1
+     - 4.096 ms
+     - 205
+     - 4.2 to 4.9 mV a count
+     - 0.065 counts rms (0.078 slow)
+   * - 2
+     - 16.384 ms
+     - 819
+     - 1.06 to 1.22 mV a count
+     - 0.24 counts rms (0.29 slow)
+   * - 3
+     - 65.536 ms
+     - 3277
+     - 0.27 to 0.31 mV a count
+     - 0.87 counts rms (1.04 slow)
+
+The count noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the record ``make noise`` (``benches/noise.sp``, 2026-12-23, extracted converter and mirror) runs
+.noise on the channel with the ring parked. It takes the noise of the ring's bias current, which the mirror
+delivers, with the ring's own diode as load, and ``lobira/count_noise.py`` passes it through the window's
+averaging (a sinc response) and scales it to counts at 50 kHz. The spectrum runs from 0.01 Hz to 1 MHz.
+Flicker noise of the mirror and converter dominates, so the figure grows as the band reaches lower and holds for
+readings up to about 100 s apart. The ring's own jitter and the controller are not in it. The kit's rppd
+resistor makes thermal noise in .noise (a 5.2 kOhm test strip gave 9.29 nV/sqrt(Hz), which is 4kTR).
+
+Energy of one conversion
+------------------------
+
+The analog supply takes 5.0 uA (6.0 uW) at VIN 0.3 V and tt once awake (``make wave``), and 8.14 uW at VIN 0.5 V
+(the active_power row). With EN dropped at VALID, one conversion at VIN 0.3 V costs the analog supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - WINDOW
+     - EN to VALID
+     - Energy at VIN 0.3 V
+     - Energy at VIN 0.5 V
+   * - 0
+     - 1.16 ms
+     - 7.0 nJ
+     - 9.4 nJ
+   * - 1
+     - 4.23 ms
+     - 25 nJ
+     - 34 nJ
+   * - 2
+     - 16.5 ms
+     - 100 nJ
+     - 134 nJ
+   * - 3
+     - 65.7 ms
+     - 0.40 uJ
+     - 0.53 uJ
+
+The controller's supply is not simulated and not included.
+
+Channel model
+-------------
+
+``model/lobira_channel.va`` is a Verilog-A model of the channel with the ports of ``lobira_channel``, compiled
+with OpenVAF (``make model``) for ngspice's OSDI interface. It follows the signal path:
+
+- The twin current is converter_gain times VIN plus converter_offset, with a small bow fitted to the converter's
+  value at 0.3 V.
+- The ring current is G(code) times (stage1_ratio times the twin current plus icomp), where G(code) is the
+  stage-2 gain of the fixed units plus each trim bit that is set, and icomp falls slightly with VIN.
+- FOUT's frequency is a line with a bow through the ring's frequency at three currents, times
+  (1 + spread times sample) for mismatch.
+- The phase is integrated on an internal node and held at zero while run is low, and FOUT is a tanh of the
+  sine of the phase. The model has no timer or event, because OpenVAF compiles continuous-time models only.
+
+The ``model`` bench (``lobira/model_bench.py``) takes every parameter from block runs at the corner, through the
+same netlists as the other benches: the converter and icomp in one DC deck with the blocks wired as in the
+channel, the mirror at codes 0, 1, 2, 4, 8 and 16 with the parked oscillator as load, and the ring at its
+expected current and 30% either side. It then runs the model and the transistor channel at VIN 0.3 V and code
+16. spread is the untrimmed sigma of 3.32% from the sign-off run of commit 6725c14.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model
+     - Transistors
+     - Error
+     - icomp at 0.3 V
+   * - tt
+     - 51.144 kHz
+     - 51.142 kHz
+     - +0.005%
+     - 402.8 nA
+   * - slow
+     - 39.005 kHz
+     - 39.009 kHz
+     - -0.010%
+     - 253.2 nA
+   * - fast
+     - 62.843 kHz
+     - 62.835 kHz
+     - +0.012%
+     - 592.6 nA
+
+The records too long for CI run on the model, each with its parameters from its own block runs (make targets
+``model-trim``, ``model-transfer``, ``model-trim-table`` and ``model-drift``, ``benches/records.toml``, all run on
+2026-12-23 at commit e9d4f6f, whose circuits are those of the sign-off run). The 1,000-sample trim evaluates each
+sample as the model's code table times its mismatch factor, which is the model's own equation, and runs five
+samples a corner through ngspice as a check (same codes, within 0.0007%).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - tt
+     - slow
+     - fast
+   * - Trimmed error, 1,000 samples
+     - -1.27 to +1.23%
+     - -2.08 to +0.99%, 1 outside 2%
+     - -1.51 to +1.51%
+   * - Codes chosen
+     - 10 to 21
+     - 19 to 31
+     - 3 to 11
+   * - Code 0 and code 31 at VIN 0.3 V
+     - 32.29 and 68.74 kHz
+     - 24.46 and 52.53 kHz
+     - 39.40 and 84.93 kHz
+   * - Largest code step
+     - 3.66%
+     - 3.73%
+     - 3.79%
+   * - INL at 10 mV steps
+     - 0.19%
+     - 0.15%
+     - 0.26%
+   * - Trimmed drift at VIN 0.1, 0.3, 0.5 V
+     - 7.70, 3.59, 1.63%
+     - 10.36, 5.41, 3.64%
+     - 5.27, 1.90, 3.04%
+
+The slow sample outside 2% was drawn at -3.55 sigma and needed more than code 31. At slow code 31 lifts FOUT by
+34.7% over code 16, less than the mirror current's 35.7%, because the ring's frequency is not quite proportional
+to its current. At 3 sigma the trim still reaches 50 kHz at every corner.
+
+Controller
+----------
+
+The controller (``rtl/lobira_controller.sv``) goes through the kit's stock OpenROAD flow by one script,
+``flow/run_flow.py``, with the slow and fast Liberty views of the standard cells. The script then times the
+routed block at each corner on its own with a 5% derate (``set_timing_derate -early 0.95 -late 1.05``). FOUT,
+EN and ready are asynchronous and have a 10 ns bound to their first flop. The kit's slow view (1.08 V, 125 C)
+and fast view (1.32 V, -40 C) lie outside the macro's range, so both are on the safe side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Die, and rows inside it
+     - 140 x 140 um (19600 um2), 9435 um2 of rows
+   * - Cells (without fill)
+     - 402, of which 61 flip-flops
+   * - Routing and antenna violations
+     - 0
+   * - Worst slack, slow
+     - 0.373 ns (hold), setup 9.50 ns
+   * - Worst slack, fast
+     - 0.127 ns (hold), setup 9.80 ns
+
+The logic bench (``lobira/logic_bench.py``) runs the controller in d_cosim around the channel model in ngspice,
+with CLK, EN and WINDOW through 1 kOhm and VIN through the 10 MOhm electrode. A SystemVerilog checker compiled
+into the same Icarus image checks 12 conversions (107 checks in the sign-off run, none failed): COUNT against
+FOUT's measured frequency times each of the four windows, VALID only after the blank and with COUNT final,
+WINDOW changes that wait for the next conversion, EN cut in the middle of a window and a new conversion after
+it, and VIN stepped by 0.5 mV across the step of COUNT from 51 to 52, where COUNT never falls. Saturation at
+65535 cannot be reached from the pins, so an Icarus run (``benches/logic_saturation.sv``) sets the internal tally
+200 below it and checks that COUNT stops at 65535. The reset test (``benches/reset_tb.sv``) holds reset with EN
+low or with ready low and each other input at 0, 1 or x, with CLK held or running (216 cases), and finds no
+unknown or floating output from reset through a conversion.
+
+Planted faults
+--------------
+
+Each fault is a patch that a sign-off run applies to a copy of the project (``tests/faults/``). All five were
+caught in the sign-off run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Caught by
+   * - A trim unit wired to the wrong bit in the mirror's layout
+     - LVS of the mirror
+   * - Trim bit 3 one unit short in the mirror's schematic and layout
+     - trim_span_high, 33.32% at slow
+   * - The converter's limit device one unit short
+     - converter_inl, 36.9% at tt
+   * - Stage 3's ring capacitor drawn 15.1 x 5.1 um instead of 15.1 x 15.1 um, which moves the model's ring
+       frequency and FOUT by +11.7%
+     - main_typical, 57.12 kHz
+   * - VALID raised two cycles before COUNT is loaded
+     - logic_bench, 28 failures
 
 How the blocks were sized
 -------------------------
@@ -195,7 +574,7 @@ with every capacitance), in which the parallel units of each group are folded in
 their widths and junction areas added, because one device a unit made the channel transient three times slower.
 Each block also has a sign-off configuration of its own with zero DRC errors, an LVS match and one row on the
 block alone. The figures below are from the clean-clone ``.ci/run`` of 2026-12-23 (``signoff run`` of
-``signoff/lobira_converter.toml`` and ``signoff/lobira_mirror.toml``, extracted, tt, slow and fast, commit 6725c14).
+``signoff/lobira_converter.toml`` and ``signoff/lobira_mirror.toml``, extracted, tt, slow and fast, commit b8af30a).
 
 .. list-table::
    :header-rows: 1
@@ -404,5 +783,9 @@ Known limitations
   linearity bench stalls there at one crossing (see Crossings).
 - The converter's smallest Vds margin is 83.8 mV at ff, 105 C, 1.14 V and VIN 0.1 V, under the 100 mV aimed for.
 - Only the converter and the mirror are drawn. The reference and the oscillator are schematics with estimated wire
-  loads, and the Verilog-A model, the controller's flow and the logic fault are not built.
+  loads.
+- The channel model carries one mismatch factor for FOUT. It has no spread of the single trim steps, and its
+  three-point bows give about half the transistors' INL.
+- The logic bench runs the channel model at its default parameters, about 50 kHz at VIN 0.3 V.
+- The controller's supply is not simulated, so the energy figures are those of the analog blocks.
 - EN must be held low until both supplies are within range (see Operating conditions).

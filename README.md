@@ -19,12 +19,13 @@ devices over -40 to 105 C, and EN low turns every bias off so that it can sleep 
 
 ## Results
 
-All figures are from one clean-clone `bash .ci/run` of commit 6725c14 on 2026-12-23, which ran `signoff run` on
-`signoff/lobira_converter.toml`, `signoff/lobira_mirror.toml` and `signoff/lobira.toml`. The converter and the
-trim mirror are drawn in Magic and every row simulates their extracted netlists, while the reference and the
-oscillator are still schematics with estimated wire loads, so `signoff` reports each row as met on the
-schematic. Corners are tt (1.2 V, 27 C), slow (ss, wcs passives, 1.14 V, -40 C) and fast (ff, bcs passives,
-1.26 V, 105 C). Mismatch rows use the kit's mismatch models with fixed seeds.
+All figures are from one clean-clone `bash .ci/run` of commit b8af30a on 2026-12-23, which ran `signoff run` on
+`signoff/lobira_converter.toml`, `signoff/lobira_mirror.toml` and `signoff/lobira.toml`. All three ended
+`SIGNOFF PASS`. The converter and the trim mirror are drawn in Magic and every row simulates their extracted
+netlists, while the reference and the oscillator are still schematics with estimated wire loads, so `signoff`
+reports each transistor row as met on the schematic. Corners are tt (1.2 V, 27 C), slow (ss, wcs passives,
+1.14 V, -40 C) and fast (ff, bcs passives, 1.26 V, 105 C). Mismatch rows use the kit's mismatch models with
+fixed seeds.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -49,26 +50,41 @@ schematic. Corners are tt (1.2 V, 27 C), slow (ss, wcs passives, 1.14 V, -40 C) 
 | Trim span, code 16 to 31 (trim_span_high) | at least 35% | 35.71% | 35.70% | 36.05% | met |
 | Converter loop phase margin, VIN 0.1, 0.3, 0.5 V (loop_phase_margin) | at least 60 deg | 67.0 deg | 71.2 deg | 63.5 deg | met |
 | Reference start-up, EN step and supply ramp (reference_startup) | at most 20 us | 5.53 us | 7.23 us | 3.79 us | met |
-| Converter alone: twin current INL (converter_inl, own row) | at most 0.5% of span | 0.25 to 0.31% over the three corners | | | met, DRC and LVS clean |
-| Mirror alone: output against input at code 16 (mirror_ratio, own row) | 0.045 to 0.055 | 0.0499 to 0.0532 over the three corners | | | met, DRC and LVS clean |
-| Model against transistors, logic bench, reset test, flow | | | | | not built, pending |
+| Verilog-A model against the transistor channel, VIN 0.3 V, code 16 (model_agreement) | within 3% | +0.005% | -0.010% | +0.012% | met |
+| Controller bench around the model, failed checks of 107 (logic_bench) | 0 | 0 | | | met |
+| Unknown controller outputs after reset in Icarus, 216 cases (logic_reset) | 0 | 0 | | | met |
+| Routing and antenna violations of the routed controller (flow_violations) | 0 | 0 | | | met |
+| Worst slack with a 5% derate, slow and fast (flow_slack_slow, flow_slack_fast) | at least 0 ns | | 0.373 ns | 0.127 ns | met |
+| Converter alone: twin current INL (converter_inl, own row) | at most 0.5% of span | 0.27% | 0.31% | 0.25% | met, DRC and LVS clean |
+| Mirror alone: output against input at code 16 (mirror_ratio, own row) | 0.045 to 0.055 | 0.0502 | 0.0499 | 0.0532 | met, DRC and LVS clean |
 
-Three planted faults are caught in that run: a trim unit wired to the wrong bit in the mirror's layout (LVS), a
-trim bit drawn one unit short in both the mirror's schematic and its layout (trim_span_high), and a converter
-limit device drawn one unit short (converter_inl). The verdict of the channel is `SIGNOFF OPEN`, because the
-model, the logic bench, the reset test and the flow rows are not built yet, and every open item is in
-`signoff/pending`. The run took 20 min of wall time on 8 cores and 129 CPU-minutes (user 128.6 min, sys 0.9 min).
+The model's figures are FOUT of the Verilog-A model with its parameters from block runs of the same corner,
+against the transistor channel. The logic and reset rows are RTL simulations and the flow rows time the routed
+controller at the kit's slow and fast standard-cell views, so they have no process corner of their own.
+
+Five planted faults are caught in that run: a trim unit wired to the wrong bit in the mirror's layout (LVS), a
+trim bit drawn one unit short in both the mirror's schematic and its layout (trim_span_high), a converter limit
+device drawn one unit short (converter_inl), one ring capacitor drawn a third of its size, which moves the
+model's ring frequency by 11.7% (main_typical), and VALID raised two cycles before COUNT is loaded
+(logic_bench). The run took 22 min 18 s of wall time on 8 cores and 117 CPU-minutes (user 115.2 min, sys
+1.8 min).
+
+Three items stay in `signoff/pending`, none of them a row of the specification. The converter's smallest Vds
+margin is 83.8 mV against the 100 mV aimed for in the plan, and two crossings outside the locked corners are
+open (see the datasheet's Crossings section).
 
 The design follows the plan of blocks and budgets, with two departures that the datasheet explains: icomp is a
 replica of the ring's switch pair alone, with no PTAT part, and mirror units that share all four nets are one
-device with a finger for each unit. `doc/datasheet.rst` has the pins, characteristics, layouts, crossings and
-records, `doc/design_review.rst` the review findings with what covers each, and `doc/failures.rst` every design
-failure met so far.
+device with a finger for each unit. `doc/datasheet.rst` has the pins, the conversion sequence, characteristics
+with the run and source of every figure, the transfer, resolution, noise and energy, the model, the controller,
+layouts, crossings and records. `doc/design_review.rst` holds the review findings with what covers each, and
+`doc/failures.rst` every design failure met so far.
 
 ## Using it
 
-The Makefile builds everything on a fresh machine: the controller for Icarus, a Python environment with numpy and
-pytest under `build/`, the two drawn blocks from their Magic scripts and their extracted netlists.
+The Makefile builds everything on a fresh machine: the controller for Icarus, the channel model for ngspice
+(OpenVAF), a Python environment with numpy and pytest under `build/`, the two drawn blocks from their Magic
+scripts and their extracted netlists.
 
 | Command | What it does |
 |---|---|
@@ -77,11 +93,18 @@ pytest under `build/`, the two drawn blocks from their Magic scripts and their e
 | `make layout`, `make extracted` | draws the converter and the mirror under `build/layout/`, and writes their channel netlists under `build/extracted/` |
 | `make crossings` | runs each block's short bench at the locked corners and at the crossings of the specification's ranges (`benches/crossings.toml`) |
 | `make wake-low`, `make drift-samples` | wake-up at VIN 0.1 V at the three corners, and trimmed drift over the 12 mismatch samples of each corner (`benches/records.toml`) |
+| `make model` | compiles the Verilog-A channel model to `build/model/lobira_channel.osdi` |
+| `make flow` | takes the controller through the kit's stock OpenROAD flow into `build/flow/` and prints its violations, slacks, area and cell count |
+| `make model-trim`, `make model-transfer`, `make model-trim-table`, `make model-drift` | records on the channel model at the three corners: 1,000 mismatch samples of the trim, the transfer in 10 mV steps, the 32-code table and the drift map at VIN 0.1, 0.3 and 0.5 V (`make model-records` runs all four) |
+| `make wave`, `make noise` | the wake-up waveform at tt, and the ring-current .noise record with its count-noise estimate |
+| `make plots` | draws the datasheet's curves into `doc/plots/` from a sign-off run (`SIGNOFF_RUN`, default `build/signoff/lobira`) and the records above |
 | `make pictures` | renders the two layouts to `doc/plots/` with KLayout |
 
 `make test` is what CI runs (`.ci/run`), and `.ci/run` prints its wall time and the number of cores at the end.
-It needs the tools of this machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Magic,
-netgen, KLayout's Python module in `$PYTHON_EXE` (for the pictures only) and `signoff`.
+It needs the tools of this machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF, Icarus
+Verilog, Magic, netgen, Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout's Python module in
+`$PYTHON_EXE` (for the pictures only) and `signoff`. `make plots` installs matplotlib in a separate environment
+under `build/`, which CI does not need.
 
 `signoff` is the project's sign-off tool, and the project depends on it. It runs every bench at the typical,
 slow and fast corners (and mismatch samples where a row asks for them) and holds each figure to the
@@ -97,9 +120,11 @@ here.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and `lobira_channel.spice` wiring them |
 | `rtl/` | the conversion controller in SystemVerilog |
-| `benches/` | ngspice decks of the sign-off benches, the co-simulation wrapper of the controller and shared bench pins |
-| `lobira/` | the production trim procedure and the command benches that run it (Python with numpy) |
+| `benches/` | ngspice decks of the sign-off benches and records, the co-simulation wrappers of the controller, the logic checker, the reset test and shared bench pins |
+| `lobira/` | the production trim procedure, the command benches that run it, the model bench and records, the logic bench and the count-noise estimate (Python with numpy) |
+| `model/` | the Verilog-A channel model |
+| `flow/` | the controller's OpenROAD flow script, its design configuration and its constraints |
 | `layout/` | one Magic script a drawn block, and the netlist fold for the channel view |
 | `signoff/` | sign-off configurations (the channel, the converter, the mirror), the locked limits and the pending list |
 | `tests/` | pytest tests and the controller testbench, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review and failure log, with the layout pictures and their script in `doc/plots/` |
+| `doc/` | datasheet, design review and failure log, with the curves, the layout pictures and their scripts in `doc/plots/` |
