@@ -9,12 +9,8 @@ from typing import NamedTuple
 
 from lobira.period import measure_period, read_wrdata, rising_crossings
 
-DECK = """\
-* Lobira channel, VIN {vin:g} V, trim code {code}
-.include {header}
-.include {netlist}
-.include {channel}
-{extra}
+# supply, electrode, EN, run and trim drive of a channel deck, shared with the model bench
+PINS = """\
 vvdda vdda 0 {vdd:g}
 
 * electrode
@@ -40,6 +36,15 @@ rtrim3 trim3_drive trim3 1k
 vtrim4 trim4_drive 0 {trim[4]:g}
 rtrim4 trim4_drive trim4 1k
 
+"""
+
+DECK = """\
+* Lobira channel, VIN {vin:g} V, trim code {code}
+.include {header}
+.include {netlist}
+.include {channel}
+{extra}
+""" + PINS + """\
 xchan vdda 0 en run vin trim0 trim1 trim2 trim3 trim4 fout ready lobira_channel
 cload fout 0 10f
 

@@ -9,8 +9,8 @@ from typing import NamedTuple
 import numpy as np
 
 from lobira.channel_run import (
-    ERROR_LINE, GEAR_RERUNS, MAX_STEP, PERIODS, STOP_TIME, StalledRun, bench_main, environment_path, run_channel,
-    simulate,
+    ERROR_LINE, GEAR_RERUNS, MAX_STEP, PERIODS, PINS, STOP_TIME, StalledRun, bench_main, environment_path,
+    run_channel, simulate,
 )
 from lobira.period import measure_period, read_wrdata, rising_crossings
 
@@ -162,31 +162,7 @@ wrdata {name}_current.dat i(vring_sense)
 MODEL = """\
 * Lobira channel model, VIN {vin:g} V, trim code {code}
 .include {card}
-vvdda vdda 0 {vdd:g}
-
-* electrode
-vemf emf 0 {vin:g}
-relectrode emf vin 10meg
-cpad vin 0 5p
-
-* enable and run
-ven en_drive 0 pwl(0 0 1u 0 1.01u {vdd:g})
-ren en_drive en 1k
-vrun run_drive 0 {vdd:g}
-rrun run_drive run 1k
-
-* trim code
-vtrim0 trim0_drive 0 {trim[0]:g}
-rtrim0 trim0_drive trim0 1k
-vtrim1 trim1_drive 0 {trim[1]:g}
-rtrim1 trim1_drive trim1 1k
-vtrim2 trim2_drive 0 {trim[2]:g}
-rtrim2 trim2_drive trim2 1k
-vtrim3 trim3_drive 0 {trim[3]:g}
-rtrim3 trim3_drive trim3 1k
-vtrim4 trim4_drive 0 {trim[4]:g}
-rtrim4 trim4_drive trim4 1k
-
+""" + PINS + """\
 nchan vdda 0 en run vin trim0 trim1 trim2 trim3 trim4 fout ready channel
 cload fout 0 10f
 
