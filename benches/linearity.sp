@@ -20,7 +20,10 @@ foreach vin 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.7 0.9 top
   else
     alter vemf dc $vin
   end
-  tran 20n 240u 0 50n
+  * FOUT falls in about 17 ns at the end of a 160 ns swing of the output stage. A 50 ns step took the
+  * fall at once, which moved each crossing by up to 25 ns, and a few such steps failed to converge and left
+  * every node NaN, from which no shorter retry recovers. 20 ns steps follow the swing.
+  tran 20n 240u 0 20n
   meas tran span trig v(fout) val=0.6 rise=3 targ v(fout) val=0.6 rise=6
   let const.vins[const.point] = v(emf)[0]
   let const.freqs[const.point] = 3/span
