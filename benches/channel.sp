@@ -20,9 +20,9 @@ xctl vddd 0 clk en ready fout window0 window1
 .control
 set num_threads=1
 * 20 ns maximum step
-* With 100 ns steps a step could land on the start of FOUT's falling edge and the run stopped with
-* "timestep too small" at 1.25e-19 s. The stall needs the controller's input bridge on FOUT and did
-* not move with the bridge's thresholds or delays, or with Gear integration.
+* FOUT falls in about 17 ns at the end of a 160 ns swing of the oscillator's output stage. With 100 ns
+* steps a step could take the whole fall at once and fail to converge, and the run stopped with
+* "timestep too small" at 1.25e-19 s. 20 ns steps follow the swing.
 tran 20n 1.25m 0 20n
 
 * COUNT read 5 us after VALID

@@ -8,7 +8,8 @@ Lobira analog active power, VIN 0.5 V
 
 .control
 set num_threads=1
-tran 20n 160u 0 50n
+* 20 ns steps follow FOUT's 17 ns fall, which a 50 ns step could take at once and fail to converge
+tran 20n 160u 0 20n
 meas tran tstart when v(fout)=0.6 rise=4
 meas tran tstop when v(fout)=0.6 rise=8
 meas tran idd avg i(vdda) from=$&tstart to=$&tstop

@@ -200,9 +200,10 @@ Timestep too small at FOUT's falling edge
    identical trajectory up to that point, and either bridge alone was enough to stall. Other bridge
    thresholds and delays, Gear integration, xmu, itl4 and small wire loads on the output stage only moved
    the stop. ngspice evaluates its mixed-signal models after every Newton attempt, so a bridge can react to
-   a trial step that spans the whole edge, which we take to be the mechanism without having proved it. The
+   a trial step that spans the whole edge, which we took to be the mechanism without having proved it. The
    two benches now limit the step to 20 ns, which cleared every corner and crossing, at about 4 CPU-minutes
-   a run.
+   a run. The linearity bench later stopped the same way with no bridge at all (see "Linearity bench stall at
+   the electrode pin"), so the fast fall within a long step is the cause and the bridges are not needed.
 
 Start-up figure that timed the ramp's corner
    startup.settle_us read 41, 138 and 1000 us at three crossings against 20 us. The probe current was read
@@ -217,42 +218,6 @@ Supply-branch stall in the power-down idle window
    mirror's output node floated between off units and open switches, held only by leakage. Once that node
    was emptied (next entry) the bench ran clean at tt, slow, fast and that crossing with an ideal supply.
 
-FOUT pulse at wake-up with the extracted mirror".
-
-Extracted mirror three times slower
-   Magic writes one device for every drawn unit, 325 in the mirror against 66 in the schematic, and one
-   channel transient took 52.5 s instead of 19 s. Extraction for the channel (``make extracted``) folds the
-   units that share all four nets, length and finger width into one multi-finger device with their widths
-   and junction areas added, which is the schematic's own form. The channel transient with the extracted
-   converter and mirror then takes 25 s. Magic's own merge was not used, because it writes a multiplier M
-   on the first unit's junction areas, which the kit's device multiplies again.
-
-Timestep too small at FOUT's falling edge
-   The channel and power-down benches stopped with "timestep too small" (a step of 1.25e-19 s, cause
-   unrecorded) at 415 us at ff, -40 C, 1.14 V and at 328 us at ss, -40 C, 1.14 V with bcs passives. Every such
-   stop came at the start of a FOUT falling edge after a step of 60 to 100 ns. With FOUT taken off the inputs
-   of the XSPICE bridges (the controller's and the power-down sequencer's) the same runs cleared with an
-   identical trajectory up to that point, and either bridge alone was enough to stall. Other bridge
-   thresholds and delays, Gear integration, xmu, itl4 and small wire loads on the output stage only moved
-   the stop. ngspice evaluates its mixed-signal models after every Newton attempt, so a bridge can react to
-   a trial step that spans the whole edge, which we take to be the mechanism without having proved it. The
-   two benches now limit the step to 20 ns, which cleared every corner and crossing, at about 4 CPU-minutes
-   a run.
-
-Start-up figure that timed the ramp's corner
-   startup.settle_us read 41, 138 and 1000 us at three crossings against 20 us. The probe current was read
-   as the current of the 0 V source in its drain, which also carries the drain's charging current, and
-   trapezoidal integration left that ringing by 1.7% from point to point until the ramp source's 1 ms
-   breakpoint reset it. The operating point gives 208.64 nA at ss, -40 C, 1.14 V with bcs passives. The bench
-   now reads the probe's channel current, which settles within 1% by 5.4 us.
-
-Supply-branch stall in the power-down idle window
-   The power-down bench stopped with "trouble with node vdda#branch" 10 ns after a CLK edge in the idle
-   window at ss, -40 C, 1.14 V with bcs passives, where the supply current is 0.28 nA. The ideal source on a
-   rail of several pF left its branch current ringing, as in the mirror bench, and the channel benches now
-   feed VDDA through 1 Ohm as well (benches/pins.spice and the trim runs), after which the power-down bench
-   ran clean at tt, slow, fast and that crossing.
-
 FOUT pulse at wake-up with the extracted mirror
    With the drawn mirror in the channel, FOUT gave a 0.43 us pulse 0.23 us after EN rose, before the ring
    current had built up, so the wake-up bench counted it as the first edge and the second period came out
@@ -265,15 +230,22 @@ FOUT pulse at wake-up with the extracted mirror
 
 Linearity bench stall at the electrode pin, hot with bcs passives
    In ``make crossings`` the linearity bench stopped with "timestep too small" and "trouble with node vin" at
-   VIN 0.25 and 0.35 V at ss, 105 C, 1.26 V with bcs passives, at 92 and 148 us into those points, on the
-   converter as redrawn here (the first cut ran there). The node carries picoamperes through 10 MOhm and the
-   pair's gate, and the cause has not been found. The case stands in ``signoff/pending``.
+   VIN 0.25 and 0.35 V at ss, 105 C, 1.26 V with bcs passives. The stop came at the start of a FOUT falling
+   edge after 50 ns steps, in a bench with no XSPICE bridge. FOUT falls in 17 ns at the end of a 160 ns swing
+   of the oscillator's output stage, so one step could take the whole fall, and at that crossing Newton failed
+   at 4 of 45 falling edges. The run usually recovered at a 6.25 ns step, but at the stop the failed attempt
+   had left NaN in every node (``set ngdebug`` and ``show``), and every retry down to 5e-19 s started from it,
+   because the kit's OSDI devices start from the last iterate. vin was named only because it is the first
+   unknown of the deck, and the netlist order decided which edge failed, so the stall came and went with
+   Magic's order. The bench now steps at most 20 ns, and no edge failed in 275 falling edges over five netlist
+   orders at that crossing.
 
 FOUT reversal on the current ceiling at a crossing
-   With the redrawn converter the monotonic row is met at tt, slow and fast, but at ss, -40 C, 1.14 V with bcs
-   passives FOUT still falls by 0.01% from VIN 0.9 V to VIN at the supply. The twin current is flat there to
-   0.2 ppm in a converter DC sweep at the slow corner, so the fall comes from the mirror and ring at the
-   ceiling current. Not yet mended, and listed in ``signoff/pending``.
+   At ss, -40 C, 1.14 V with bcs passives FOUT read 0.01% lower at VIN at the supply than at VIN 0.9 V. The
+   fall was measurement error. With 50 ns steps each FOUT crossing could be off by up to 25 ns, and single
+   periods read up to 0.3% apart at two points whose ring currents differ by 0.006%. A DC run of the
+   converter, mirror and ring bias there gives 231.51 nA at VIN 0.9 V and 231.65 nA at 1.14 V. With 20 ns
+   steps FOUT reads 92.754 and 92.757 kHz in every netlist order, and no design change was needed.
 
 Figures that moved between two identical runs
    Two clean-clone CI runs of the same circuits gave figures that differed in the third or fourth digit (for
@@ -342,3 +314,11 @@ One model trim sample outside 2% at slow
    and ended at -2.08%. Code 31 lifts FOUT only 34.7% over code 16 at slow, less than the mirror's 35.7%,
    because the ring's frequency is not proportional to its current. This is a record of yield, not a row, and
    is kept in the datasheet.
+
+Gear reruns retired
+   The channel runner of the trim, drift, wake-up and model benches, and the model bench's ring runs, reran a
+   deck that stopped with "timestep too small" once with Gear integration (8 of 576 transients of ``make
+   drift-samples``, two of about a hundred ring runs). Those runs stepped at most 50 ns through the same FOUT
+   falling edge as the linearity bench, and named the first unknown of their decks (vin, or en in the ring
+   runs). Every bench that runs the ring now steps at most 20 ns, and a stall fails the bench instead of
+   being rerun with another solver. The channel transient's CPU time doubled, to about 22 s.

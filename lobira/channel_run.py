@@ -65,14 +65,14 @@ wrdata {output} v(fout)
 CHANNEL = Path(__file__).resolve().parents[1] / "cells" / "lobira_channel.spice"
 
 STOP_TIME = 200e-6
-MAX_STEP = 50e-9
+
+# FOUT falls in about 17 ns at the end of a 160 ns swing of the oscillator's output stage. A 50 ns step could
+# take the whole fall at once and fail to converge, and a failed attempt can leave NaN in every node, from
+# which no shorter step recovers. 20 ns steps follow the swing.
+MAX_STEP = 20e-9
 PERIODS = 4
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
-
-
-# Gear reruns of stalled decks in this process, printed by each command bench as gear_reruns
-GEAR_RERUNS = {"count": 0}
 
 
 class ChannelRun(NamedTuple):
@@ -90,7 +90,7 @@ def environment_path(name):
     return value
 
 
-def channel_deck(vdd, vin, code, temp=None, output="fout.dat", stop=STOP_TIME, step=MAX_STEP, method=None):
+def channel_deck(vdd, vin, code, temp=None, output="fout.dat", stop=STOP_TIME, step=MAX_STEP):
     if not isinstance(code, int) or not 0 <= code <= 31:
         raise ValueError(f"trim code must be an integer from 0 to 31, got {code!r}")
     if not vdd > 0:
@@ -98,8 +98,6 @@ def channel_deck(vdd, vin, code, temp=None, output="fout.dat", stop=STOP_TIME, s
 
     # the header sets the temperature, and a later .temp overrides it
     extra = "" if temp is None else f".temp {temp:g}\n"
-    if method is not None:
-        extra += f".option method={method}\n"
     trim = [vdd if code >> bit & 1 else 0.0 for bit in range(5)]
     return DECK.format(
         header=environment_path("SIGNOFF_HEADER"),
@@ -119,27 +117,14 @@ def write_deck(folder, name, vdd, vin, code, temp=None, **options):
 
 def run_channel(folder, name, vdd, vin, code, temp=None, periods=PERIODS, **options):
     deck = write_deck(folder, name, vdd, vin, code, temp=temp, **options)
-    try:
-        waveform = simulate(deck)
-    except StalledRun:
-        # A few mismatch draws stall the trapezoidal solver at the electrode pin for no circuit reason
-        # we could find. We rerun that deck once with Gear integration and say so in the bench output.
-        print(f"note: {deck.name} stopped with 'timestep too small', rerun with Gear integration")
-        GEAR_RERUNS["count"] += 1
-        deck = write_deck(folder, f"{name}_gear", vdd, vin, code, temp=temp, method="gear", **options)
-        waveform = simulate(deck, retry=False)
-
+    waveform = simulate(deck)
     time, voltage = read_wrdata(waveform)
     measured = measure_period(time, voltage, supply=vdd, periods=periods)
     crossings = [float(moment) for moment in rising_crossings(time, voltage, 0.5 * vdd)]
     return ChannelRun(measured.mean, 1.0 / measured.mean, measured.periods, deck, crossings)
 
 
-class StalledRun(RuntimeError):
-    pass
-
-
-def simulate(deck, retry=True):
+def simulate(deck):
     waveform = deck.with_suffix(".dat")
     log = deck.with_suffix(".log")
     waveform.unlink(missing_ok=True)
@@ -149,8 +134,6 @@ def simulate(deck, retry=True):
     )
     output = result.stdout + result.stderr
     log.write_text(output)
-    if retry and "Timestep too small" in output:
-        raise StalledRun(f"ngspice stalled on {deck}, see {log}")
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
     errors = [line for line in output.splitlines() if ERROR_LINE.search(line)]
@@ -161,16 +144,10 @@ def simulate(deck, retry=True):
     return waveform
 
 
-def gear_reruns():
-    return GEAR_RERUNS["count"]
-
-
 def bench_main(main, label):
     """Run a command bench's main, and exit non-zero with one line on stderr if it fails."""
     try:
-        status = main()
-        print(f"gear_reruns = {gear_reruns()}")
-        sys.exit(status)
+        sys.exit(main())
     except (RuntimeError, ValueError, OSError) as failure:
         print(f"{label}: {failure}", file=sys.stderr)
         sys.exit(1)

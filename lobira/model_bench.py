@@ -9,8 +9,7 @@ from typing import NamedTuple
 import numpy as np
 
 from lobira.channel_run import (
-    ERROR_LINE, GEAR_RERUNS, MAX_STEP, PERIODS, PINS, STOP_TIME, StalledRun, bench_main, environment_path,
-    run_channel, simulate,
+    ERROR_LINE, MAX_STEP, PERIODS, PINS, STOP_TIME, bench_main, environment_path, run_channel, simulate,
 )
 from lobira.period import measure_period, read_wrdata, rising_crossings
 
@@ -145,7 +144,7 @@ cload fout 0 10f
 cw_vbp vbp 0 20f
 cw_iring ring 0 8f
 cw_fout fout 0 5f
-{extra}
+
 .control
 set num_threads=1
 set numdgt=12
@@ -228,12 +227,11 @@ def mirror_deck(vdd, input_current, sink_current, temp=None):
     return preamble("mirror with the oscillator as load, trim codes and stage-2 gain", vdd, CODE, temp) + body
 
 
-def ring_deck(vdd, current, name, temp=None, method=None):
+def ring_deck(vdd, current, name, temp=None):
     source = current - (vdd - RING_NODE) / SOURCE_RESISTANCE
     if not source > 0:
         raise ValueError(f"ring current {current:g} A is below what the source resistor carries")
-    extra = "" if method is None else f".option method={method}\n"
-    body = RING.format(current=source, name=name, step=MAX_STEP, stop=STOP_TIME, extra=extra)
+    body = RING.format(current=source, name=name, step=MAX_STEP, stop=STOP_TIME)
     return preamble(
         f"oscillator at {current * 1e9:.1f} nA, vbp from the reference", vdd, None, temp,
         enable=f"pwl(0 0 1u 0 1.01u {vdd:g})", run=f"pwl(0 0 10u 0 10.02u {vdd:g})",
@@ -347,19 +345,7 @@ def run_ring(folder, vdd, current, temp=None, name="model_ring"):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(ring_deck(vdd, current, name, temp))
-    try:
-        waveform = simulate(deck)
-    except StalledRun:
-        # Two of about a hundred ring runs stopped with "trouble with node en", where EN sits still at the
-        # supply behind its 1 kOhm, one with trapezoidal and one with Gear integration. Any small change of
-        # step, tolerance or source resistance let them finish, and no circuit cause was found, so a stalled
-        # run is rerun once with Gear as in the channel runner, and counted in gear_reruns.
-        print(f"note: {deck.name} stopped with 'timestep too small', rerun with Gear integration")
-        GEAR_RERUNS["count"] += 1
-        name = f"{name}_gear"
-        deck = folder / f"{name}.sp"
-        deck.write_text(ring_deck(vdd, current, name, temp, method="gear"))
-        waveform = simulate(deck, retry=False)
+    waveform = simulate(deck)
     time, voltage = read_wrdata(waveform)
     measured = measure_period(time, voltage, supply=vdd, periods=PERIODS)
     current_time, drawn = read_wrdata(folder / f"{name}_current.dat")
@@ -523,7 +509,7 @@ def run_model(folder, card, vdd, vin, code, name, stop=STOP_TIME):
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(model_deck(card, vdd, vin, code, name, stop))
-    waveform = simulate(deck, retry=False)
+    waveform = simulate(deck)
     time, voltage = read_wrdata(waveform)
     return 1.0 / measure_period(time, voltage, supply=vdd, periods=PERIODS).mean
 

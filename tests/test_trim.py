@@ -1,5 +1,6 @@
 import math
 import os
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -248,30 +249,24 @@ def test_run_reports_ngspice_error(tmp_path, monkeypatch):
         run_channel(tmp_path, "broken", 1.2, 0.3, 16)
 
 
-def test_stall_reruns_once_with_gear(signoff_files, tmp_path, monkeypatch):
-    calls = []
+def test_stall_fails_the_run(signoff_files, tmp_path, monkeypatch):
+    def fake_run(command, cwd, capture_output, text):
+        (Path(cwd) / "code5.dat").write_text((CASES / "wrdata_square.dat").read_text())
+        return subprocess.CompletedProcess(command, 0, "doAnalyses: TRAN:  Timestep too small\n", "")
 
-    def fake_simulate(deck, retry=True):
-        calls.append((deck.name, retry, ".option method=gear" in deck.read_text()))
-        if retry:
-            raise channel_run.StalledRun("stalled")
-        waveform = deck.with_suffix(".dat")
-        waveform.write_text((CASES / "wrdata_square.dat").read_text())
-        return waveform
-
-    monkeypatch.setattr(channel_run, "simulate", fake_simulate)
-    before = channel_run.gear_reruns()
-    run = run_channel(tmp_path, "code5", 1.2, 0.3, 5)
-    assert calls == [("code5.sp", True, False), ("code5_gear.sp", False, True)]
-    assert run.deck.name == "code5_gear.sp"
-    assert channel_run.gear_reruns() == before + 1
+    monkeypatch.setattr(channel_run.subprocess, "run", fake_run)
+    with pytest.raises(RuntimeError, match="Timestep too small"):
+        run_channel(tmp_path, "code5", 1.2, 0.3, 5)
 
 
-def test_bench_prints_gear_reruns(capsys):
+def test_bench_main_exits_with_status(capsys):
     with pytest.raises(SystemExit) as stop:
         channel_run.bench_main(lambda: 0, "bench")
     assert stop.value.code == 0
-    assert f"gear_reruns = {channel_run.gear_reruns()}" in capsys.readouterr().out
+    with pytest.raises(SystemExit) as stop:
+        channel_run.bench_main(lambda: (_ for _ in ()).throw(RuntimeError("no run")), "bench")
+    assert stop.value.code == 1
+    assert "bench: no run" in capsys.readouterr().err
 
 
 def test_wake_vin_from_corner(monkeypatch):
@@ -286,10 +281,3 @@ def test_wake_vin_from_corner(monkeypatch):
         wake_vin()
 
 
-def test_stall_twice_fails(signoff_files, tmp_path, monkeypatch):
-    def fake_simulate(deck, retry=True):
-        raise (channel_run.StalledRun if retry else RuntimeError)("stalled")
-
-    monkeypatch.setattr(channel_run, "simulate", fake_simulate)
-    with pytest.raises(RuntimeError):
-        run_channel(tmp_path, "code5", 1.2, 0.3, 5)
