@@ -610,9 +610,10 @@ Crossings
 ---------
 
 Each block's short bench was run once outside CI at the crossings of the specification's ranges, on the extracted
-converter and mirror, by ``make crossings`` (``benches/crossings.toml``). The loop and start-up columns are from
-the run of 2026-12-23 that started at 05:13 UTC, and every other figure from the rerun of the supply-dependent
-benches at 06:15 UTC, after the channel benches went back to an ideal supply. The locked corners are in the
+converter and mirror, by ``make crossings`` (``benches/crossings.toml``), all on 2026-12-23. The loop and
+start-up rows are from the run that started at 05:13 UTC, the channel, mirror and power-down rows from the rerun
+at 06:15 UTC after the channel benches went back to an ideal supply, and the linearity, untrimmed and power rows
+from the reruns after those benches went to 20 ns steps (from 09:50 UTC). The locked corners are in the
 Characteristics table. The loop crossing is ff at -40 C with cap bcs, which gave the least phase margin of the
 three processes.
 
@@ -668,43 +669,40 @@ three processes.
      - 0.34
      - 1.98
    * - INL (% of span)
-     - 0.25
-     - no figure
-     - 0.85
-     - 0.41
-     - 0.33
+     - 0.29
+     - 0.39
+     - 0.80
+     - 0.45
+     - 0.29
    * - FOUT reversals up to VIN at the supply
      - 0
-     - no figure
      - 0
-     - 1
+     - 0
+     - 0
      - 0
    * - Highest FOUT (kHz)
      - 75.2
-     - no figure
-     - 79.2
-     - 92.7
-     - 88.2
+     - 109.6
+     - 79.1
+     - 92.8
+     - 88.3
    * - Active power at VIN 0.5 V (uW)
      - 6.75
-     - 10.02
+     - 10.01
      - 7.77
      - 7.64
      - 6.76
 
-Two cases are open and listed in ``signoff/pending``. The linearity bench stops with "timestep too small" at the
-electrode pin (VIN 0.25 and 0.35 V) at ss, 105 C, 1.26 V with bcs passives, so that crossing has no INL, reversal
-or ceiling figure. At ss, -40 C, 1.14 V with bcs passives FOUT falls by 0.01% from VIN 0.9 V (92.656 kHz) to VIN
-at the supply (92.647 kHz), on the converter's current ceiling, above the input range. The active power of
-10.02 uW at ss, 105 C and 1.26 V is above 10 uW, a limit that the specification sets at the typical corner alone.
-The controller benches and the power-down bench ran clean at every crossing.
+Every block ran clean at every crossing. The active power of 10.01 uW at ss, 105 C and 1.26 V (and 10.77 uW at
+the fast corner) is above 10 uW, a limit that the specification sets at the typical corner alone.
 
 Records
 -------
 
-These runs are too long for CI and are kept as make targets. Both simulate the extracted converter and mirror.
-They, and the crossings above, ran before the channel view sorted its netlist by nets, which changes only the
-order of the same devices and capacitors and moves figures by a few parts in 10^3 at most.
+These two transistor records are too long for CI and are kept as make targets. Both simulate the extracted
+converter and mirror. They ran before the channel view sorted its netlist by nets, which changes only the order
+of the same devices and capacitors, and with the channel runner's earlier 50 ns steps. Both move figures by a few
+parts in 10^3 at most. The model's records are in the Channel model section.
 
 Trimmed drift over the mismatch samples (``make drift-samples``, 2026-12-23, the same 12 fixed-seed samples at
 each corner as the trimmed_error row): each sample is trimmed at 27 C and 1.2 V and then run at -40, 27 and 105 C
@@ -735,8 +733,9 @@ by 1.14, 1.2 and 1.26 V.
      - at most 12% (8% stretch)
 
 The worst point is at -40 C and 1.14 V for every tt and slow sample. The spread about the nominal drift (5.43% at
-slow) is about 1.1% sigma, close to the plan's 3.3% at 3 sigma. The channel runner's Gear rerun fired in 8 of the
-576 transients (a stall at the electrode pin, each rerun once).
+slow) is about 1.1% sigma, close to the plan's 3.3% at 3 sigma. At 50 ns steps the runner still reran a stalled
+deck once with Gear integration, which it did in 8 of the 576 transients. It now steps at most 20 ns and reruns
+nothing (see the failure log).
 
 Wake-up at VIN 0.1 V (``make wake-low``), where the ring runs slowest:
 
@@ -773,14 +772,11 @@ The run of 2026-12-23 meets the wake-up rows' 1% and 100 us at VIN 0.1 V too, at
 Known limitations
 -----------------
 
-- FOUT can fall by about 1 part in 10^4 when VIN rises from 0.9 V to the supply at ss, -40 C, 1.14 V with bcs
-  passives, a crossing, because the converter then sits on its current ceiling. Inside the input range FOUT rises
-  with VIN at every corner and crossing that ran.
 - The trim span above code 16 is 35.7% at tt and slow, close to the 35% row, because 15 of 42 units is 35.7%
   by construction.
-- A few mismatch draws still stall ngspice's trapezoidal solver at the electrode pin. The trim, drift and wake-up
-  benches rerun such a deck once with Gear integration and print how often they did (``gear_reruns``). The
-  linearity bench stalls there at one crossing (see Crossings).
+- Above the input range the OTA's tail runs out of room (from VIN 0.86 V), and its output creeps for the whole
+  240 us of a linearity point, so the FOUT ceiling is read about 6% below its settled value. That still leaves
+  more than half of the 250 kHz limit unused.
 - The converter's smallest Vds margin is 83.8 mV at ff, 105 C, 1.14 V and VIN 0.1 V, under the 100 mV aimed for.
 - Only the converter and the mirror are drawn. The reference and the oscillator are schematics with estimated wire
   loads.
