@@ -150,13 +150,12 @@ margin and the trim spans held there. These cases did not.
      - The channel bench stops with "timestep too small" at 415 us (ff, -40 C, 1.14 V) and 328 us (ss, -40 C,
        1.14 V, bcs), so VALID never rises, and the power-down bench stops at 32 us (ss, 105 C, 1.26 V).
      - high
-     - The channel stops came at FOUT's falling edge on the XSPICE bridges' inputs, and the two controller
-       benches now limit the step to 20 ns. The power-down stop was the ideal supply on a rail of a few pF with
-       a sub-nanoampere current, and every channel bench now feeds VDDA through 1 Ohm.
-     - ``make crossings`` runs the channel and power-down benches at all eight corners, and both ran clean in
-       the runs of 2026-12-23. Rows main_corners, valid_after_settle and the power-down rows in CI. The
-       free-running linearity bench still stops at the electrode pin at ss, 105 C, 1.26 V with bcs passives,
-       which stands in ``signoff/pending``.
+     - The stops came where one long step took FOUT's 17 ns fall at once and Newton failed, and every bench that
+       runs the ring now steps at most 20 ns. The power-down stop was a mirror node left floating with EN low,
+       which a minimum NMOS now empties.
+     - ``make crossings`` runs the channel, power-down and linearity benches at all eight corners, and all ran
+       clean in the runs of 2026-12-23. Rows main_corners, valid_after_settle, inl and the power-down rows in
+       CI.
    * - R3-2
      - startup.settle_us reads 41, 138 and 1000 us at three crossings against 20 us, while the reference alone
        settles by about 10 us.
@@ -179,6 +178,5 @@ margin and the trim spans held there. These cases did not.
      - low
      - The new converter's ceiling no longer sags (the largest fall of the twin current in a 5 mV DC sweep is
        0.2 ppm, from the input pair's leakage as VIN passes the supply).
-     - Row monotonic in CI, met at tt, slow and fast in the clean-clone run of commit 6725c14. At the crossing
-       ss, -40 C, 1.14 V with bcs passives FOUT still falls by 0.01% from VIN 0.9 V to the supply in
-       ``make crossings``, which stands in ``signoff/pending``.
+     - Row monotonic in CI, met at tt, slow and fast. The 0.01% fall that ``make crossings`` showed at ss, -40 C,
+       1.14 V with bcs passives was the timing error of 50 ns steps, and with 20 ns steps FOUT rises there.

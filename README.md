@@ -69,9 +69,9 @@ model's ring frequency by 11.7% (main_typical), and VALID raised two cycles befo
 (logic_bench). The run took 22 min 18 s of wall time on 8 cores and 117 CPU-minutes (user 115.2 min, sys
 1.8 min).
 
-Three items stay in `signoff/pending`, none of them a row of the specification. The converter's smallest Vds
-margin is 83.8 mV against the 100 mV aimed for in the plan, and two crossings outside the locked corners are
-open (see the datasheet's Crossings section).
+One item stays in `signoff/pending`, and it is not a row of the specification. The converter's smallest Vds
+margin is 83.8 mV against the 100 mV aimed for in the plan, after the three attempts that `doc/failures.rst`
+records.
 
 The design follows the plan of blocks and budgets, with two departures that the datasheet explains: icomp is a
 replica of the ring's switch pair alone, with no PTAT part, and mirror units that share all four nets are one
