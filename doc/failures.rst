@@ -322,3 +322,9 @@ Gear reruns retired
    falling edge as the linearity bench, and named the first unknown of their decks (vin, or en in the ring
    runs). Every bench that runs the ring now steps at most 20 ns, and a stall fails the bench instead of
    being rerun with another solver. The channel transient's CPU time doubled, to about 22 s.
+
+CI over its CPU budget
+   With every ring run at 20 ns steps, the clean-clone ``.ci/run`` took 201.8 CPU-minutes against the 200 allowed,
+   most of it in the trim bench. The trim bench ran the chosen code a second time to show that a mismatch draw
+   repeats across ngspice processes, which cost 36 channel transients. That property is shown once by
+   ``tests/test_mismatch_draw.py``, so the bench no longer repeats the run.
