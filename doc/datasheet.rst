@@ -164,7 +164,7 @@ with estimated wire loads. The trim and sigma rows use the kit's mismatch models
      - extracted
    * - FOUT error after trim
      - VIN 0.3 V, 27 C, 1.2 V, 12 samples at each corner
-     - -1.33 to +1.32%
+     - -1.36 to +1.30%
      - within 2%
      - extracted
    * - FOUT error after trim, 1,000 samples
@@ -174,7 +174,7 @@ with estimated wire loads. The trim and sigma rows use the kit's mismatch models
      - model, ``make model-trim``
    * - Trimmed drift at VIN 0.3 V
      - -40 to 105 C, 1.14 to 1.26 V
-     - 5.43% (slow)
+     - 5.40% (slow)
      - at most 12% (8% stretch)
      - extracted
    * - Trimmed drift at VIN 0.1 V
@@ -189,7 +189,7 @@ with estimated wire loads. The trim and sigma rows use the kit's mismatch models
      - model, ``make model-drift``
    * - INL
      - VIN 0.1 to 0.5 V, code 16
-     - 0.67% of span (fast)
+     - 0.68% of span (fast)
      - at most 1.5%
      - extracted
    * - FOUT ceiling
@@ -209,7 +209,7 @@ with estimated wire loads. The trim and sigma rows use the kit's mismatch models
      - extracted, with the controller in co-simulation
    * - Wake-up
      - end of the second FOUT period after EN, VIN 0.3 V
-     - 58.1 us (slow), second period within 0.07% of settled
+     - 58.1 us (slow), second period within 0.04% of settled
      - at most 100 us, within 1%
      - extracted
    * - Active power
@@ -244,7 +244,7 @@ with estimated wire loads. The trim and sigma rows use the kit's mismatch models
      - extracted
    * - Model against transistors
      - VIN 0.3 V, code 16
-     - -0.010 to +0.012%
+     - +0.005 to +0.012%
      - within 3%
      - model and extracted
    * - Conversion gain
@@ -269,8 +269,8 @@ about two thirds of FOUT at 0.3 V. The trim scales gain and offset together.
    :width: 70%
 
 The points are the linearity bench of the sign-off run above (extracted) and the lines the record ``make
-model-transfer`` (10 mV steps, 2026-12-23), whose end-point INL is 0.15 to 0.26% against the transistors' 0.37
-to 0.67%. The model's three-point bows follow the curve less closely than the transistors, so the model is not
+model-transfer`` (10 mV steps, 2026-12-23), whose end-point INL is 0.15 to 0.26% against the transistors' 0.30
+to 0.68%. The model's three-point bows follow the curve less closely than the transistors, so the model is not
 used for INL.
 
 The model carries one mismatch factor, so gain and offset spread together with FOUT (3.32% sigma before trim),
@@ -417,19 +417,19 @@ expected current and 30% either side. It then runs the model and the transistor 
      - Error
      - icomp at 0.3 V
    * - tt
-     - 51.144 kHz
-     - 51.142 kHz
-     - +0.005%
+     - 51.146 kHz
+     - 51.139 kHz
+     - +0.012%
      - 402.8 nA
    * - slow
-     - 39.005 kHz
-     - 39.009 kHz
-     - -0.010%
+     - 39.001 kHz
+     - 38.999 kHz
+     - +0.005%
      - 253.2 nA
    * - fast
      - 62.843 kHz
-     - 62.835 kHz
-     - +0.012%
+     - 62.839 kHz
+     - +0.007%
      - 592.6 nA
 
 The records too long for CI run on the model, each with its parameters from its own block runs (make targets

@@ -32,13 +32,13 @@ fixed seeds.
 | FOUT at code 16, whole channel with controller (main_typical) | 47.5 to 52.5 kHz | 51.14 kHz | | | met |
 | COUNT against window times FOUT (main_corners) | within 1 LSB | 0.64 | 0.07 | 0.65 | met |
 | VALID after the first settled period (valid_after_settle) | at least 0 us | 1132 us | 1121 us | 1137 us | met |
-| Trimmed error at 0.3 V, 12 samples a corner (trimmed_error) | within 2% | -1.26 to 1.07% | -0.79 to 0.78% | -1.33 to 1.32% | met |
+| Trimmed error at 0.3 V, 12 samples a corner (trimmed_error) | within 2% | -0.30 to 1.26% | -0.80 to 0.76% | -1.36 to 1.30% | met |
 | Untrimmed sigma/mean, 30 samples (untrimmed_sigma) | at most 6% | 3.32% | | | met |
-| INL over 0.1 to 0.5 V (inl) | at most 1.5% of span | 0.37% | 0.46% | 0.67% | met |
-| Trimmed drift over supply and temperature (drift) | at most 12% | 3.63% | 5.43% | 1.92% | met |
-| Same, stretch (drift_tight) | at most 8% | 3.63% | 5.43% | 1.92% | met |
-| Second period after EN against settled (wake_settle) | within 1% | -0.07% | 0.01% | 0.05% | met |
-| End of the second period after EN (wake_time) | at most 100 us | 53.5 us | 58.1 us | 54.2 us | met |
+| INL over 0.1 to 0.5 V (inl) | at most 1.5% of span | 0.30% | 0.40% | 0.68% | met |
+| Trimmed drift over supply and temperature (drift) | at most 12% | 3.59% | 5.40% | 1.87% | met |
+| Same, stretch (drift_tight) | at most 8% | 3.59% | 5.40% | 1.87% | met |
+| Second period after EN against settled (wake_settle) | within 1% | -0.03% | -0.02% | 0.00% | met |
+| End of the second period after EN (wake_time) | at most 100 us | 53.5 us | 58.1 us | 54.1 us | met |
 | Analog power at VIN 0.5 V (active_power) | at most 10 uW | 8.14 uW | | | met |
 | Supply current with EN low (powerdown_current) | at most 100 nA | | | 62.7 nA | met |
 | Supply current with EN low (enable_low_bias) | at most 5 nA | 2.05 nA | 0.34 nA | | met |
@@ -50,7 +50,7 @@ fixed seeds.
 | Trim span, code 16 to 31 (trim_span_high) | at least 35% | 35.71% | 35.70% | 36.05% | met |
 | Converter loop phase margin, VIN 0.1, 0.3, 0.5 V (loop_phase_margin) | at least 60 deg | 67.0 deg | 71.2 deg | 63.5 deg | met |
 | Reference start-up, EN step and supply ramp (reference_startup) | at most 20 us | 5.53 us | 7.23 us | 3.79 us | met |
-| Verilog-A model against the transistor channel, VIN 0.3 V, code 16 (model_agreement) | within 3% | +0.005% | -0.010% | +0.012% | met |
+| Verilog-A model against the transistor channel, VIN 0.3 V, code 16 (model_agreement) | within 3% | +0.012% | +0.005% | +0.007% | met |
 | Controller bench around the model, failed checks of 107 (logic_bench) | 0 | 0 | | | met |
 | Unknown controller outputs after reset in Icarus, 216 cases (logic_reset) | 0 | 0 | | | met |
 | Routing and antenna violations of the routed controller (flow_violations) | 0 | 0 | | | met |
