@@ -69,7 +69,7 @@ Operating conditions
 VDDA and VDDD are 1.14 to 1.26 V and the junction temperature is -40 to 105 C. EN must stay low until both
 supplies are within range. The reference's ready only says that its core current is established, and the core
 runs from well below 1 V. On a 1 ms ramp ready rose at 0.47 V at tt and 0.84 V at the slow corner
-(``benches/startup.sp`` in the clean-clone sign-off run of commit b8af30a, 2026-12-23). With EN tied high
+(``benches/startup.sp`` in the clean-clone sign-off run of commit d1c8ed3, 2026-12-23). With EN tied high
 during a slow supply ramp the controller would start its blank and window while the supply is still low, and
 VALID would then hold a COUNT taken at the wrong supply. The host's power-on reset must therefore hold EN low
 until the supplies have settled. EN may then rise at any time, and every conversion starts from reset.
@@ -78,7 +78,7 @@ Conversion sequence
 -------------------
 
 A conversion runs from EN rising to VALID, on CLK at 1 MHz. The times below are for the shortest window at tt,
-from the channel bench of the clean-clone sign-off run of commit b8af30a (2026-12-23) and the wake-up waveform
+from the channel bench of the clean-clone sign-off run of commit d1c8ed3 (2026-12-23) and the wake-up waveform
 below.
 
 .. list-table::
@@ -139,7 +139,7 @@ Characteristics
 ---------------
 
 Unless the source says otherwise, the figures are from the ``signoff run`` that a clean-clone ``.ci/run`` of
-commit b8af30a made on 2026-12-23 (22 min 18 s on 8 cores), which ended ``SIGNOFF PASS`` for the channel, the
+commit d1c8ed3 made on 2026-12-23 (26 min 5 s on 8 cores), which ended ``SIGNOFF PASS`` for the channel, the
 converter and the mirror. The worst value over the tt, slow and fast corners is given. "Extracted" means that
 the converter and the mirror are their extracted layouts, while the reference and the oscillator are schematics
 with estimated wire loads. The trim and sigma rows use the kit's mismatch models with fixed seeds.
@@ -574,7 +574,7 @@ with every capacitance), in which the parallel units of each group are folded in
 their widths and junction areas added, because one device a unit made the channel transient three times slower.
 Each block also has a sign-off configuration of its own with zero DRC errors, an LVS match and one row on the
 block alone. The figures below are from the clean-clone ``.ci/run`` of 2026-12-23 (``signoff run`` of
-``signoff/lobira_converter.toml`` and ``signoff/lobira_mirror.toml``, extracted, tt, slow and fast, commit b8af30a).
+``signoff/lobira_converter.toml`` and ``signoff/lobira_mirror.toml``, extracted, tt, slow and fast, commit d1c8ed3).
 
 .. list-table::
    :header-rows: 1

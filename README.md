@@ -19,7 +19,7 @@ devices over -40 to 105 C, and EN low turns every bias off so that it can sleep 
 
 ## Results
 
-All figures are from one clean-clone `bash .ci/run` of commit b8af30a on 2026-12-23, which ran `signoff run` on
+All figures are from one clean-clone `bash .ci/run` of commit d1c8ed3 on 2026-12-23, which ran `signoff run` on
 `signoff/lobira_converter.toml`, `signoff/lobira_mirror.toml` and `signoff/lobira.toml`. All three ended
 `SIGNOFF PASS`. The converter and the trim mirror are drawn in Magic and every row simulates their extracted
 netlists, while the reference and the oscillator are still schematics with estimated wire loads, so `signoff`
@@ -66,7 +66,7 @@ Five planted faults are caught in that run: a trim unit wired to the wrong bit i
 trim bit drawn one unit short in both the mirror's schematic and its layout (trim_span_high), a converter limit
 device drawn one unit short (converter_inl), one ring capacitor drawn a third of its size, which moves the
 model's ring frequency by 11.7% (main_typical), and VALID raised two cycles before COUNT is loaded
-(logic_bench). The run took 22 min 18 s of wall time on 8 cores and 117 CPU-minutes (user 115.2 min, sys
+(logic_bench). The run took 26 min 5 s of wall time on 8 cores and 162 CPU-minutes (user 160.2 min, sys
 1.8 min).
 
 One item stays in `signoff/pending`, and it is not a row of the specification. The converter's smallest Vds
