@@ -23,7 +23,7 @@ def worst_drift(reference, frequencies):
 
 def main():
     folder = Path(environment_path("SIGNOFF_DIR"))
-    result, _ = trim_channel(folder, TRIM_VDD, temp=TRIM_TEMP)
+    result = trim_channel(folder, TRIM_VDD, temp=TRIM_TEMP)
 
     frequencies = {}
     for temp in TEMPS:

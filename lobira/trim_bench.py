@@ -10,20 +10,18 @@ VIN = 0.3
 
 
 def trim_channel(folder, vdd, temp=None, prefix="trim"):
-    """Search the code at VIN 0.3 V, and the run of each code that it measured."""
-    runs = {}
+    """Search the code at VIN 0.3 V."""
 
     def measure(code):
-        runs[code] = run_channel(folder, f"{prefix}_code{code}", vdd, VIN, code, temp=temp)
-        return runs[code].frequency
+        return run_channel(folder, f"{prefix}_code{code}", vdd, VIN, code, temp=temp).frequency
 
-    return search_code(measure, target=TARGET), runs
+    return search_code(measure, target=TARGET)
 
 
 def main():
     folder = Path(environment_path("SIGNOFF_DIR"))
     vdd = float(environment_path("SIGNOFF_VDD"))
-    result, _ = trim_channel(folder, vdd)
+    result = trim_channel(folder, vdd)
 
     for code, frequency in result.measured:
         print(f"code {code:2d}: {frequency / 1e3:.4f} kHz")

@@ -44,7 +44,7 @@ def main():
     vin = wake_vin()
 
     # FOUT scales with VIN, so the run is stretched to hold the same number of periods
-    result, _ = trim_channel(folder, 1.2, temp=27.0)
+    result = trim_channel(folder, 1.2, temp=27.0)
     run = run_channel(folder, "wakeup", vdd, vin, result.code, temp=temp, stop=STOP_TIME * max(1.0, VIN / vin))
     print(f"vin = {vin:g}")
     print(f"code = {result.code}")
