@@ -15,7 +15,8 @@ EXTRACTED := $(patsubst build/layout/%.mag,build/extracted/%.spice,$(LAYOUTS))
 # opening lines of a Magic batch script that reads a drawn block from build/layout
 MAGIC_LOAD = 'crashbackups stop' 'drc off' 'addpath ../layout' 'load $*'
 
-.PHONY: all rtl model venv layout extracted channel crossings records wake-low drift-samples wave noise plots pictures flow
+.PHONY: all rtl model venv layout extracted channel crossings records wake-low drift-samples electrode wave noise plots
+.PHONY: pictures flow
 .PHONY: model-records model-trim model-transfer model-trim-table model-drift pytest signoff test clean
 
 all: rtl model venv layout extracted
@@ -105,6 +106,15 @@ wake-low: all
 drift-samples: all
 	signoff sim $(RECORDS) drift -j 2 --corner $(DRIFT_CORNERS) --samples $(DRIFT_SAMPLES) --out build/records/drift
 	cat build/records/drift/spec/table.md
+
+# channel figures in the electrode's terms at the three corners: VIN pin current and settling, drift referred to VIN
+ELECTRODE_CORNERS ?= tt,slow,fast
+
+electrode: all
+	signoff sim $(RECORDS) electrode_input -j 3 --corner $(ELECTRODE_CORNERS) --samples 0 --out build/records/electrode_input
+	cat build/records/electrode_input/spec/table.md
+	signoff sim $(RECORDS) electrode_drift -j 3 --corner $(ELECTRODE_CORNERS) --samples 0 --out build/records/electrode_drift
+	cat build/records/electrode_drift/spec/table.md
 
 wave: all
 	signoff sim $(RECORDS) wave --corner tt --samples 0 --out build/records/wave
