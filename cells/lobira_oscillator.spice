@@ -80,12 +80,4 @@ xout_park outb go vdda vdda sg13_lv_pmos w=0.5u l=0.5u  ; holds outb high, fout 
 xfout_p fout outb vdda vdda sg13_lv_pmos w=0.5u l=0.3u    ; sharp enough, little leakage when hot
 xfout_n fout outb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* wire-load estimates
-cw_ring1 ring1 vss 3f
-cw_ring2 ring2 vss 3f
-cw_ring3 ring3 vss 3f
-cw_ring4 ring4 vss 3f
-cw_ring5 ring5 vss 3f
-cw_pbias pbias vss 5f
-
 .ends lobira_oscillator
