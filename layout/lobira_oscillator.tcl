@@ -55,6 +55,7 @@ foreach {type kind width length} $types {
     save $cell
 }
 
+# One capacitor cell for each size, made on first use
 proc capacitor {width length} {
     set cell [string map {. p} lobira_oscillator_cmim_${width}_${length}]
     if {[lsearch [cellname list allcells] $cell] < 0} {
@@ -62,10 +63,10 @@ proc capacitor {width length} {
         box values 0 0 0 0
         sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $width l $length]]
         save $cell
+        load lobira_oscillator
     }
     return $cell
 }
-capacitor 15.1 15.1
 
 load lobira_oscillator
 box values 0 0 0 0
@@ -426,7 +427,7 @@ for {set k 1} {$k <= $stages} {incr k} {
         set right [expr {$left + $ring_length}]
     }
     rect metal3 [expr {$left - 0.15}] [expr {$ty - 0.1}] [expr {$right + 0.15}] [expr {$ty + 0.1}]
-    box values [um [expr {$left - 0.1}]] [um [expr {$ty - 0.1}]] [um [expr {$left + 0.1}]] [um [expr {$ty + 0.1}]]
+    box values [um [expr {$left - 0.12}]] [um $ty] [um [expr {$left - 0.12}]] [um $ty]
     label ring$k c metal3
 }
 via via3 $column(ring5) $ring_track(ring5)
