@@ -170,7 +170,7 @@ set right_edge [expr {max($row_right(n), $row_right(p))}]
 # A ring terminal goes to the ring band: PMOS drains down, NMOS gates up, and PMOS switch
 # gates and NMOS switch drains on Metal2 straight over their own device. The output stage's
 # PMOS is too short for that, so ring 5 also has a track above the PMOS row.
-set columns_left {vdda vss en run vbp iin fout pbias enb go park}
+set columns_left {pbias enb go park vdda vss en run vbp iin fout}
 set columns_right {outb}
 
 proc is_ring {net} {
@@ -345,7 +345,8 @@ foreach class [band_classes p up] {
 }
 set top_tracks [expr {$y - $pitch}]
 
-# Metal4 columns, the ports at the left edge, outb at the right, ring 5 up to the output stage
+# Metal4 columns, the ports outermost at the left edge, outb at the right, ring 5 up to the
+# output stage
 set index 0
 foreach net $columns_left {
     set column($net) [expr {-2.0 - $index * $pitch}]
