@@ -100,6 +100,16 @@ proc run_width {devices} {
     return $width
 }
 
+# devices side by side from x, as {x device}
+proc run_from {x devices} {
+    set placed {}
+    foreach device $devices {
+        lappend placed [list $x $device]
+        set x [expr {$x + [width_of [lindex $device 0]] + $::gap}]
+    }
+    return $placed
+}
+
 # logic and bias, left of the stages
 set logic(n) {
     {logic_n vss en enb_mid} {logic_n enb_mid en enb}
@@ -142,27 +152,13 @@ set output(p) {{outsw_p outb ring5 out_top} {outsrc_p out_top vbp vdda} {clamp_p
 set stage_left [expr {max([run_width $logic(n)], [run_width $logic(p)]) + 1.0}]
 set output_left [expr {$stage_left + $stages * $stage_pitch}]
 foreach kind {n p} {
-    set placed {}
-    set x [expr {$stage_left - 1.0 - [run_width $logic($kind)]}]
-    set row_left($kind) $x
-    foreach device $logic($kind) {
-        lappend placed [list $x $device]
-        set x [expr {$x + [width_of [lindex $device 0]] + $gap}]
-    }
+    set row_left($kind) [expr {$stage_left - 1.0 - [run_width $logic($kind)]}]
+    set row($kind) [run_from $row_left($kind) $logic($kind)]
     foreach k $order {
-        set x [stage_x $k]
-        foreach device [stage_devices $kind $k] {
-            lappend placed [list $x $device]
-            set x [expr {$x + [width_of [lindex $device 0]] + $gap}]
-        }
+        lappend row($kind) {*}[run_from [stage_x $k] [stage_devices $kind $k]]
     }
-    set x $output_left
-    foreach device $output($kind) {
-        lappend placed [list $x $device]
-        set x [expr {$x + [width_of [lindex $device 0]] + $gap}]
-    }
-    set row($kind) $placed
-    set row_right($kind) [expr {$x - $gap}]
+    lappend row($kind) {*}[run_from $output_left $output($kind)]
+    set row_right($kind) [expr {$output_left + [run_width $output($kind)]}]
 }
 set right_edge [expr {max($row_right(n), $row_right(p))}]
 
@@ -296,23 +292,20 @@ proc tap_strip {kind bottom} {
 set pitch 0.5
 set tap_height 0.5
 
-# NMOS drain channel, NMOS row
-set index 0
-foreach class [band_classes n down] {
-    set track(n,down,$class) [expr {$index * $pitch}]
-    incr index
+# Give each track class of a channel a height from y up, and return the height above them
+proc stack {kind region y} {
+    foreach class [band_classes $kind $region] {
+        set ::track($kind,$region,$class) $y
+        set y [expr {$y + $::pitch}]
+    }
+    return $y
 }
-set tap_n [expr {$index * $pitch + 0.3}]
-set base_n [expr {$tap_n + $tap_height + 0.8}]
-set top_n [place_row n $base_n]
-tap_strip n $tap_n
 
-# NMOS gate tracks
-set y [expr {$top_n + 0.6}]
-foreach class [band_classes n up] {
-    set track(n,up,$class) $y
-    set y [expr {$y + $pitch}]
-}
+# NMOS drain channel, NMOS row, its gate tracks
+set tap_n [expr {[stack n down 0.0] + 0.3}]
+set top_n [place_row n [expr {$tap_n + $tap_height + 0.8}]]
+tap_strip n $tap_n
+set y [stack n up [expr {$top_n + 0.6}]]
 
 # ring band, 1 um apart, tracks whose links overlap kept apart in height
 set ring_pitch 1.0
@@ -324,26 +317,12 @@ foreach net {ring2 ring4 ring3 ring5 ring1} {
 }
 set y [expr {$y + 1.2 - $ring_pitch}]
 
-# PMOS drain channel, PMOS row
-set down_p [band_classes p down]
-set index 0
-foreach class $down_p {
-    set track(p,down,$class) [expr {$y + $index * $pitch}]
-    incr index
-}
-set tap_p [expr {$y + $index * $pitch + 0.3}]
-set base_p [expr {$tap_p + $tap_height + 0.8}]
-set top_p [place_row p $base_p]
+# PMOS drain channel, PMOS row, its gate tracks
+set tap_p [expr {[stack p down $y] + 0.3}]
+set top_p [place_row p [expr {$tap_p + $tap_height + 0.8}]]
 tap_strip p $tap_p
 rect nwell [expr {$row_left(p) - 0.7}] [expr {$tap_p - 0.4}] [expr {$row_right(p) + 0.7}] [expr {$top_p + 0.4}]
-
-# PMOS gate tracks
-set y [expr {$top_p + 0.6}]
-foreach class [band_classes p up] {
-    set track(p,up,$class) $y
-    set y [expr {$y + $pitch}]
-}
-set top_tracks [expr {$y - $pitch}]
+set top_tracks [expr {[stack p up [expr {$top_p + 0.6}]] - $pitch}]
 
 # Metal4 columns, the ports outermost at the left edge, outb at the right, ring 5 up to the
 # output stage
@@ -369,14 +348,16 @@ proc reach {net y} {
 proc via {layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
+proc drop {x from to} {
+    rect metal2 [expr {$x - 0.1}] [expr {min($from, $to) - 0.15}] [expr {$x + 0.1}] [expr {max($from, $to) + 0.15}]
+    via via2 $x $to
+}
 
 # channel tracks: one Metal3 track a net, from its column or first jumper to its last jumper
 foreach jumper $jumpers {
     lassign $jumper net jx jy region route kind
     if {$route ne "band"} { continue }
-    set ty $track($kind,$region,[track_class $net])
-    rect metal2 [expr {$jx - 0.1}] [expr {min($jy, $ty) - 0.15}] [expr {$jx + 0.1}] [expr {max($jy, $ty) + 0.15}]
-    via via2 $jx $ty
+    drop $jx $jy $track($kind,$region,[track_class $net])
     lappend span($kind,$region,$net) $jx
 }
 foreach name [array names span] {
@@ -405,9 +386,7 @@ lappend ring_span(ring5) $column(ring5)
 foreach jumper $jumpers {
     lassign $jumper net jx jy region route kind
     if {$route ne "ring"} { continue }
-    set ty $ring_track($net)
-    rect metal2 [expr {$jx - 0.1}] [expr {min($jy, $ty) - 0.15}] [expr {$jx + 0.1}] [expr {max($jy, $ty) + 0.15}]
-    via via2 $jx $ty
+    drop $jx $jy $ring_track($net)
     lappend ring_span($net) $jx
 }
 set ring_length 0.0
