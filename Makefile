@@ -44,6 +44,9 @@ $(VENV)/.done: requirements.txt
 # drawn blocks, one Magic script each, written into build/layout
 layout: $(LAYOUTS)
 
+# the assembled channel places the drawn blocks, so it is drawn after them, and Magic writes its LEF beside it
+build/layout/lobira_channel.mag: $(filter-out build/layout/lobira_channel.mag,$(LAYOUTS))
+
 build/layout/%.mag: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1
@@ -51,11 +54,12 @@ build/layout/%.mag: layout/%.tcl
 
 # Channel view of a drawn block: Magic's extraction with every capacitance, with the parallel units of each
 # group folded into one multi-finger device, because the channel runs three times slower with one device a unit.
+# The block is flattened first, because extracting it by subcells put junction areas on the wrong devices.
 extracted: $(EXTRACTED)
 
 build/extracted/%.spice: build/layout/%.mag
 	mkdir -p build/extracted
-	printf '%s\n' $(MAGIC_LOAD) 'select top cell' 'expand' \
+	printf '%s\n' $(MAGIC_LOAD) 'select top cell' 'expand' 'flatten $*_flat' 'load $*_flat' \
 	  'extract no resistance' 'extract do aliases' 'extract all' 'ext2spice lvs' \
 	  'ext2spice cthresh 0' 'ext2spice hierarchy off' 'ext2spice subcircuit top on' 'ext2spice -o $*.units.spice' \
 	  'quit -noprompt' > build/extracted/$*.tcl

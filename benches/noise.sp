@@ -15,13 +15,9 @@ ven en 0 {vdd}
 rrun 0 run 1k
 xref vdda 0 en vbp icomp ready lobira_reference
 xconv vdda 0 en vin vbp ifine lobira_converter
-xmirror vdda 0 en trim0 trim1 trim2 trim3 trim4 ifine icomp iring lobira_mirror
+xmirror vdda 0 en trim0 trim1 trim2 trim3 trim4 ifine icomp mirror_out lobira_mirror
+vring mirror_out iring 0
 xosc vdda 0 en run vbp iring fout lobira_oscillator
-cw_vbp vbp 0 20f
-cw_icomp icomp 0 15f
-cw_ifine ifine 0 8f
-cw_iring iring 0 8f
-cw_vin vin 0 5f
 
 * noise input, so that inoise is the noise of the ring current
 iprobe 0 iring dc 0 ac 1
@@ -31,7 +27,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let ring_na = @n.xosc.xbias_n.nsg13_lv_nmos[ids]*1e9
+let ring_na = i(vring)*1e9
 echo "ring_na = $&ring_na"
 noise v(iring) iprobe dec 10 0.01 1meg
 setplot noise1

@@ -328,3 +328,28 @@ CI over its CPU budget
    most of it in the trim bench. The trim bench ran the chosen code a second time to show that a mismatch draw
    repeats across ngspice processes, which cost 36 channel transients. That property is shown once by
    ``tests/test_mismatch_draw.py``, so the bench no longer repeats the run.
+
+Ring nodes loaded by their shields
+   The first drawing of the oscillator ran every ring track across the whole block between VSS shields, which
+   put about 48 fF on each ring node against the 3 fF estimate, because each track coupled to its shields over
+   about 100 um at 0.3 um. The stages now stand in the order 3 2 4 1 5, so that every ring link spans at most
+   two stage pitches, with no shields and the tracks 1 um apart. Each node carries about 18 fF.
+
+Input-to-output coupling in a ring stage
+   In the oscillator's first drawing, each PMOS switch's gate jumper ran 0.24 um from its drain jumper for
+   about 14 um, which coupled about 3.5 fF from the stage input to its output. The drain jumper now steps
+   1.52 um aside in Metal1, and the coupling is 1.0 to 2.3 fF.
+
+Oscillator fault copy with a circular cell
+   In the fault copy that shortens the stage-3 capacitor, the script made the new capacitor cell inside its
+   placement loop and Magic went on editing that cell. Magic reported a circular structure and extracted two
+   capacitors of five. The script now loads the top cell again after making a cell.
+
+Channel views with the pre-layout estimate and misplaced junctions
+   Drawing the oscillator showed that the channel views of ``make extracted`` ran the ring 2% slower than
+   signoff's own extraction. The views kept the kit's default pre_layout=1, which adds an estimate of the
+   contact fringe on top of the extracted wiring (1.8% of the 2%). Extracting a block by its subcells also put
+   junction areas on the wrong devices, for example 7.56 um2 on ring3 against 3.33 um2 when flattened, 268
+   against 61 um2 on the mirror's icomp and 17.3 against 1.9 um2 on the converter's diode. Every figure that
+   simulated the extracted converter and mirror since they were drawn carried both errors. Each block is now
+   flattened before extraction, and every folded device gets pre_layout=0.

@@ -5,7 +5,9 @@ schematic, which already draws each group of units as one device with a finger f
 kind, length and finger width that share all four nets are folded the same way here. Widths, fingers and junction
 areas add up, so the drawn diffusion is kept, and the kit's mismatch (scaled by 1/sqrt(m l w)) is that of the
 group. Resistors, MIM devices and capacitors pass with their values unchanged, sorted by their nets and numbered
-afresh, because Magic's order changes from run to run.
+afresh, because Magic's order changes from run to run. Every folded device gets pre_layout=0, because the kit's
+default of 1 adds an estimate of the contact fringe that the extraction already holds. The block is extracted from
+a flattened copy, whose subcircuit takes the block's name again here.
 """
 
 import re
@@ -57,12 +59,18 @@ def parse_device(line):
     return (model, drain, gate, source, body, parameters["l"], finger), parameters
 
 
-def fold(text):
+def fold(text, name=None):
     lines = text.splitlines()
     start = next((index for index, line in enumerate(lines) if line.lower().startswith(".subckt")), None)
     end = next((index for index, line in enumerate(lines) if line.lower().startswith(".ends")), None)
     if start is None or end is None or end < start:
         raise ValueError("no complete subcircuit in the extracted netlist")
+    if name is not None:
+        header = lines[start].split()
+        if len(header) < 2:
+            raise ValueError(f"subcircuit line without a name: {lines[start]!r}")
+        lines[start] = " ".join([header[0], name] + header[2:])
+        lines[end] = f".ends {name}"
 
     groups = {}
     instances = []
@@ -89,7 +97,8 @@ def fold(text):
         model, drain, gate, source, body, *_ = key
         parameters = groups[key]
         settings = " ".join(f"{field}={parameters[field]:.6g}" for field in ("w", "l", "as", "ad", "ps", "pd"))
-        devices.append(f"Xunit{index} {drain} {gate} {source} {body} {model} {settings} ng={round(parameters['ng'])}")
+        devices.append(
+            f"Xunit{index} {drain} {gate} {source} {body} {model} {settings} ng={round(parameters['ng'])} pre_layout=0")
     instances = [f"Xpart{index} " + " ".join(fields)
                  for index, fields in enumerate(sorted(line.split()[1:] for line in instances))]
     capacitors = [f"C{index} {first} {second} {value}" for index, (first, second, value) in enumerate(sorted(capacitors))]
@@ -109,7 +118,7 @@ def main():
     if len(sys.argv) != 3:
         raise SystemExit("usage: channel_view.py EXTRACTED_NETLIST OUTPUT")
     source, target = map(Path, sys.argv[1:])
-    target.write_text(fold(source.read_text()))
+    target.write_text(fold(source.read_text(), name=target.stem))
 
 
 if __name__ == "__main__":

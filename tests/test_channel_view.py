@@ -82,3 +82,20 @@ def test_capacitors_sorted_and_renumbered():
     text = fold(NETLIST.replace("C0 a b 1.5f", "C7 vss b 2f $ **FLOATING\nC3 b a 1.5f"))
     capacitors = [line for line in text.splitlines() if line.startswith("C")]
     assert capacitors == ["C0 a b 1.5f", "C1 b vss 2f"]
+
+
+def test_folded_devices_drop_the_pre_layout_estimate():
+    for nets, parameters in devices(fold(NETLIST)):
+        assert parameters["pre_layout"] == "0"
+
+
+def test_flattened_copy_takes_the_block_name():
+    text = fold(NETLIST.replace("cell", "cell_flat"), name="cell")
+    lines = text.splitlines()
+    assert lines[1] == ".subckt cell vdda vss a b"
+    assert lines[-1] == ".ends cell"
+
+
+def test_subcircuit_line_without_a_name_fails():
+    with pytest.raises(ValueError):
+        fold(NETLIST.replace(".subckt cell vdda vss a b", ".subckt"), name="cell")
