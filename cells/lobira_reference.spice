@@ -11,8 +11,17 @@ xm2a vbp vbn ns vss sg13_lv_nmos w=4u l=4u   $ four copies of xm1 give K
 xm2b vbp vbn ns vss sg13_lv_nmos w=4u l=4u
 xm2c vbp vbn ns vss sg13_lv_nmos w=4u l=4u
 xm2d vbp vbn ns vss sg13_lv_nmos w=4u l=4u
-xm3 vbp vbp vdda vdda sg13_lv_pmos w=1u l=4u   $ equal to the vbp unit source
-xm4 vbn vbp vdda vdda sg13_lv_pmos w=1u l=4u   $ equal to the vbp unit source
+* xm3 and xm4 are each four vbp units, two in parallel over two in series, so the layout can
+* interdigitate whole units. Two 0.5u fingers in place of one 1u/4u device gave 8% less unit
+* current at tt from the narrow-width shift, while this stack moves it by at most 1.1%.
+xm3a vbp vbp m3mid vdda sg13_lv_pmos w=1u l=4u   $ 2u/8u in all, as one vbp unit
+xm3b vbp vbp m3mid vdda sg13_lv_pmos w=1u l=4u
+xm3c m3mid vbp vdda vdda sg13_lv_pmos w=1u l=4u
+xm3d m3mid vbp vdda vdda sg13_lv_pmos w=1u l=4u
+xm4a vbn vbp m4mid vdda sg13_lv_pmos w=1u l=4u   $ matches xm3
+xm4b vbn vbp m4mid vdda sg13_lv_pmos w=1u l=4u
+xm4c m4mid vbp vdda vdda sg13_lv_pmos w=1u l=4u
+xm4d m4mid vbp vdda vdda sg13_lv_pmos w=1u l=4u
 xrcore ns nr vss rppd w=1u l=830u   $ sets 0.25 uA a branch at tt
 * The core resistor returns through a switch, because the off xm2 stack
 * otherwise leaks tens of nA from the vbp clamp at the fast corner.
@@ -56,9 +65,5 @@ xoffp vbp en vdda vdda sg13_lv_pmos w=0.3u l=0.5u   $ vbp to vdda
 xoffn vbn enb vss vss sg13_lv_nmos w=0.15u l=0.13u   $ vbn to vss, minimum gate area
 xoffs s enb vss vss sg13_lv_nmos w=0.15u l=0.13u   $ start-up armed for the next en
 xoffc c enb vss vss sg13_lv_nmos w=0.15u l=0.13u   $ ready low
-
-* wire-load estimates
-cw_vbn vbn vss 5f
-cw_ns ns vss 3f
 
 .ends lobira_reference
