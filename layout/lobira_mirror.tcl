@@ -1,9 +1,10 @@
 # Lobira trim mirror layout, written to lobira_mirror.mag
 
-# Every device sits in a row. Gates rise on Metal2 to tracks above the row, drains and
-# sources drop on Metal2 to tracks below it, tracks run on Metal3 to a Metal4 column per
-# net left of the rows. Gate tracks of one row and drain tracks of the next share a
-# channel, the gate tracks below, so jumpers from the two rows never meet.
+# Every device sits in a row. Gates rise on Metal2 from a via above the device, drains and
+# sources drop on Metal2 from a via below it, and each net of a row gets one Metal3 track that
+# runs left to a Metal4 column for that net. In the unit arrays the gate and the ends of a
+# device are far apart, so the tracks lie over the row itself. In the logic row the devices
+# are too narrow for that, and the drain tracks sit below the row and the gate tracks above.
 
 proc um {value} {
     return "[format %.3f $value]um"
@@ -57,12 +58,13 @@ load lobira_mirror
 box values 0 0 0 0
 
 # stage 2 array
-# Seven groups on a 5 x 47 grid, point symmetric about the centre unit, which is bit 0.
-# Half of the grid is filled by weighted round robin so that each group spreads evenly,
-# the other half mirrors it. The two spare places are shorted dummies at opposite corners.
-set rows 5
-set columns 47
-set groups {diode 88 fixed 13 bit4 8 bit3 4 bit2 2 bit1 1}
+# Seven groups and ten spares on a 9 x 27 grid, point symmetric about the centre unit, which
+# is bit 0. Half of the grid is filled by weighted round robin so that each group spreads
+# evenly, the other half mirrors it. The spares are shorted dummies, one pair at opposite
+# corners and the rest spread among the groups.
+set rows 9
+set columns 27
+set groups {diode 88 fixed 13 bit4 8 bit3 4 bit2 2 bit1 1 spare 4}
 set half [expr {($rows * $columns - 1) / 2}]
 set place(0) spare
 foreach {group count} $groups {
@@ -93,32 +95,12 @@ proc unit_nets {group} {
     }
 }
 
-# rows, bottom to top: {type drain gate source} per device
+# rows, bottom to top, each {tracks offset devices} with devices {type drain gate source}
+# A "split" row has its drain tracks below it and its gate tracks above, an "over" row has
+# every track over it. The offset is in unit places.
 set row_list {}
 
-# stage 1, 24 diode and 5 output units interleaved, a dummy at each end
-set devices [list {unit_n vss vss vss}]
-for {set k 0} {$k < 29} {incr k} {
-    if {$k % 6 == 2} {
-        lappend devices {unit_n stage1_drain stage1_gate vss}
-    } else {
-        lappend devices {unit_n stage1_gate stage1_gate vss}
-    }
-}
-lappend devices {unit_n vss vss vss}
-lappend row_list $devices
-
-for {set row 0} {$row < $rows} {incr row} {
-    set devices [list {unit_p vdda vdda vdda}]
-    for {set column 0} {$column < $columns} {incr column} {
-        set group $place([expr {$row * $columns + $column}])
-        lappend devices [concat unit_p [unit_nets $group]]
-    }
-    lappend devices {unit_p vdda vdda vdda}
-    lappend row_list $devices
-}
-
-# NMOS logic, cascodes and switches
+# logic row, NMOS then PMOS
 set devices {
     {logic_n enb en enb_mid}
     {logic_n enb_mid en vss}
@@ -138,65 +120,108 @@ for {set k 0} {$k < 5} {incr k} {
     lappend devices [list logic_n trimb${k}_mid trim$k vss]
     lappend devices [list logic_n units trim$k drain$k]
 }
-lappend row_list $devices
-
-# PMOS logic and switches
-set devices {
-    {logic_p enb en vdda}
-    {switch_p stage1_top enb icomp}
-    {pass_p icomp en vdda}
-}
+lappend devices {logic_p enb en vdda}
+lappend devices {switch_p stage1_top enb icomp}
+lappend devices {pass_p icomp en vdda}
 for {set k 0} {$k < 5} {incr k} {
     lappend devices [list logic_p trimb$k trim$k vdda]
     lappend devices [list pass_p gate$k trimb$k icomp]
     lappend devices [list pass_p gate$k trim$k vdda]
     lappend devices [list park_p drain$k trim$k vdda]
 }
-lappend row_list $devices
+lappend row_list [list split 0 $devices]
+
+# stage 1
+# Three rows of 10, 9 and 10 units, the middle row half a place in, with a dummy at each end.
+# The five output units take the centre and two pairs point symmetric about it, so the diode
+# and output groups share their centroid.
+set outputs {0,2 0,7 1,4 2,2 2,7}
+foreach {row count} {0 10 1 9 2 10} {
+    set devices [list {unit_n vss vss vss}]
+    for {set k 0} {$k < $count} {incr k} {
+        if {"$row,$k" in $outputs} {
+            lappend devices {unit_n stage1_drain stage1_gate vss}
+        } else {
+            lappend devices {unit_n stage1_gate stage1_gate vss}
+        }
+    }
+    lappend devices {unit_n vss vss vss}
+    lappend row_list [list over [expr {(10 - $count) / 2.0}] $devices]
+}
+
+# stage 2 rows
+for {set row 0} {$row < $rows} {incr row} {
+    set devices [list {unit_p vdda vdda vdda}]
+    for {set column 0} {$column < $columns} {incr column} {
+        set group $place([expr {$row * $columns + $column}])
+        lappend devices [concat unit_p [unit_nets $group]]
+    }
+    lappend devices {unit_p vdda vdda vdda}
+    lappend row_list [list over 0 $devices]
+}
 
 # geometry
 set gap 0.6
-set pitch 0.5
-set track_width 0.2
+set well_gap 3.0
+set pitch 0.42
 set tap_height 0.5
 
 # place the rows and collect jumpers
-# Each jumper is {net x y region}: region "up" ends on a gate track above its row,
-# "down" on a track below it.
+# Each jumper is {net x y region body}: region "up" starts at a via above its device, "down"
+# at a via below it.
 set y 0.0
-set right_edge 0.0
+set previous_mode ""
+set previous_wells {}
 set row_index 0
-foreach devices $row_list {
+foreach row $row_list {
+    lassign $row mode offset devices
     set down_nets {}
     set up_nets {}
+    set wells {}
     foreach device $devices {
         lassign $device type drain gate source
-        foreach net [list $drain $source] {
-            if {[lsearch $down_nets $net] < 0} { lappend down_nets $net }
-        }
-        if {[lsearch $up_nets $gate] < 0} { lappend up_nets $gate }
+        lappend down_nets $drain $source
+        lappend up_nets $gate
+        lappend wells $well($type)
     }
-    set down_nets [lsort $down_nets]
-    set up_nets [lsort $up_nets]
-    set pmos $well([lindex $devices 0 0])
+    set down_nets [lsort -unique $down_nets]
+    set up_nets [lsort -unique $up_nets]
+    set wells [lsort -unique $wells]
 
-    # drain and source tracks, then the tap strip, then the devices
+    # Rows with tracks over them have no channel between them, so a change of well needs room
+    if {$previous_mode eq "over" && $wells ne $previous_wells} {
+        set y [expr {$y + 1.5}]
+    }
+
+    # drain and source tracks of a split row, then the tap strip, then the devices
     set index 0
-    foreach net [lreverse $down_nets] {
-        set track($row_index,down,$net) [expr {$y + $index * $pitch}]
-        incr index
+    if {$mode eq "split"} {
+        foreach net [lreverse $down_nets] {
+            set track($row_index,down,$net) [expr {$y + 0.1 + $index * $pitch}]
+            incr index
+        }
     }
     set tap_bottom [expr {$y + $index * $pitch + 0.3}]
     set tap_top [expr {$tap_bottom + $tap_height}]
     set base [expr {$tap_top + 0.8}]
 
-    set x 0.0
+    lassign [lindex $geometry([lindex $devices 0 0]) 0] left bottom right upper
+    set x [expr {$offset * ($right - $left + $gap)}]
     set top $base
+    set segments {}
     set jumpers($row_index) {}
     foreach device $devices {
         lassign $device type drain gate source
         lassign $geometry($type) bbox drain_at gate_at source_at
         lassign $bbox left bottom right upper
+        set pmos $well($type)
+        set body [expr {$pmos ? "vdda" : "vss"}]
+        if {$segments eq "" || [lindex $segments end 0] != $pmos} {
+            if {$segments ne ""} {
+                set x [expr {$x + $well_gap}]
+            }
+            lappend segments [list $pmos $x $x]
+        }
         set origin_x [expr {$x - $left}]
         set origin_y [expr {$base - $bottom}]
         box values [um $origin_x] [um $origin_y] [um $origin_x] [um $origin_y]
@@ -217,43 +242,59 @@ foreach devices $row_list {
                 set via_y $above
             }
             rect via1 [expr {$jx - 0.1}] [expr {$via_y - 0.1}] [expr {$jx + 0.1}] [expr {$via_y + 0.1}]
-            lappend jumpers($row_index) [list $net $jx $via_y $region]
+            lappend jumpers($row_index) [list $net $jx $via_y $region $body]
         }
-        set x [expr {$x + $right - $left + $gap}]
+        set x [expr {$x + $right - $left}]
+        lset segments end 2 $x
+        set x [expr {$x + $gap}]
         set top [expr {max($top, $above + 0.15)}]
     }
-    set row_right [expr {$x - $gap}]
-    set right_edge [expr {max($right_edge, $row_right)}]
 
-    # body tap strip under the devices, joined to every source on the body net
-    if {$pmos} {
-        rect nsd -0.3 $tap_bottom [expr {$row_right + 0.3}] $tap_top
-        rect nsc -0.2 [expr {$tap_bottom + 0.1}] [expr {$row_right + 0.2}] [expr {$tap_top - 0.1}]
-        rect nwell -0.7 [expr {$tap_bottom - 0.4}] [expr {$row_right + 0.7}] [expr {$top + 0.4}]
-        set body vdda
+    # gate tracks above a split row, or every track of the row over it
+    set index 0
+    if {$mode eq "split"} {
+        foreach net $up_nets {
+            set track($row_index,up,$net) [expr {$top + 0.35 + $index * $pitch}]
+            incr index
+        }
+        set last [expr {$top + 0.35 + ($index - 1) * $pitch}]
     } else {
-        rect psd -0.3 $tap_bottom [expr {$row_right + 0.3}] $tap_top
-        rect psc -0.2 [expr {$tap_bottom + 0.1}] [expr {$row_right + 0.2}] [expr {$tap_top - 0.1}]
-        set body vss
+        foreach net [lsort -unique [concat $down_nets $up_nets]] {
+            set track($row_index,over,$net) [expr {$y + 0.1 + $index * $pitch}]
+            incr index
+        }
+        set last [expr {$y + 0.1 + ($index - 1) * $pitch}]
+    }
+    set next_y [expr {max($top + 0.3, $last + 0.45)}]
+
+    # Body tap strip under each run of one well, joined to every source on the body net.
+    # The NWell of a row with tracks over it reaches the next row, so neighbouring wells merge.
+    set well_top [expr {$mode eq "over" ? $next_y - 0.1 : $top + 0.4}]
+    foreach segment $segments {
+        lassign $segment pmos start end
+        if {$pmos} {
+            rect nsd [expr {$start - 0.3}] $tap_bottom [expr {$end + 0.3}] $tap_top
+            rect nsc [expr {$start - 0.2}] [expr {$tap_bottom + 0.1}] [expr {$end + 0.2}] [expr {$tap_top - 0.1}]
+            rect nwell [expr {$start - 0.7}] [expr {$tap_bottom - 0.4}] [expr {$end + 0.7}] $well_top
+        } else {
+            rect psd [expr {$start - 0.3}] $tap_bottom [expr {$end + 0.3}] $tap_top
+            rect psc [expr {$start - 0.2}] [expr {$tap_bottom + 0.1}] [expr {$end + 0.2}] [expr {$tap_top - 0.1}]
+        }
     }
     set tap_middle [expr {($tap_bottom + $tap_top) / 2.0}]
     foreach jumper $jumpers($row_index) {
-        lassign $jumper net jx jy region
+        lassign $jumper net jx jy region body
         if {$region eq "down" && $net eq $body} {
+            rect metal2 [expr {$jx - 0.1}] [expr {$tap_middle - 0.15}] [expr {$jx + 0.1}] [expr {$jy + 0.15}]
             rect via1 [expr {$jx - 0.1}] [expr {$tap_middle - 0.1}] [expr {$jx + 0.1}] [expr {$tap_middle + 0.1}]
         }
     }
 
-    # gate tracks above the row
-    set index 0
-    foreach net $up_nets {
-        set track($row_index,up,$net) [expr {$top + 0.6 + $index * $pitch}]
-        incr index
-    }
-    set y [expr {$top + 0.6 + $index * $pitch + 0.4}]
+    set y $next_y
+    set previous_mode $mode
+    set previous_wells $wells
     incr row_index
 }
-set row_count $row_index
 
 # Metal4 columns, one per net, left of the rows, iout nearest
 set nets {}
@@ -278,13 +319,19 @@ foreach name [array names track] {
     set xs [list $bus($net)]
     foreach jumper $jumpers($row_index) {
         lassign $jumper jnet jx jy jregion
-        if {$jnet ne $net || $jregion ne $region} { continue }
+        if {$jnet ne $net || ($region ne "over" && $jregion ne $region)} { continue }
         lappend xs $jx
-        if {$region eq "down"} {
-            rect metal2 [expr {$jx - 0.1}] [expr {$ty - 0.15}] [expr {$jx + 0.1}] [expr {$jy + 0.15}]
+
+        # A jumper whose track lies at its via is too small a Metal2 area, so it reaches
+        # towards its device
+        set from [expr {min($jy, $ty) - 0.15}]
+        set to [expr {max($jy, $ty) + 0.15}]
+        if {$jregion eq "down"} {
+            set to [expr {max($to, $from + 0.75)}]
         } else {
-            rect metal2 [expr {$jx - 0.1}] [expr {$jy - 0.15}] [expr {$jx + 0.1}] [expr {$ty + 0.15}]
+            set from [expr {min($from, $to - 0.75)}]
         }
+        rect metal2 [expr {$jx - 0.1}] $from [expr {$jx + 0.1}] $to
         rect via2 [expr {$jx - 0.1}] [expr {$ty - 0.1}] [expr {$jx + 0.1}] [expr {$ty + 0.1}]
     }
     set xs [lsort -real $xs]
