@@ -164,6 +164,9 @@ for {set row 0} {$row < $rows} {incr row} {
 set gap 0.6
 set well_gap 3.0
 set pitch 0.42
+# Tracks over the unit rows keep 0.5 um. At 0.42 um icomp had 19% more capacitance and the
+# mirror settled 1.3 us later after en.
+set array_pitch 0.5
 set tap_height 0.5
 
 # place the rows and collect jumpers
@@ -260,10 +263,10 @@ foreach row $row_list {
         set last [expr {$top + 0.35 + ($index - 1) * $pitch}]
     } else {
         foreach net [lsort -unique [concat $down_nets $up_nets]] {
-            set track($row_index,over,$net) [expr {$y + 0.1 + $index * $pitch}]
+            set track($row_index,over,$net) [expr {$y + 0.1 + $index * $array_pitch}]
             incr index
         }
-        set last [expr {$y + 0.1 + ($index - 1) * $pitch}]
+        set last [expr {$y + 0.1 + ($index - 1) * $array_pitch}]
     }
     set next_y [expr {max($top + 0.3, $last + 0.45)}]
 
