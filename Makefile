@@ -57,7 +57,7 @@ build/layout/%.mag: layout/%.tcl
 # The block is flattened first, because extracting it by subcells put junction areas on the wrong devices.
 extracted: $(EXTRACTED)
 
-build/extracted/%.spice: build/layout/%.mag
+build/extracted/%.spice: build/layout/%.mag layout/channel_view.py
 	mkdir -p build/extracted
 	printf '%s\n' $(MAGIC_LOAD) 'select top cell' 'expand' 'flatten $*_flat' 'load $*_flat' \
 	  'extract no resistance' 'extract do aliases' 'extract all' 'ext2spice lvs' \

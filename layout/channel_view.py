@@ -5,7 +5,12 @@ schematic, which already draws each group of units as one device with a finger f
 kind, length and finger width that share all four nets are folded the same way here. Widths, fingers and junction
 areas add up, so the drawn diffusion is kept, and the kit's mismatch (scaled by 1/sqrt(m l w)) is that of the
 group. Resistors, MIM devices and capacitors pass with their values unchanged, sorted by their nets and numbered
-afresh, because Magic's order changes from run to run. Every folded device gets pre_layout=0, because the kit's
+afresh, because Magic's order changes from run to run.
+
+Resistors drawn as equal straight segments in series are merged back into the one resistor they stand for, as
+LVS merges them, because each rppd segment brings its own nodes and short time constants and made the channel
+three times slower. The wiring capacitance of each inner joint goes to the nearer end of the chain, and
+resistors with both ends on one net (shorted dummies) are dropped. Every folded device gets pre_layout=0, because the kit's
 default of 1 adds an estimate of the contact fringe that the extraction already holds. The block is extracted from
 a flattened copy, whose subcircuit takes the block's name again here.
 """
@@ -99,11 +104,98 @@ def fold(text, name=None):
         settings = " ".join(f"{field}={parameters[field]:.6g}" for field in ("w", "l", "as", "ad", "ps", "pd"))
         devices.append(
             f"Xunit{index} {drain} {gate} {source} {body} {model} {settings} ng={round(parameters['ng'])} pre_layout=0")
+    ports = set(lines[start].split()[2:])
+    resistors = [parse_resistor(line) for line in instances if is_resistor(line)]
+    instances = [line for line in instances if not is_resistor(line)]
+    used = [key[1:5] for key in groups] + [[field for field in line.split()[1:] if "=" not in field]
+                                           for line in instances]
+    resistors, moved = merge_chains(resistors, used, ports)
+    capacitors = [(min(pair), max(pair), value) for first, second, value in capacitors
+                  for pair in [(moved.get(first, first), moved.get(second, second))] if pair[0] != pair[1]]
+
     instances = [f"Xpart{index} " + " ".join(fields)
                  for index, fields in enumerate(sorted(line.split()[1:] for line in instances))]
+    instances += [f"Xres{index} {first} {second} {body} {model} l={length:.6g} w={width:.6g}"
+                  for index, (first, second, body, model, length, width) in enumerate(sorted(resistors))]
     capacitors = [f"C{index} {first} {second} {value}" for index, (first, second, value) in enumerate(sorted(capacitors))]
 
     return "\n".join(lines[:start + 1] + others + devices + instances + capacitors + lines[end:]) + "\n"
+
+
+RESISTORS = ("rppd", "rhigh", "rsil")
+
+
+def is_resistor(line):
+    return any(field in RESISTORS for field in line.split()[1:])
+
+
+def parse_resistor(line):
+    fields = line.split()
+    if len(fields) < 5 or fields[4] not in RESISTORS:
+        raise ValueError(f"resistor line without two ends, a body and a model: {line.strip()}")
+    parameters = {}
+    for field in fields[5:]:
+        key, separator, text = field.partition("=")
+        if not separator:
+            raise ValueError(f"parameter without a value in: {line.strip()}")
+        parameters[key.lower()] = value(text)
+    if set(parameters) != {"l", "w"}:
+        raise ValueError(f"resistor with parameters other than l and w: {line.strip()}")
+    return fields[1], fields[2], fields[3], fields[4], parameters["l"], parameters["w"]
+
+
+def merge_chains(resistors, used, ports):
+    """Series segments of one kind joined by nets that nothing else touches, as single resistors.
+
+    Returns the merged resistors and, for each inner joint, the chain end that takes its capacitance."""
+    resistors = [resistor for resistor in resistors if resistor[0] != resistor[1]]
+    touches = {}
+    for index, (first, second, *_) in enumerate(resistors):
+        touches.setdefault(first, []).append(index)
+        touches.setdefault(second, []).append(index)
+    others = {net for nets in used for net in nets}
+
+    def kind(index):
+        first, second, body, model, length, width = resistors[index]
+        return body, model, round(width, 12)
+
+    def inner(net):
+        ends = touches.get(net, [])
+        return (len(ends) == 2 and net not in others and net not in ports and ends[0] != ends[1]
+                and kind(ends[0]) == kind(ends[1]))
+
+    merged = []
+    moved = {}
+    done = set()
+    for start in range(len(resistors)):
+        if start in done:
+            continue
+        # walk to one end of the chain, then along it to the other
+        index, net = start, resistors[start][0]
+        while inner(net):
+            index = next(other for other in touches[net] if other != index)
+            first, second = resistors[index][:2]
+            net = second if first == net else first
+            if index == start:
+                raise ValueError(f"resistor segments close a loop at {net}")
+        chain, joints, end = [], [], net
+        while True:
+            done.add(index)
+            first, second = resistors[index][:2]
+            far = second if first == end else first
+            chain.append(index)
+            if not inner(far):
+                break
+            joints.append((far, sum(resistors[item][4] for item in chain)))
+            index = next(other for other in touches[far] if other != index)
+            end = far
+        body, model, _ = kind(start)
+        total = sum(resistors[item][4] for item in chain)
+        width = resistors[start][5]
+        merged.append((net, far, body, model, total, width))
+        for joint, position in joints:
+            moved[joint] = net if position < total / 2 else far
+    return merged, moved
 
 
 def parse_capacitor(line):

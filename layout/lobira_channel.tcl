@@ -35,13 +35,15 @@ proc block_ports {cell} {
     return $ports
 }
 
-# channel nets of each block port, in the netlist order of cells/lobira_channel.spice
+# channel nets of each block port, and the block's flip
+# The reference and the oscillator label their ports at the lower ends of their columns, so they stand upside
+# down, and each riser leaves its block without passing the oscillator's VSS strap at the top of its columns.
 set blocks {
-    lobira_reference  {vdda vdda vss vss en en vbp vbp icomp icomp ready ready}
-    lobira_converter  {vdda vdda vss vss en en vin vin vbp vbp iout ifine}
-    lobira_mirror     {vdda vdda vss vss en en trim0 trim0 trim1 trim1 trim2 trim2 trim3 trim3 trim4 trim4
-                       iin ifine icomp icomp iout iring}
-    lobira_oscillator {vdda vdda vss vss en en run run vbp vbp iin iring fout fout}
+    lobira_reference  v {vdda vdda vss vss en en vbp vbp icomp icomp ready ready}
+    lobira_converter  {} {vdda vdda vss vss en en vin vin vbp vbp iout ifine}
+    lobira_mirror     {} {vdda vdda vss vss en en trim0 trim0 trim1 trim1 trim2 trim2 trim3 trim3 trim4 trim4
+                          iin ifine icomp icomp iout iring}
+    lobira_oscillator v  {vdda vdda vss vss en en run run vbp vbp iin iring fout fout}
 }
 set ports {vdda vss en run vin trim0 trim1 trim2 trim3 trim4 fout ready}
 set nets [concat $ports {vbp icomp ifine iring}]
@@ -53,23 +55,30 @@ set gap 6.0
 set x 0.0
 set top 0.0
 set risers {}
-foreach {cell map} $blocks {
+foreach {cell flip map} $blocks {
     load $cell
     select top cell
     lassign [box values] left bottom right upper
+    if {$flip eq "v"} {
+        lassign [list [expr {-$upper}] [expr {-$bottom}]] bottom upper
+    }
     set block_ports [block_ports $cell]
 
     load lobira_channel
     set dx [expr {$x - $left}]
     set dy [expr {$top - $upper}]
     box 0 0 0 0
-    getcell $cell child 0 0 parent [um $dx] [um $dy]
+    if {$flip eq "v"} {
+        getcell $cell v child 0 0 parent [um $dx] [um $dy]
+    } else {
+        getcell $cell child 0 0 parent [um $dx] [um $dy]
+    }
     foreach port $block_ports {
         lassign $port name layer px py
         if {![dict exists $map $name]} { error "$cell port $name has no channel net" }
+        if {$flip eq "v"} { set py [expr {-$py}] }
         lappend risers [list [dict get $map $name] $layer [expr {$px + $dx}] [expr {$py + $dy}]]
     }
-    set row_bottom [expr {min([info exists row_bottom] ? $row_bottom : 0.0, $bottom + $dy)}]
     set x [expr {$x + $right - $left + $gap}]
 }
 set row_right [expr {$x - $gap}]

@@ -167,6 +167,8 @@ set pitch 0.42
 # Tracks over the unit rows keep 0.5 um. At 0.42 um icomp had 19% more capacitance and the
 # mirror settled 1.3 us later after en.
 set array_pitch 0.5
+# Columns keep 0.5 um, so the channel can drop a via on each column beside its neighbours.
+set column_pitch 0.5
 set tap_height 0.5
 
 # place the rows and collect jumpers
@@ -309,7 +311,7 @@ set nets [lsort $nets]
 set nets [linsert [lsearch -all -inline -not -exact $nets iout] 0 iout]
 set index 0
 foreach net $nets {
-    set bus($net) [expr {-2.0 - $index * $pitch}]
+    set bus($net) [expr {-2.0 - $index * $column_pitch}]
     set low($net) 1e9
     set high($net) -1e9
     incr index

@@ -99,3 +99,60 @@ def test_flattened_copy_takes_the_block_name():
 def test_subcircuit_line_without_a_name_fails():
     with pytest.raises(ValueError):
         fold(NETLIST.replace(".subckt cell vdda vss a b", ".subckt"), name="cell")
+
+
+CHAIN = """\
+* extracted
+.subckt cell vdda vss a b
+X0 a g vss vss sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=1u l=5u
+X1 a j1 vss rppd l=50u w=1u
+X2 j2 j1 vss rppd l=50u w=1u
+X3 j2 j3 vss rppd l=70u w=1u
+X4 b j3 vss rppd l=40u w=1u
+X5 vss vss vss rppd l=50u w=1u
+X6 b t1 vss rppd l=10u w=0.5u
+X7 t1 b2 vss rppd l=10u w=0.5u
+X8 t1 g vss vss sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=1u l=5u
+C0 j1 vss 1f
+C1 j3 vss 2f
+C2 j1 j3 3f
+C3 j2 a 4f
+.ends
+"""
+
+
+def resistors(text):
+    return [line.split() for line in text.splitlines() if "rppd" in line]
+
+
+def test_series_segments_merge_into_one_resistor():
+    found = resistors(fold(CHAIN))
+    lengths = sorted(float(fields[5].split("=")[1]) for fields in found)
+    assert lengths == pytest.approx([10e-6, 10e-6, 210e-6])
+    chain = next(fields for fields in found if fields[5] == "l=0.00021")
+    assert sorted(chain[1:3]) == ["a", "b"]
+    assert chain[3] == "vss" and chain[6] == "w=1e-06"
+
+
+def test_tapped_joint_and_other_width_stay_apart():
+    found = resistors(fold(CHAIN))
+    ends = sorted(tuple(sorted(fields[1:3])) for fields in found if fields[6] == "w=5e-07")
+    assert ends == [("b", "t1"), ("b2", "t1")]
+
+
+def test_shorted_dummy_is_dropped():
+    assert not any(fields[1] == fields[2] for fields in resistors(fold(CHAIN)))
+
+
+def test_joint_capacitance_goes_to_the_nearer_end():
+    # along 210u from a: j1 at 50u and j2 at 100u go to a, j3 at 170u to b, and j2 to a is then a short
+    lines = [line for line in fold(CHAIN).splitlines() if line.startswith("C")]
+    pairs = sorted((line.split()[1], line.split()[2], line.split()[3]) for line in lines)
+    assert pairs == [("a", "b", "3f"), ("a", "vss", "1f"), ("b", "vss", "2f")]
+
+
+def test_joints_of_a_loop_fail():
+    loop = "\n".join([".subckt cell a", "X1 j3 j1 vss rppd l=50u w=1u", "X2 j1 j2 vss rppd l=50u w=1u",
+                      "X3 j2 j3 vss rppd l=50u w=1u", ".ends"])
+    with pytest.raises(ValueError):
+        fold(loop)
