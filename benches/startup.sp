@@ -61,8 +61,10 @@ let ready_level_a = v(ready_a) - v(vdda_a)/2
 let ready_level_b = v(ready_b) - v(vdda_b)/2
 
 * EN case timed from the start of the EN edge (10 ns)
+* With every node at zero the supply step lifts ready past half the supply for a few ns on the extracted
+* reference, so its rise is looked for after the EN edge.
 meas tran enter_a when error_a=0.01 cross=last
-meas tran ready_rise_a when ready_level_a=0 rise=1
+meas tran ready_rise_a when ready_level_a=0 rise=1 from=20n
 let settle_en_us = (enter_a - 10n)*1e6
 let ready_us = (ready_rise_a - 10n)*1e6
 
