@@ -24,35 +24,35 @@ xs1_src s1_top pbias vdda vdda sg13_lv_pmos w=4u l=4u     ; matches the PMOS bia
 xs1_psw ring1 ring5 s1_top vdda sg13_lv_pmos w=8u l=0.5u   ; wide, low Vsg at the slow corner
 xs1_nsw ring1 ring5 s1_bot vss sg13_lv_nmos w=1u l=2u     ; Vgs low when cold, still off when hot
 xs1_snk s1_bot iin vss vss sg13_lv_nmos w=2u l=8u       ; matches the NMOS bias diode
-xc1 ring1 vss cap_cmim w=15.1u l=15.1u                    ; 51.5 kHz at code 16 in the channel
+xc1 ring1 vss cap_cmim w=14.85u l=14.85u                    ; 51.5 kHz at code 16 in the channel
 
 * stage 2
 xs2_src s2_top pbias vdda vdda sg13_lv_pmos w=4u l=4u
 xs2_psw ring2 ring1 s2_top vdda sg13_lv_pmos w=8u l=0.5u
 xs2_nsw ring2 ring1 s2_bot vss sg13_lv_nmos w=1u l=2u
 xs2_snk s2_bot iin vss vss sg13_lv_nmos w=2u l=8u
-xc2 ring2 vss cap_cmim w=15.1u l=15.1u
+xc2 ring2 vss cap_cmim w=14.85u l=14.85u
 
 * stage 3
 xs3_src s3_top pbias vdda vdda sg13_lv_pmos w=4u l=4u
 xs3_psw ring3 ring2 s3_top vdda sg13_lv_pmos w=8u l=0.5u
 xs3_nsw ring3 ring2 s3_bot vss sg13_lv_nmos w=1u l=2u
 xs3_snk s3_bot iin vss vss sg13_lv_nmos w=2u l=8u
-xc3 ring3 vss cap_cmim w=15.1u l=15.1u
+xc3 ring3 vss cap_cmim w=14.85u l=14.85u
 
 * stage 4
 xs4_src s4_top pbias vdda vdda sg13_lv_pmos w=4u l=4u
 xs4_psw ring4 ring3 s4_top vdda sg13_lv_pmos w=8u l=0.5u
 xs4_nsw ring4 ring3 s4_bot vss sg13_lv_nmos w=1u l=2u
 xs4_snk s4_bot iin vss vss sg13_lv_nmos w=2u l=8u
-xc4 ring4 vss cap_cmim w=15.1u l=15.1u
+xc4 ring4 vss cap_cmim w=14.85u l=14.85u
 
 * stage 5
 xs5_src s5_top pbias vdda vdda sg13_lv_pmos w=4u l=4u
 xs5_psw ring5 ring4 s5_top vdda sg13_lv_pmos w=8u l=0.5u
 xs5_nsw ring5 ring4 s5_bot vss sg13_lv_nmos w=1u l=2u
 xs5_snk s5_bot iin vss vss sg13_lv_nmos w=2u l=8u
-xc5 ring5 vss cap_cmim w=15.1u l=15.1u
+xc5 ring5 vss cap_cmim w=14.85u l=14.85u
 
 * park clamps
 * Stage 5 is held low against its low input, so it is the first stage to move when run rises

@@ -418,7 +418,7 @@ reach ring5 $ring_track(ring5)
 # island, and a Metal4 spine from the island meets the stage's ring track. Every spine starts
 # at the lowest ring track, so all five have one length.
 set cap_offset 6.7
-set cap_size 15.1
+set cap_size 14.85
 set island_y [expr {$top_tracks + 2.0}]
 set cap_y [expr {$island_y + 2.0 + 8.15}]
 for {set k 1} {$k <= $stages} {incr k} {
