@@ -24,7 +24,7 @@ xs1_src s1_top pbias vdda vdda sg13_lv_pmos w=4u l=4u     ; matches the PMOS bia
 xs1_psw ring1 ring5 s1_top vdda sg13_lv_pmos w=8u l=0.5u   ; wide, low Vsg at the slow corner
 xs1_nsw ring1 ring5 s1_bot vss sg13_lv_nmos w=1u l=2u     ; Vgs low when cold, still off when hot
 xs1_snk s1_bot iin vss vss sg13_lv_nmos w=2u l=8u       ; matches the NMOS bias diode
-xc1 ring1 vss cap_cmim w=14.85u l=14.85u                    ; 51.5 kHz at code 16 in the channel
+xc1 ring1 vss cap_cmim w=14.85u l=14.85u                  ; 51.5 kHz at code 16 in the drawn channel
 
 * stage 2
 xs2_src s2_top pbias vdda vdda sg13_lv_pmos w=4u l=4u

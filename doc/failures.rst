@@ -353,3 +353,56 @@ Channel views with the pre-layout estimate and misplaced junctions
    against 61 um2 on the mirror's icomp and 17.3 against 1.9 um2 on the converter's diode. Every figure that
    simulated the extracted converter and mirror since they were drawn carried both errors. Each block is now
    flattened before extraction, and every folded device gets pre_layout=0.
+
+Bias load split into narrow fingers
+   To interdigitate xm3 and xm4 of the reference, each was first split into two 0.5u/4u fingers, which gave 7.8%
+   less unit current at tt (about 4% at slow and 11% at fast) from the narrow-width shift of the threshold. Two
+   1u/2u halves in series gave +3.4% at tt. Each is now four 1u/4u vbp units, two in parallel over two in
+   series, which stays within 1.1% of the single device at every corner.
+
+Extraction marker spacing between resistor strips
+   The reference's first resistor bank had 640 EXTB.b errors, because the EXTBlock that the script adds reaches
+   0.2 um beyond the poly on each side and the strips stood 0.6 um apart. The strips now stand 0.75 um apart.
+
+Reference cells saved without the top cell loaded
+   The reference script saved each generated device cell without loading the top cell again, so every
+   placement was refused as a circular reference and no transistor was extracted. The script now loads
+   lobira_reference after each save.
+
+Comparator wiring that doubled the reference's start-up
+   In the first reference layout every net ran to a column at the left, and the comparator sat at the far end of
+   the rows, so c carried 83 fF and c1 127 fF. ready then tripped at 8 us instead of 3.3 us, and its hysteresis
+   switch disturbed vbp, so vbp settled in 10.4 us at tt and 14.1 us at slow instead of 5.6 us. The comparator
+   and its logic now sit beside the columns, nets with one track get no column and the MIM sits over the logic.
+   c is 25 fF and vbp settles in 6.6, 8.8 and 4.4 us at tt, slow and fast.
+
+False ready edge at time zero
+   With every node at zero (uic), the supply step lifts the extracted reference's ready past half the supply for
+   a few ns, and the first rising crossing was read as -0.009 us. The reference bench and the start-up bench now
+   look for ready after the EN edge.
+
+Channel three times slower with the segmented resistors
+   With the drawn reference in the channel, the power bench took 65 CPU-s against 22 CPU-s with its schematic.
+   Each of the 93 rppd segments brought its own nodes and short time constants. The channel view now merges
+   series segments whose joints touch nothing else, as LVS does, and hands each joint's wiring capacitance to
+   the nearer end of its chain.
+
+Metal2 minimum area over the folded mirror
+   Once the folded mirror's tracks ran over its unit rows, a track could fall right on its jumper's via and leave
+   0.2 by 0.3 um of Metal2, which DRC refused 56 times (M2.d). Short jumpers are now at least 0.75 um long,
+   stretched towards their own device.
+
+Mirror ratio run stalled at slow on the unit-by-unit extraction
+   With 0.5 um tracks over the folded mirror's array, the mirror's own ratio run stopped at slow with
+   "timestep too small" on the supply branch while en was still low. The supply-branch current of Magic's
+   netlist with one device a unit moves by about 10 pA from step to step, above the configuration's 1 pA abstol.
+   It stalled with every wiring capacitor removed as well, and at six other array pitches, while the schematic
+   and the folded channel view never did, and the unfolded layout of the earlier session passed only four of
+   seven small option changes. The mirror's configuration now sets abstol to 10 pA, at which every pitch and
+   every corner runs and the ratios agree within 0.1%.
+
+Channel risers beside the mirror's columns and the ring's strap
+   In the first assembled channel, the Metal4 risers from the mirror's columns at 0.42 um pitch left 0.17 um
+   between a via pad and the next column, and the oscillator's risers passed its VSS strap pad 0.1 um away
+   (M4.b). The mirror's columns are now 0.5 um apart, and the reference and the oscillator stand upside down, so
+   their risers leave from the lower ends of their columns, where nothing else is drawn.
