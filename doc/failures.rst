@@ -406,3 +406,18 @@ Channel risers beside the mirror's columns and the ring's strap
    between a via pad and the next column, and the oscillator's risers passed its VSS strap pad 0.1 um away
    (M4.b). The mirror's columns are now 0.5 um apart, and the reference and the oscillator stand upside down, so
    their risers leave from the lower ends of their columns, where nothing else is drawn.
+
+Code 16 below its centre with the drawn ring
+   With all four blocks extracted, the free-running channel at VIN 0.3 V and code 16 gave 50.06 kHz at tt and
+   38.19 kHz at slow, 2.8% below the 51.5 kHz the trim plan centres on. Each ring node carries about 18 fF of
+   drawn wiring against the 3 fF that the schematic estimated, so the slow corner's low mismatch samples came
+   within 1.7 sigma of the lowest raw frequency that code 31 can still trim (36.1 kHz). The ring capacitors are
+   now 14.85 um square instead of 15.1 um, which raises the ring alone by 2.65% at 140 nA.
+
+Channel transients twice as long with the drawn reference
+   With the channel views of all four blocks, a channel transient still took about 2.5 times as long as with the
+   reference's schematic, after its resistor chains were merged. Timepoints and Newton iterations were the
+   same to within 0.1%, and dropping the reference's 514 coupling capacitors brought the time back, so the
+   cost was in the matrix solution: the densely coupled reference nodes gave Sparse 1.3 a large fill-in. The
+   channel configurations now use KLU, which took 23 s where Sparse 1.3 took 52 s for the same power run, with
+   the same figure to five digits.

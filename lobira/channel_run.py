@@ -64,7 +64,8 @@ wrdata {output} v(fout)
 # so the channel's own includes of those cells are ignored with a warning.
 CHANNEL = Path(__file__).resolve().parents[1] / "cells" / "lobira_channel.spice"
 
-STOP_TIME = 200e-6
+# Five rising edges at 33 kHz, the lowest FOUT that a trim search meets, come by about 145 us.
+STOP_TIME = 160e-6
 
 # FOUT falls in about 17 ns at the end of a 160 ns swing of the oscillator's output stage. A 50 ns step could
 # take the whole fall at once and fail to converge, and a failed attempt can leave NaN in every node, from

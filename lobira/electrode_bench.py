@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lobira.channel_run import CHANNEL, PINS, bench_main, environment_path, run_channel, simulate
+from lobira.channel_run import CHANNEL, PINS, STOP_TIME, bench_main, environment_path, run_channel, simulate
 from lobira.trim_bench import TARGET, trim_channel
 
 INPUTS = (0.1, 0.3, 0.5)
@@ -24,6 +24,9 @@ ELECTRODE = 10e6
 LOWEST_ELECTRODE = 1e6
 HIGHEST_ELECTRODE = 1e9
 SEARCH_STEPS = 8
+
+# FOUT at VIN 0.1 V runs down to about 27 kHz when cold, so those runs are longer
+LOW_INPUT_STOP = 240e-6
 
 INPUT_DECK = """\
 * Lobira channel input, electrode {resistance:g} Ohm, EN {state}
@@ -46,6 +49,10 @@ wrdata {output} v(vin) v(ready)
 .endc
 .end
 """
+
+
+def stop_for(vin):
+    return LOW_INPUT_STOP if vin < 0.2 else STOP_TIME
 
 
 def input_deck(resistance, enabled, stop, vdd, vin, average_from=None):
@@ -158,7 +165,8 @@ def input_main():
     kick = float(np.max(np.abs(voltage[time > 1e-6] - voltage[0])))
 
     # Transfer gain of a part trimmed to 50 kHz, scaled from code 16 at this corner
-    untrimmed = {level: run_channel(folder, f"gain_{level:g}V", vdd, level, 16).frequency for level in INPUTS}
+    untrimmed = {level: run_channel(folder, f"gain_{level:g}V", vdd, level, 16, stop=stop_for(level)).frequency
+                 for level in INPUTS}
     gain = (untrimmed[INPUTS[-1]] - untrimmed[INPUTS[0]]) / (INPUTS[-1] - INPUTS[0]) * TARGET / untrimmed[vin]
     limit = count_step_volts(gain)
 
@@ -192,7 +200,8 @@ def drift_main():
     for vin in INPUTS:
         for temp in TEMPS:
             for vdd in SUPPLIES:
-                run = run_channel(folder, f"grid_{vin:g}V_{temp:g}C_{vdd:g}V", vdd, vin, result.code, temp=temp)
+                run = run_channel(folder, f"grid_{vin:g}V_{temp:g}C_{vdd:g}V", vdd, vin, result.code, temp=temp,
+                                  stop=stop_for(vin))
                 frequencies[(vin, temp, vdd)] = run.frequency
                 print(f"VIN {vin:g} V {temp:5g} C {vdd:5g} V: {run.frequency / 1e3:.4f} kHz")
 

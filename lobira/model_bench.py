@@ -9,7 +9,7 @@ from typing import NamedTuple
 import numpy as np
 
 from lobira.channel_run import (
-    ERROR_LINE, MAX_STEP, PERIODS, PINS, STOP_TIME, bench_main, environment_path, run_channel, simulate,
+    ERROR_LINE, MAX_STEP, PERIODS, PINS, bench_main, environment_path, run_channel, simulate,
 )
 from lobira.period import measure_period, read_wrdata, rising_crossings
 
@@ -18,6 +18,9 @@ OSDI = ROOT / "build" / "model" / "lobira_channel.osdi"
 
 VIN = 0.3
 CODE = 16
+
+# The ring's low point, 30% under its expected current, needs the longer run.
+STOP_TIME = 200e-6
 CONVERTER_VIN = (0.1, 0.5)
 MIRROR_CODES = (0, 1, 2, 4, 8, 16)
 BIT_NAMES = ("stage2_bit0", "stage2_bit1", "stage2_bit2", "stage2_bit3", "stage2_bit4")

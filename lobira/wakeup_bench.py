@@ -3,11 +3,14 @@
 import os
 from pathlib import Path
 
-from lobira.channel_run import STOP_TIME, bench_main, environment_path, run_channel
+from lobira.channel_run import bench_main, environment_path, run_channel
 from lobira.trim_bench import VIN, trim_channel
 
 EN_RISE = 1.005e-6
 SETTLED_PERIODS = 4
+
+# seven rising edges at VIN 0.3 V
+STOP_TIME = 200e-6
 
 
 def wake_figures(crossings, enable=EN_RISE, settled_periods=SETTLED_PERIODS):
