@@ -32,8 +32,9 @@ RING_STEP = 0.3
 RING_NODE = 0.4
 SOURCE_RESISTANCE = 100e6
 
-# untrimmed_sigma at tt, sign-off run of commit 6725c14 on 2026-12-23
-SPREAD = 0.0332
+# untrimmed_sigma at tt with all four blocks extracted, signoff run of signoff/lobira.toml at commit 46486b0
+# on 2026-12-23
+SPREAD = 0.0233
 
 PARAMETER_NAMES = (
     "converter_gain", "converter_offset", "converter_bend", "converter_vin_low", "converter_vin_high",
