@@ -6,6 +6,9 @@ Lobira ring-current noise at VIN 0.3 V, trim code 16, ring parked
 .include benches/pins.spice
 
 .param vin_emf=0.3
+
+* KLU has no noise analysis, so this deck goes back to Sparse 1.3
+.option sparse
 .param code=16
 
 * blocks as in the channel, with the ring current net at the top level

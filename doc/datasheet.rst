@@ -258,6 +258,61 @@ with estimated wire loads. The trim and sigma rows use the kit's mismatch models
      -
      - model bench, from extracted block runs
 
+In the electrode's terms
+------------------------
+
+An electrode user reads drift and loading in mV at the input rather than in percent of FOUT. The figures below
+come from two records on the fully extracted channel, ``make electrode`` (``lobira/electrode_bench.py``), run on
+2026-12-23 at commit COMMITREC.
+
+**VIN pin current.** VIN touches only the gate of the converter's input pair, so the electrode sees that gate's
+tunnelling current. The bench runs the channel with the ring parked (run low), EN high or held low, and averages
+the current out of the electrode between 0.5 and 1 ms, when the 10 MOhm and 5 pF input has long settled. Positive
+current flows into the pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - EN high
+     - EN low
+     - Kick at EN
+     - Largest settled electrode
+   * - tt
+     - -1.15 pA
+     - +0.34 pA
+     - 0.36 mV
+     - 10.2 MOhm
+   * - slow
+     - -0.28 pA
+     - +0.13 pA
+     - 0.29 mV
+     - 9.4 MOhm
+   * - fast
+     - -4.33 pA
+     - +1.76 pA
+     - 0.43 mV
+     - 11.0 MOhm
+
+With EN high the pin sources up to 4.3 pA, which drops 43 uV across a 10 MOhm electrode (0.12 counts of WINDOW 3
+at fast), a fixed offset that a two-buffer calibration takes out.
+
+**Settling after EN.** EN kicks VIN by the change of the input pair's gate charge, and the electrode's own
+resistance with the 5 pF pin load then sets how fast the pin recovers. The gate window opens 131 CLK cycles after
+ready rises at the earliest, about 135 us after EN. The largest settled electrode in the table is the largest
+source resistance for which VIN at that moment lies within a tenth of a count of WINDOW 3 of its settled value
+(28.6 uV at tt, 22.4 uV at slow and 35.4 uV at fast, with the gain of a part trimmed to 50 kHz at that corner),
+found by bisection in log R over 1 MOhm to 1 GOhm. A 10 MOhm electrode therefore settles to that tenth of a count
+at tt and fast but not quite at slow (9.4 MOhm). The count itself integrates over the window, and the residual of
+a 10 MOhm electrode decays with a 50 us time constant, so its effect on a WINDOW 3 count is far below one count.
+
+**Drift referred to VIN.** Each corner's part is trimmed at 27 C and 1.2 V, and then converts VIN 0.1, 0.3 and
+0.5 V at -40, 27 and 105 C by 1.14, 1.2 and 1.26 V. The changes of FOUT are divided by the part's end-point gain
+at 27 C and 1.2 V. The temperature coefficient is the end-point slope from -40 to 105 C at 1.2 V, and the supply
+sensitivity is the largest end-point slope from 1.14 to 1.26 V of the three temperatures.
+
+ELECTRODEDRIFT
+
 Transfer, resolution and noise
 ------------------------------
 
@@ -567,14 +622,14 @@ output stage is released first.
 Layout
 ------
 
-The V-to-I converter and the trim mirror are drawn in Magic, one script each under ``layout/``, from the kit's
-device generators wired with straight metal. The reference and the oscillator are still schematics with
-estimated wire loads. Every row of the channel simulates the extracted converter and mirror (Magic's extraction
-with every capacitance), in which the parallel units of each group are folded into one multi-finger device with
-their widths and junction areas added, because one device a unit made the channel transient three times slower.
-Each block also has a sign-off configuration of its own with zero DRC errors, an LVS match and one row on the
-block alone. The figures below are from the clean-clone ``.ci/run`` of 2026-12-23 (``signoff run`` of
-``signoff/lobira_converter.toml`` and ``signoff/lobira_mirror.toml``, extracted, tt, slow and fast, commit d1c8ed3).
+All four blocks are drawn in Magic, one script each under ``layout/``, from the kit's device generators wired with
+straight metal, and ``layout/lobira_channel.tcl`` places them side by side as subcells. Each block has a sign-off
+configuration of its own with zero DRC errors, an LVS match and one row on the block alone, and the assembled
+channel has one with DRC, LVS, an abstract LEF and three rows on its whole extraction. Every transistor row of
+``signoff/lobira.toml`` simulates the channel views of the four blocks: Magic's extraction of each block,
+flattened first, with every capacitance, the parallel units of each group folded into one multi-finger device,
+series resistor segments merged into the resistor they stand for, and pre_layout=0 on every device. The areas and
+own rows below are from the clean-clone ``.ci/run`` of commit COMMIT (RUNDATE).
 
 .. list-table::
    :header-rows: 1
@@ -583,18 +638,42 @@ block alone. The figures below are from the clean-clone ``.ci/run`` of 2026-12-2
      - Area
      - Matching
      - Own row
+   * - Reference
+     - 12,222 um2
+     - The 1:4 core as D m2 m2 m1 m2 m2 D. xm3 and xm4 are four vbp units each (two in parallel over two in
+       series), interdigitated as D A B A B B A B A D. The core rppd is 16 segments of 51.875 um with a dummy
+       strip at each end, and the comparator and replica resistors are 24 and 50 equal segments.
+     - vbp unit current within 1% of final after an EN step from cold, REFSETTLE (at most 20 us)
    * - Converter
-     - 21009 um2
+     - 21,009 um2
      - Input pair common-centroid (ABBA). Diode, pass and twin units in one row as T P T P D P T P T. The 300 kOhm
        rppd is 12 straight segments of 96.5 um and the 100 kOhm one 4 of 96.25 um, each with a shorted dummy strip
        at both ends. The four capacitor squares form a 2 x 2 array.
-     - Twin current INL over VIN 0.1 to 0.5 V, 0.25 to 0.31% of span (at most 0.5%)
+     - Twin current INL over VIN 0.1 to 0.5 V, CONVINL (at most 0.5%)
    * - Mirror
-     - 45790 um2
-     - Stage 1 is one row of 24 diode and 5 output units, interleaved, with a dummy at each end. Stage 2 is a
-       5 x 47 array, point-symmetric about bit 0 at its centre. The diode, the fixed units and bits 1 to 4 are
-       spread over one half by weighted round robin and mirrored into the other, with a dummy at each row end.
-     - Output against input current at code 16, 0.0499 to 0.0532 (0.045 to 0.055)
+     - MIRRORAREA um2
+     - Stage 1 in three rows of 10, 9 and 10 units about one centroid, the five output units at the centre and
+       in two point-symmetric pairs. Stage 2 is a 9 x 27 array, point-symmetric about bit 0 at its centre, the
+       groups spread over one half by weighted round robin and mirrored into the other, spares as shorted dummies.
+     - Output against input current at code 16, MIRRORRATIO (0.045 to 0.055), and the area (at most 25,000 um2)
+   * - Oscillator
+     - 8,482 um2
+     - Five identical stage columns at an 18 um pitch in the order 3 2 4 1 5, so that every ring link spans at
+       most two pitches, each with its own 14.85 um capacitor square. The ring tracks are drawn to equal length.
+       The bias diodes stand beside the stage-3 source and sink that they copy.
+     - FOUT at a fixed 140 nA, RINGROW (41.5 to 52.5 kHz)
+   * - Channel
+     - CHANNELAREA um2
+     - The blocks stand in one row, the reference and the oscillator upside down, and each port rises on its own
+       layer out of its block to a Metal5 track of its net above the row. The twelve pins are labelled on those
+       tracks at the left edge.
+     - FOUT at VIN 0.3 V and code 16, CHANNELROWS
+
+.. image:: plots/lobira_channel_layout.png
+   :width: 100%
+
+.. image:: plots/lobira_reference_layout.png
+   :width: 60%
 
 .. image:: plots/lobira_converter_layout.png
    :width: 100%
@@ -602,9 +681,14 @@ block alone. The figures below are from the clean-clone ``.ci/run`` of 2026-12-2
 .. image:: plots/lobira_mirror_layout.png
    :width: 100%
 
+.. image:: plots/lobira_oscillator_layout.png
+   :width: 60%
+
 The pictures are made by ``make pictures`` (``doc/plots/layout_picture.py``, KLayout) from the GDS that Magic
-writes of each layout. The mirror's long stage-1 row (31 units of L = 12 um) sets most of its area, and a
-folded stage 1 is the obvious next step.
+writes of each layout. The drawn wiring moved the ring the most: each ring node carries about 18 fF against the
+3 fF estimate, which lowered FOUT at code 16 by 2.8%, so the ring capacitors went from 15.1 to 14.85 um square to
+bring code 16 back near 51.5 kHz at typical. The channel's own wiring moves FOUT by less than 0.2% at every
+corner (drawn channel against the leaf-extracted one).
 
 Crossings
 ---------

@@ -180,3 +180,58 @@ margin and the trim spans held there. These cases did not.
        0.2 ppm, from the input pair's leakage as VIN passes the supply).
      - Row monotonic in CI, met at tt, slow and fast. The 0.01% fall that ``make crossings`` showed at ss, -40 C,
        1.14 V with bcs passives was the timing error of 50 ns steps, and with 20 ns steps FOUT rises there.
+
+Review of the drawn channel
+---------------------------
+
+The landing that met the specification was read again against the plan for a placeable macro, with the reference
+and the oscillator still schematics. These findings came out of that reading, and each is now covered as the table
+says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - An electrode user works in mV at the input, but the datasheet gave the drift only in percent of FOUT
+       (51 mV over -40 to 105 C at tt, referred to VIN), and neither the current that the VIN pin draws nor the
+       electrode resistance for which the input settles before the window opens.
+     - medium
+     - Two records convert the figures: the VIN pin current with EN high and low and the largest electrode that
+       settles to a tenth of a count of WINDOW 3 by the window's opening, and the drift grid at VIN 0.1, 0.3 and
+       0.5 V over temperature and supply referred to VIN through the end-point gain.
+     - ``make electrode`` (benches ``electrode_input`` and ``electrode_drift`` of ``benches/records.toml``), with
+       tests in ``tests/test_electrode.py``. Figures in the datasheet section "In the electrode's terms".
+   * - E2
+     - The trim mirror took 45,790 um2, set by its unfolded stage-1 row of 31 units of 1u/12u. Folding stage 1
+       alone would still leave the 5 x 47 stage-2 rows at about 32,000 um2.
+     - medium
+     - Stage 1 in three rows of 10, 9 and 10 units about one centroid, stage 2 as a 9 x 27 array point-symmetric
+       about bit 0, both logic rows in one.
+     - Row mirror_area (at most 25,000 um2) with DRC, LVS and mirror_ratio in ``signoff/lobira_mirror.toml``.
+   * - E3
+     - The model bench carried the untrimmed sigma (3.32%) of a run in which only two blocks were drawn.
+     - low
+     - The spread is the untrimmed_sigma of the run with all four blocks extracted, named beside the constant.
+     - ``SPREAD`` in ``lobira/model_bench.py``, and the untrimmed_sigma row of each sign-off run.
+   * - B2
+     - The assembled channel's row would fail at slow and fast with the 47.5 to 52.5 kHz window, because code 16
+       runs at about 39 and 63 kHz there, and a 200 us run is too short at slow.
+     - high
+     - 47.5 to 52.5 kHz at tt only, and at slow and fast within 3% of the free-running leaf-extracted channel, in a
+       260 us run.
+     - Rows channel_fout_typical, channel_fout_slow and channel_fout_fast of ``signoff/lobira_channel.toml``.
+   * - B3
+     - CI could pass its 200 CPU-minutes once all four blocks are extracted, because about 400 channel
+       transients take most of the run and extraction made each longer.
+     - high
+     - A channel transient with four extracted blocks was timed before the layout keys went in (the power bench
+       at tt: 70 s against 40 s with every block a schematic), and the cause was found in the matrix solution
+       (see the failure log). The channel configurations use KLU, and the trim, drift and untrimmed runs were
+       cut to the periods that they measure.
+     - The clean-clone ``.ci/run`` recorded in the README, against 200 CPU-minutes.

@@ -19,55 +19,25 @@ devices over -40 to 105 C, and EN low turns every bias off so that it can sleep 
 
 ## Results
 
-All figures are from one clean-clone `bash .ci/run` of commit d1c8ed3 on 2026-12-23, which ran `signoff run` on
-`signoff/lobira_converter.toml`, `signoff/lobira_mirror.toml` and `signoff/lobira.toml`. All three ended
-`SIGNOFF PASS`. The converter and the trim mirror are drawn in Magic and every row simulates their extracted
-netlists, while the reference and the oscillator are still schematics with estimated wire loads, so `signoff`
-reports each transistor row as met on the schematic. Corners are tt (1.2 V, 27 C), slow (ss, wcs passives,
-1.14 V, -40 C) and fast (ff, bcs passives, 1.26 V, 105 C). Mismatch rows use the kit's mismatch models with
-fixed seeds.
+All figures are from one clean-clone `bash .ci/run` of commit COMMIT on RUNDATE, which ran `signoff run` on
+`signoff/lobira_channel.toml`, `signoff/lobira_converter.toml`, `signoff/lobira_mirror.toml`,
+`signoff/lobira_oscillator.toml`, `signoff/lobira_reference.toml` and `signoff/lobira.toml`. All six ended
+`SIGNOFF PASS`. All four analog blocks are drawn in Magic, and every transistor row simulates their extracted
+netlists, so `signoff` reports each of them as met, not met on the schematic. Corners are tt (1.2 V, 27 C), slow
+(ss, wcs passives, 1.14 V, -40 C) and fast (ff, bcs passives, 1.26 V, 105 C). Mismatch rows use the kit's
+mismatch models with fixed seeds.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| FOUT at code 16, whole channel with controller (main_typical) | 47.5 to 52.5 kHz | 51.14 kHz | | | met |
-| COUNT against window times FOUT (main_corners) | within 1 LSB | 0.64 | 0.07 | 0.65 | met |
-| VALID after the first settled period (valid_after_settle) | at least 0 us | 1132 us | 1121 us | 1137 us | met |
-| Trimmed error at 0.3 V, 12 samples a corner (trimmed_error) | within 2% | -0.30 to 1.26% | -0.80 to 0.76% | -1.36 to 1.30% | met |
-| Untrimmed sigma/mean, 30 samples (untrimmed_sigma) | at most 6% | 3.32% | | | met |
-| INL over 0.1 to 0.5 V (inl) | at most 1.5% of span | 0.30% | 0.40% | 0.68% | met |
-| Trimmed drift over supply and temperature (drift) | at most 12% | 3.59% | 5.40% | 1.87% | met |
-| Same, stretch (drift_tight) | at most 8% | 3.59% | 5.40% | 1.87% | met |
-| Second period after EN against settled (wake_settle) | within 1% | -0.03% | -0.02% | 0.00% | met |
-| End of the second period after EN (wake_time) | at most 100 us | 53.5 us | 58.1 us | 54.1 us | met |
-| Analog power at VIN 0.5 V (active_power) | at most 10 uW | 8.14 uW | | | met |
-| Supply current with EN low (powerdown_current) | at most 100 nA | | | 62.7 nA | met |
-| Supply current with EN low (enable_low_bias) | at most 5 nA | 2.05 nA | 0.34 nA | | met |
-| FOUT from 2 us after EN falls while FOUT is high (enable_low_fout) | within 60 mV | 0.00 mV | 0.00 mV | 0.00 mV | met |
-| COUNT from 2 us after EN falls (enable_low_count) | 0 | 0 | 0 | 0 | met |
-| FOUT reversals, VIN 0.1 V to the supply (monotonic) | 0 | 0 | 0 | 0 | met |
-| Highest FOUT up to VIN at the supply (fout_ceiling) | at most 250 kHz | 89.5 kHz | 65.6 kHz | 115.4 kHz | met |
-| Trim span, code 16 to 0 (trim_span_low) | at least 35% | 38.09% | 38.09% | 38.11% | met |
-| Trim span, code 16 to 31 (trim_span_high) | at least 35% | 35.71% | 35.70% | 36.05% | met |
-| Converter loop phase margin, VIN 0.1, 0.3, 0.5 V (loop_phase_margin) | at least 60 deg | 67.0 deg | 71.2 deg | 63.5 deg | met |
-| Reference start-up, EN step and supply ramp (reference_startup) | at most 20 us | 5.53 us | 7.23 us | 3.79 us | met |
-| Verilog-A model against the transistor channel, VIN 0.3 V, code 16 (model_agreement) | within 3% | +0.012% | +0.005% | +0.007% | met |
-| Controller bench around the model, failed checks of 107 (logic_bench) | 0 | 0 | | | met |
-| Unknown controller outputs after reset in Icarus, 216 cases (logic_reset) | 0 | 0 | | | met |
-| Routing and antenna violations of the routed controller (flow_violations) | 0 | 0 | | | met |
-| Worst slack with a 5% derate, slow and fast (flow_slack_slow, flow_slack_fast) | at least 0 ns | | 0.373 ns | 0.127 ns | met |
-| Converter alone: twin current INL (converter_inl, own row) | at most 0.5% of span | 0.27% | 0.31% | 0.25% | met, DRC and LVS clean |
-| Mirror alone: output against input at code 16 (mirror_ratio, own row) | 0.045 to 0.055 | 0.0502 | 0.0499 | 0.0532 | met, DRC and LVS clean |
+RESULTSTABLE
 
 The model's figures are FOUT of the Verilog-A model with its parameters from block runs of the same corner,
 against the transistor channel. The logic and reset rows are RTL simulations and the flow rows time the routed
 controller at the kit's slow and fast standard-cell views, so they have no process corner of their own.
 
-Five planted faults are caught in that run: a trim unit wired to the wrong bit in the mirror's layout (LVS), a
+Six planted faults are caught in that run: a trim unit wired to the wrong bit in the mirror's layout (LVS), a
 trim bit drawn one unit short in both the mirror's schematic and its layout (trim_span_high), a converter limit
-device drawn one unit short (converter_inl), one ring capacitor drawn a third of its size, which moves the
-model's ring frequency by 11.7% (main_typical), and VALID raised two cycles before COUNT is loaded
-(logic_bench). The run took 26 min 5 s of wall time on 8 cores and 162 CPU-minutes (user 160.2 min, sys
-1.8 min).
+device drawn one unit short (converter_inl), one ring capacitor drawn a third of its size in schematic and layout,
+which moves the model's ring frequency (main_typical), one ring capacitor wired to the wrong stage in the
+oscillator's layout (LVS), and VALID raised two cycles before COUNT is loaded (logic_bench). CITIME
 
 One item stays in `signoff/pending`, and it is not a row of the specification. The converter's smallest Vds
 margin is 83.8 mV against the 100 mV aimed for in the plan, after the three attempts that `doc/failures.rst`
@@ -76,29 +46,31 @@ records.
 The design follows the plan of blocks and budgets, with two departures that the datasheet explains: icomp is a
 replica of the ring's switch pair alone, with no PTAT part, and mirror units that share all four nets are one
 device with a finger for each unit. `doc/datasheet.rst` has the pins, the conversion sequence, characteristics
-with the run and source of every figure, the transfer, resolution, noise and energy, the model, the controller,
-layouts, crossings and records. `doc/design_review.rst` holds the review findings with what covers each, and
-`doc/failures.rst` every design failure met so far.
+with the run and source of every figure, the figures in the electrode's terms (VIN pin current, settling and drift
+in mV), the transfer, resolution, noise and energy, the model, the controller, the layouts, crossings and records.
+`doc/design_review.rst` holds the review findings with what covers each, and `doc/failures.rst` every design
+failure met so far.
 
 ## Using it
 
 The Makefile builds everything on a fresh machine: the controller for Icarus, the channel model for ngspice
-(OpenVAF), a Python environment with numpy and pytest under `build/`, the two drawn blocks from their Magic
-scripts and their extracted netlists.
+(OpenVAF), a Python environment with numpy and pytest under `build/`, the four drawn blocks and the assembled
+channel (with its LEF) from their Magic scripts, and their extracted netlists.
 
 | Command | What it does |
 |---|---|
 | `make channel` | runs the whole channel with its controller at the typical corner, VIN 0.3 V, code 16, and prints FOUT (`fout_khz`) and COUNT (`count`) |
-| `make test` | runs the Python and controller tests, then `signoff run` on every configuration in `signoff/` (the converter, the mirror, then the whole channel) |
-| `make layout`, `make extracted` | draws the converter and the mirror under `build/layout/`, and writes their channel netlists under `build/extracted/` |
+| `make test` | runs the Python and controller tests, then `signoff run` on every configuration in `signoff/` (the drawn blocks and the assembled channel, then the whole channel's rows) |
+| `make layout`, `make extracted` | draws the four blocks and the assembled channel under `build/layout/`, and writes their channel netlists under `build/extracted/` |
 | `make crossings` | runs each block's short bench at the locked corners and at the crossings of the specification's ranges (`benches/crossings.toml`) |
 | `make wake-low`, `make drift-samples` | wake-up at VIN 0.1 V at the three corners, and trimmed drift over the 12 mismatch samples of each corner (`benches/records.toml`) |
+| `make electrode` | the VIN pin current, the largest electrode that settles before the window opens, and the drift referred to VIN, at the three corners |
 | `make model` | compiles the Verilog-A channel model to `build/model/lobira_channel.osdi` |
 | `make flow` | takes the controller through the kit's stock OpenROAD flow into `build/flow/` and prints its violations, slacks, area and cell count |
 | `make model-trim`, `make model-transfer`, `make model-trim-table`, `make model-drift` | records on the channel model at the three corners: 1,000 mismatch samples of the trim, the transfer in 10 mV steps, the 32-code table and the drift map at VIN 0.1, 0.3 and 0.5 V (`make model-records` runs all four) |
 | `make wave`, `make noise` | the wake-up waveform at tt, and the ring-current .noise record with its count-noise estimate |
 | `make plots` | draws the datasheet's curves into `doc/plots/` from a sign-off run (`SIGNOFF_RUN`, default `build/signoff/lobira`) and the records above |
-| `make pictures` | renders the two layouts to `doc/plots/` with KLayout |
+| `make pictures` | renders the five layouts to `doc/plots/` with KLayout |
 
 `make test` is what CI runs (`.ci/run`), and `.ci/run` prints its wall time and the number of cores at the end.
 It needs the tools of this machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF, Icarus
@@ -124,7 +96,7 @@ here.
 | `lobira/` | the production trim procedure, the command benches that run it, the model bench and records, the logic bench and the count-noise estimate (Python with numpy) |
 | `model/` | the Verilog-A channel model |
 | `flow/` | the controller's OpenROAD flow script, its design configuration and its constraints |
-| `layout/` | one Magic script a drawn block, and the netlist fold for the channel view |
-| `signoff/` | sign-off configurations (the channel, the converter, the mirror), the locked limits and the pending list |
+| `layout/` | one Magic script a drawn block and one for the assembled channel, and the netlist fold for the channel view |
+| `signoff/` | sign-off configurations (the channel's rows, the assembled channel and each drawn block), the locked limits and the pending list |
 | `tests/` | pytest tests and the controller testbench, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review and failure log, with the curves, the layout pictures and their scripts in `doc/plots/` |
