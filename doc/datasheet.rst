@@ -139,10 +139,11 @@ Characteristics
 ---------------
 
 Unless the source says otherwise, the figures are from the ``signoff run`` that a clean-clone ``.ci/run`` of
-commit d1c8ed3 made on 2026-12-23 (26 min 5 s on 8 cores), which ended ``SIGNOFF PASS`` for the channel, the
-converter and the mirror. The worst value over the tt, slow and fast corners is given. "Extracted" means that
-the converter and the mirror are their extracted layouts, while the reference and the oscillator are schematics
-with estimated wire loads. The trim and sigma rows use the kit's mismatch models with fixed seeds.
+commit 9a94687 made on 2026-12-23 (35 min 7 s on 8 cores), which ended ``SIGNOFF PASS`` for the channel's rows,
+the assembled channel and each of the four drawn blocks. The worst value over the tt, slow and fast corners is
+given. "Extracted" means that all four blocks are their extracted layouts. The trim and sigma rows use the kit's
+mismatch models with fixed seeds. Rows of the model that are marked ``make model-...`` ran before the blocks were
+drawn (see Records).
 
 .. list-table::
    :header-rows: 1
@@ -154,17 +155,17 @@ with estimated wire loads. The trim and sigma rows use the kit's mismatch models
      - Source
    * - FOUT, untrimmed
      - VIN 0.3 V, code 16, tt
-     - 51.14 kHz
+     - 51.39 kHz
      - 47.5 to 52.5 kHz
      - extracted
    * - FOUT spread before trim
      - VIN 0.3 V, code 16, tt, 30 samples
-     - 3.32% sigma/mean
+     - 2.33% sigma/mean
      - at most 6%
      - extracted
    * - FOUT error after trim
      - VIN 0.3 V, 27 C, 1.2 V, 12 samples at each corner
-     - -1.36 to +1.30%
+     - -1.38 to +1.30%
      - within 2%
      - extracted
    * - FOUT error after trim, 1,000 samples
@@ -174,7 +175,7 @@ with estimated wire loads. The trim and sigma rows use the kit's mismatch models
      - model, ``make model-trim``
    * - Trimmed drift at VIN 0.3 V
      - -40 to 105 C, 1.14 to 1.26 V
-     - 5.40% (slow)
+     - 5.39% (slow)
      - at most 12% (8% stretch)
      - extracted
    * - Trimmed drift at VIN 0.1 V
@@ -194,49 +195,49 @@ with estimated wire loads. The trim and sigma rows use the kit's mismatch models
      - extracted
    * - FOUT ceiling
      - VIN up to the supply
-     - 115.4 kHz (fast)
+     - 115.7 kHz (fast)
      - at most 250 kHz
      - extracted
    * - COUNT error
      - WINDOW 0, against FOUT of the same run
-     - 0.65 LSB (fast)
+     - 0.82 LSB (slow)
      - within 1 LSB
      - extracted, with the controller in co-simulation
    * - VALID margin
      - VALID after the first period within 1% of the settled one
-     - 1121 us (slow)
+     - 1123 us (slow)
      - at least 0
      - extracted, with the controller in co-simulation
    * - Wake-up
      - end of the second FOUT period after EN, VIN 0.3 V
-     - 58.1 us (slow), second period within 0.04% of settled
+     - 54.4 us (slow), second period within 0.03% of settled
      - at most 100 us, within 1%
      - extracted
    * - Active power
      - VIN 0.5 V, tt
-     - 8.14 uW
+     - 8.16 uW
      - at most 10 uW
      - extracted
    * - Power-down current
      - EN low, fast, 1.26 V, 105 C
-     - 62.7 nA
+     - 62.2 nA
      - at most 100 nA
      - extracted
    * - Power-down current
      - EN low, tt and slow
-     - 2.05 nA
+     - 2.01 nA
      - at most 5 nA
      - extracted
    * - Converter loop phase margin
      - VIN 0.1, 0.3 and 0.5 V
-     - 63.5 deg (fast, VIN 0.1 V)
+     - 63.6 deg (fast, VIN 0.1 V)
      - at least 60 deg
      - extracted
    * - Reference settling
      - EN step and supply ramp
-     - 7.23 us (slow)
+     - 8.86 us (slow)
      - at most 20 us
-     - schematic
+     - extracted
    * - Trim span
      - code 16 to 0, and 16 to 31
      - -38.09%, +35.70%
@@ -244,26 +245,26 @@ with estimated wire loads. The trim and sigma rows use the kit's mismatch models
      - extracted
    * - Model against transistors
      - VIN 0.3 V, code 16
-     - +0.005 to +0.012%
+     - -0.008 to +0.008%
      - within 3%
      - model and extracted
    * - Conversion gain
      - VIN 0.3 V, code 16
      - 54.5 (tt), 52.9 (slow), 57.8 (fast) Hz/mV
      -
-     - model bench, from extracted block runs
+     - model bench, from extracted block runs (converter and mirror drawn, run of d1c8ed3)
    * - Offset
      - FOUT extrapolated to VIN 0, code 16
      - 34.8 (tt), 23.1 (slow), 45.5 (fast) kHz
      -
-     - model bench, from extracted block runs
+     - model bench, from extracted block runs (converter and mirror drawn, run of d1c8ed3)
 
 In the electrode's terms
 ------------------------
 
 An electrode user reads drift and loading in mV at the input rather than in percent of FOUT. The figures below
 come from two records on the fully extracted channel, ``make electrode`` (``lobira/electrode_bench.py``), run on
-2026-12-23 at commit COMMITREC.
+2026-12-23 at commit 37b42fb (the runners of commit 9a94687).
 
 **VIN pin current.** VIN touches only the gate of the converter's input pair, so the electrode sees that gate's
 tunnelling current. The bench runs the channel with the ring parked (run low), EN high or held low, and averages
@@ -311,7 +312,34 @@ a 10 MOhm electrode decays with a 50 us time constant, so its effect on a WINDOW
 at 27 C and 1.2 V. The temperature coefficient is the end-point slope from -40 to 105 C at 1.2 V, and the supply
 sensitivity is the largest end-point slope from 1.14 to 1.26 V of the three temperatures.
 
-ELECTRODEDRIFT
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Gain
+     - Temperature coefficient at VIN 0.1 / 0.3 / 0.5 V
+     - Supply sensitivity at VIN 0.1 / 0.3 / 0.5 V
+   * - tt
+     - 15
+     - 53.6 Hz/mV
+     - 0.46 / 0.27 / 0.09 mV/K
+     - 362 / 167 / -194 mV/V
+   * - slow
+     - 25
+     - 58.0 Hz/mV
+     - 0.64 / 0.48 / 0.32 mV/K
+     - 393 / 194 / -195 mV/V
+   * - fast
+     - 6
+     - 48.9 Hz/mV
+     - 0.19 / -0.06 / -0.29 mV/K
+     - 337 / 149 / -173 mV/V
+
+Referred to VIN, the trimmed channel moves by up to 0.64 mV/K and 0.39 V/V. The drift is not the same at every
+input, because icomp's offset, the converter's gain and the ring move apart, and the largest supply slope at VIN
+0.5 V has the opposite sign to those at 0.1 and 0.3 V. Readings that
+need better than a few mV over temperature need a calibration against known inputs through the same path.
 
 Transfer, resolution and noise
 ------------------------------
@@ -629,7 +657,7 @@ channel has one with DRC, LVS, an abstract LEF and three rows on its whole extra
 ``signoff/lobira.toml`` simulates the channel views of the four blocks: Magic's extraction of each block,
 flattened first, with every capacitance, the parallel units of each group folded into one multi-finger device,
 series resistor segments merged into the resistor they stand for, and pre_layout=0 on every device. The areas and
-own rows below are from the clean-clone ``.ci/run`` of commit COMMIT (RUNDATE).
+own rows below are from the clean-clone ``.ci/run`` of commit 9a94687 (2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -643,31 +671,31 @@ own rows below are from the clean-clone ``.ci/run`` of commit COMMIT (RUNDATE).
      - The 1:4 core as D m2 m2 m1 m2 m2 D. xm3 and xm4 are four vbp units each (two in parallel over two in
        series), interdigitated as D A B A B B A B A D. The core rppd is 16 segments of 51.875 um with a dummy
        strip at each end, and the comparator and replica resistors are 24 and 50 equal segments.
-     - vbp unit current within 1% of final after an EN step from cold, REFSETTLE (at most 20 us)
+     - vbp unit current within 1% of final after an EN step from cold, 4.36 to 8.83 us (at most 20 us)
    * - Converter
      - 21,009 um2
      - Input pair common-centroid (ABBA). Diode, pass and twin units in one row as T P T P D P T P T. The 300 kOhm
        rppd is 12 straight segments of 96.5 um and the 100 kOhm one 4 of 96.25 um, each with a shorted dummy strip
        at both ends. The four capacitor squares form a 2 x 2 array.
-     - Twin current INL over VIN 0.1 to 0.5 V, CONVINL (at most 0.5%)
+     - Twin current INL over VIN 0.1 to 0.5 V, 0.25 to 0.31% of span (at most 0.5%)
    * - Mirror
-     - MIRRORAREA um2
+     - 17,973 um2
      - Stage 1 in three rows of 10, 9 and 10 units about one centroid, the five output units at the centre and
        in two point-symmetric pairs. Stage 2 is a 9 x 27 array, point-symmetric about bit 0 at its centre, the
        groups spread over one half by weighted round robin and mirrored into the other, spares as shorted dummies.
-     - Output against input current at code 16, MIRRORRATIO (0.045 to 0.055), and the area (at most 25,000 um2)
+     - Output against input current at code 16, 0.0499 to 0.0532 (0.045 to 0.055), and the area (at most 25,000 um2)
    * - Oscillator
      - 8,482 um2
      - Five identical stage columns at an 18 um pitch in the order 3 2 4 1 5, so that every ring link spans at
        most two pitches, each with its own 14.85 um capacitor square. The ring tracks are drawn to equal length.
        The bias diodes stand beside the stage-3 source and sink that they copy.
-     - FOUT at a fixed 140 nA, RINGROW (41.5 to 52.5 kHz)
+     - FOUT at a fixed 140 nA, 44.98 to 51.49 kHz (41.5 to 52.5 kHz)
    * - Channel
-     - CHANNELAREA um2
+     - 92,234 um2
      - The blocks stand in one row, the reference and the oscillator upside down, and each port rises on its own
        layer out of its block to a Metal5 track of its net above the row. The twelve pins are labelled on those
        tracks at the left edge.
-     - FOUT at VIN 0.3 V and code 16, CHANNELROWS
+     - FOUT at VIN 0.3 V and code 16, 51.42 kHz at tt (47.5 to 52.5 kHz), 39.26 and 63.12 kHz at slow and fast (within 3% of 39.245 and 63.044 kHz)
 
 .. image:: plots/lobira_channel_layout.png
    :width: 100%
@@ -693,8 +721,10 @@ corner (drawn channel against the leaf-extracted one).
 Crossings
 ---------
 
-Each block's short bench was run once outside CI at the crossings of the specification's ranges, on the extracted
-converter and mirror, by ``make crossings`` (``benches/crossings.toml``), all on 2026-12-23. The loop and
+The table below is the earlier record, with only the converter and the mirror drawn. ``make crossings`` was started
+again on the fully drawn channel on 2026-12-23 but had not finished when this page was written, so the crossings
+are not yet recorded on four extracted blocks. Each block's short bench was run once outside CI at the crossings
+of the specification's ranges, on the extracted converter and mirror, by ``make crossings`` (``benches/crossings.toml``), all on 2026-12-23. The loop and
 start-up rows are from the run that started at 05:13 UTC, the channel, mirror and power-down rows from the rerun
 at 06:15 UTC after the channel benches went back to an ideal supply, and the linearity, untrimmed and power rows
 from the reruns after those benches went to 20 ns steps (from 09:50 UTC). The locked corners are in the
@@ -783,14 +813,13 @@ the fast corner) is above 10 uW, a limit that the specification sets at the typi
 Records
 -------
 
-These two transistor records are too long for CI and are kept as make targets. Both simulate the extracted
-converter and mirror. They ran before the channel view sorted its netlist by nets, which changes only the order
-of the same devices and capacitors, and with the channel runner's earlier 50 ns steps. Both move figures by a few
-parts in 10^3 at most. The model's records are in the Channel model section.
+These transistor records are too long for CI and are kept as make targets. Those below ran on 2026-12-23 with all
+four blocks extracted, on the runners of commit 37b42fb (the design of commit 9a94687), with KLU. The model's
+records are in the Channel model section and ran before the reference and the oscillator were drawn.
 
-Trimmed drift over the mismatch samples (``make drift-samples``, 2026-12-23, the same 12 fixed-seed samples at
-each corner as the trimmed_error row): each sample is trimmed at 27 C and 1.2 V and then run at -40, 27 and 105 C
-by 1.14, 1.2 and 1.26 V.
+Trimmed drift over the mismatch samples (``make drift-samples``, the same 12 fixed-seed samples at each corner as
+the trimmed_error row): each sample is trimmed at 27 C and 1.2 V and then run at -40, 27 and 105 C by 1.14, 1.2
+and 1.26 V.
 
 .. list-table::
    :header-rows: 1
@@ -801,25 +830,23 @@ by 1.14, 1.2 and 1.26 V.
      - Best
      - Limit
    * - tt
-     - 11 to 18
-     - 5.44%
-     - 1.19%
+     - 12 to 16
+     - 4.29%
+     - 1.87%
      - at most 12% (8% stretch)
    * - slow
-     - 21 to 29
-     - 7.22%
-     - 3.19%
+     - 22 to 26
+     - 6.10%
+     - 3.74%
      - at most 12% (8% stretch)
    * - fast
-     - 4 to 9
-     - 4.44%
-     - 2.12%
+     - 4 to 7
+     - 3.32%
+     - 1.72%
      - at most 12% (8% stretch)
 
-The worst point is at -40 C and 1.14 V for every tt and slow sample. The spread about the nominal drift (5.43% at
-slow) is about 1.1% sigma, close to the plan's 3.3% at 3 sigma. At 50 ns steps the runner still reran a stalled
-deck once with Gear integration, which it did in 8 of the 576 transients. It now steps at most 20 ns and reruns
-nothing (see the failure log).
+The worst point is at -40 C and 1.14 V for every tt and slow sample. The spread about the nominal drift is about
+0.65% sigma.
 
 Wake-up at VIN 0.1 V (``make wake-low``), where the ring runs slowest:
 
@@ -834,24 +861,26 @@ Wake-up at VIN 0.1 V (``make wake-low``), where the ring runs slowest:
      - Settled FOUT
    * - tt
      - 15
-     - 18.4 us
-     - -0.055%
-     - 66.0 us
-     - 39.38 kHz
+     - 13.9 us
+     - -0.006%
+     - 60.4 us
+     - 39.55 kHz
    * - slow
      - 25
-     - 21.5 us
+     - 18.0 us
      - -0.011%
-     - 74.8 us
-     - 34.41 kHz
+     - 70.4 us
+     - 34.60 kHz
    * - fast
-     - 7
-     - 18.4 us
-     - -0.013%
-     - 64.0 us
-     - 41.33 kHz
+     - 6
+     - 15.8 us
+     - -0.004%
+     - 61.7 us
+     - 40.25 kHz
 
-The run of 2026-12-23 meets the wake-up rows' 1% and 100 us at VIN 0.1 V too, at every corner.
+The wake-up rows' 1% and 100 us hold at VIN 0.1 V too, at every corner. The noise record (``make noise``) runs
+on Sparse 1.3, because KLU has no noise analysis, and gave 146.6 nA of ring current at tt and a count sigma of
+0.018, 0.065, 0.24 and 0.87 counts for WINDOW 0 to 3 (run of 2026-12-23 at tt only).
 
 Known limitations
 -----------------
@@ -862,8 +891,6 @@ Known limitations
   240 us of a linearity point, so the FOUT ceiling is read about 6% below its settled value. That still leaves
   more than half of the 250 kHz limit unused.
 - The converter's smallest Vds margin is 83.8 mV at ff, 105 C, 1.14 V and VIN 0.1 V, under the 100 mV aimed for.
-- Only the converter and the mirror are drawn. The reference and the oscillator are schematics with estimated wire
-  loads.
 - The channel model carries one mismatch factor for FOUT. It has no spread of the single trim steps, and its
   three-point bows give about half the transistors' INL.
 - The logic bench runs the channel model at its default parameters, about 50 kHz at VIN 0.3 V.

@@ -421,3 +421,7 @@ Channel transients twice as long with the drawn reference
    cost was in the matrix solution: the densely coupled reference nodes gave Sparse 1.3 a large fill-in. The
    channel configurations now use KLU, which took 23 s where Sparse 1.3 took 52 s for the same power run, with
    the same figure to five digits.
+
+Noise record stopped by KLU
+   Once the channel configurations used KLU, the noise record stopped with "Noise simulation is not (yet)
+   supported with 'option KLU'". The noise deck now selects Sparse 1.3 with its own option line.
