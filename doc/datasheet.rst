@@ -721,9 +721,14 @@ corner (drawn channel against the leaf-extracted one).
 Crossings
 ---------
 
-The table below is the earlier record, with only the converter and the mirror drawn. ``make crossings`` was started
-again on the fully drawn channel on 2026-12-23 but had not finished when this page was written, so the crossings
-are not yet recorded on four extracted blocks. Each block's short bench was run once outside CI at the crossings
+``make crossings`` ran again on the fully drawn channel on 2026-12-23 (runners of commit 37b42fb, design of
+9a94687, KLU), at the three locked corners and the five crossings. Every bench ran clean at every crossing. The
+worst figures were: reference settling 8.86 us (slow), loop phase margin 62.6 deg (ff, -40 C, 1.14 V, cap bcs,
+VIN 0.1 V), converter headroom 83.8 mV (ff, 105 C, 1.14 V), trim spans 38.08% and 35.70%, COUNT error 0.82 LSB
+(slow), power-down current 62.2 nA (fast), INL 0.81% of span (ff, 105 C, 1.14 V), no FOUT reversal, highest FOUT
+115.7 kHz (fast), and FOUT at code 16 from 39.24 kHz (slow) to 63.07 kHz (fast). Active power at VIN 0.5 V was
+10.80 uW at the fast corner and 10.02 uW at ss, 105 C, 1.26 V, above 10 uW, a limit that the specification sets
+at typical alone. The table below is the earlier record, with only the converter and the mirror drawn. Each block's short bench was run once outside CI at the crossings
 of the specification's ranges, on the extracted converter and mirror, by ``make crossings`` (``benches/crossings.toml``), all on 2026-12-23. The loop and
 start-up rows are from the run that started at 05:13 UTC, the channel, mirror and power-down rows from the rerun
 at 06:15 UTC after the channel benches went back to an ideal supply, and the linearity, untrimmed and power rows
