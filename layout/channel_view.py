@@ -36,17 +36,22 @@ def is_transistor(line):
     return model is not None
 
 
+def parse_parameters(fields, line):
+    parameters = {}
+    for field in fields:
+        key, separator, text = field.partition("=")
+        if not separator:
+            raise ValueError(f"parameter without a value in: {line.strip()}")
+        parameters[key.lower()] = value(text)
+    return parameters
+
+
 def parse_device(line):
     fields = line.split()
     if len(fields) < 6 or any("=" in field for field in fields[1:6]):
         raise ValueError(f"device line without four nets and a model: {line.strip()}")
     drain, gate, source, body, model = fields[1:6]
-    parameters = {}
-    for field in fields[6:]:
-        key, separator, text = field.partition("=")
-        if not separator:
-            raise ValueError(f"parameter without a value in: {line.strip()}")
-        parameters[key.lower()] = value(text)
+    parameters = parse_parameters(fields[6:], line)
     if "w" not in parameters or "l" not in parameters:
         raise ValueError(f"device without w and l: {line.strip()}")
     if "m" in parameters:
@@ -133,12 +138,7 @@ def parse_resistor(line):
     fields = line.split()
     if len(fields) < 5 or fields[4] not in RESISTORS:
         raise ValueError(f"resistor line without two ends, a body and a model: {line.strip()}")
-    parameters = {}
-    for field in fields[5:]:
-        key, separator, text = field.partition("=")
-        if not separator:
-            raise ValueError(f"parameter without a value in: {line.strip()}")
-        parameters[key.lower()] = value(text)
+    parameters = parse_parameters(fields[5:], line)
     if set(parameters) != {"l", "w"}:
         raise ValueError(f"resistor with parameters other than l and w: {line.strip()}")
     return fields[1], fields[2], fields[3], fields[4], parameters["l"], parameters["w"]

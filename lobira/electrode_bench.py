@@ -55,7 +55,14 @@ def stop_for(vin):
     return LOW_INPUT_STOP if vin < 0.2 else STOP_TIME
 
 
-def input_deck(resistance, enabled, stop, vdd, vin, average_from=None):
+def substitute(deck, old, new):
+    """Replace a line of the shared pin drive, which must be there, so a change to it can't pass unseen."""
+    if old not in deck:
+        raise ValueError(f"the channel pins no longer hold {old!r}")
+    return deck.replace(old, new)
+
+
+def input_deck(resistance, enabled, stop, vdd, vin, average_from=None, output="input.dat"):
     """Channel with the ring parked (run low), so that only the converter and the reference move."""
     if resistance <= 0:
         raise ValueError(f"electrode resistance must be positive, got {resistance!r}")
@@ -63,12 +70,12 @@ def input_deck(resistance, enabled, stop, vdd, vin, average_from=None):
         header=environment_path("SIGNOFF_HEADER"), netlist=environment_path("SIGNOFF_NETLIST"),
         channel=CHANNEL, resistance=resistance, state="rising at 1 us" if enabled else "low",
         vdd=vdd, vin=vin, trim=[0, 0, 0, 0, vdd], step=min(stop / 2000, 1e-7), stop=stop,
-        average_from=stop / 2 if average_from is None else average_from, output="input.dat",
+        average_from=stop / 2 if average_from is None else average_from, output=output,
     )
-    deck = deck.replace("relectrode emf vin 10meg", f"relectrode emf vin {resistance:g}")
-    deck = deck.replace(f"vrun run_drive 0 {vdd:g}", "vrun run_drive 0 0")
+    deck = substitute(deck, "relectrode emf vin 10meg", f"relectrode emf vin {resistance:g}")
+    deck = substitute(deck, f"vrun run_drive 0 {vdd:g}", "vrun run_drive 0 0")
     if not enabled:
-        deck = deck.replace(f"pwl(0 0 1u 0 1.01u {vdd:g})", "0")
+        deck = substitute(deck, f"pwl(0 0 1u 0 1.01u {vdd:g})", "0")
     return deck
 
 
@@ -76,7 +83,7 @@ def run_input(folder, name, resistance, enabled, stop, vdd, vin, **options):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
-    text = input_deck(resistance, enabled, stop, vdd, vin, **options).replace("input.dat", f"{name}.dat")
+    text = input_deck(resistance, enabled, stop, vdd, vin, output=f"{name}.dat", **options)
     deck.write_text(text)
     waveform = simulate(deck)
     current = read_measure(deck.with_suffix(".log"), "pin_current")

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from lobira.electrode_bench import (
-    INPUTS, SUPPLIES, TEMPS, count_step_volts, largest_settled, ready_time, referred, settling_error,
+    INPUTS, SUPPLIES, TEMPS, count_step_volts, input_deck, largest_settled, ready_time, referred, settling_error,
 )
 
 
@@ -104,3 +104,21 @@ def test_ready_time_interpolates_the_first_rise():
 def test_ready_time_fails_when_ready_never_rises():
     with pytest.raises(ValueError):
         ready_time(np.array([0.0, 1e-6]), np.array([0.0, 0.1]), 1.2)
+
+
+def test_input_deck_parks_the_ring_and_sets_the_electrode(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = input_deck(20e6, False, 1e-3, 1.2, 0.3, output="low.dat")
+    assert "relectrode emf vin 2e+07" in deck
+    assert "vrun run_drive 0 0" in deck
+    assert "ven en_drive 0 0" in deck
+    assert "wrdata low.dat" in deck
+
+
+def test_input_deck_fails_when_the_pins_change(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr("lobira.electrode_bench.INPUT_DECK", "relectrode emf vin 10meg\n")
+    with pytest.raises(ValueError):
+        input_deck(20e6, True, 1e-3, 1.2, 0.3)
