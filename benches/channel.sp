@@ -11,7 +11,7 @@ Lobira channel with its controller, VIN 0.3 V, code 16, shortest window
 ven en_src 0 pwl(0 0 1u 0 1.01u {vdd})
 ren en_src en 1k
 
-xchan vdda 0 en run vin trim0 trim1 trim2 trim3 trim4 fout ready lobira_channel
+xchan vdda 0 en sleep run vin trim0 trim1 trim2 trim3 trim4 fout ready lobira_channel
 xctl vddd 0 clk en ready fout window0 window1
 + count0 count1 count2 count3 count4 count5 count6 count7
 + count8 count9 count10 count11 count12 count13 count14 count15

@@ -1,8 +1,10 @@
-* Lobira channel free-running: EN and run rise together at 1 us, FOUT into a pin load
+* Lobira channel free-running: EN and run rise together at 1 us, sleep held low, FOUT into a pin load
 
 ven en_src 0 pwl(0 0 1u 0 1.01u {vdd})
 ren en_src en 1k
 rrun en_src run 1k
+vsleep sleep_src 0 0
+rsleep sleep_src sleep 1k
 
-xchan vdda 0 en run vin trim0 trim1 trim2 trim3 trim4 fout ready lobira_channel
+xchan vdda 0 en sleep run vin trim0 trim1 trim2 trim3 trim4 fout ready lobira_channel
 cload fout 0 10f

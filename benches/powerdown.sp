@@ -20,7 +20,7 @@ abridge_en [en_d] [en_src] sequence_out
 .model sequence_out dac_bridge(out_low=0 out_high={vdd} t_rise=10n t_fall=10n)
 ren en_src en 1k
 
-xchan vdda 0 en run vin trim0 trim1 trim2 trim3 trim4 fout ready lobira_channel
+xchan vdda 0 en sleep run vin trim0 trim1 trim2 trim3 trim4 fout ready lobira_channel
 xctl vddd 0 clk en ready fout window0 window1
 + count0 count1 count2 count3 count4 count5 count6 count7
 + count8 count9 count10 count11 count12 count13 count14 count15

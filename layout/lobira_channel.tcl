@@ -1,4 +1,4 @@
-# Lobira channel: the four drawn blocks placed as subcells and wired in straight metal
+# Lobira channel: the enable gate and the four drawn blocks placed as subcells and wired in straight metal
 
 # The blocks are read from build/layout, where make draws them first. Each block port rises on its own
 # layer straight out of the block's top edge to a Metal5 track of its net in the channel above the row,
@@ -36,17 +36,19 @@ proc block_ports {cell} {
 }
 
 # channel nets of each block port, and the block's flip
-# The reference and the oscillator label their ports at the lower ends of their columns, so they stand upside
-# down, and each riser leaves its block without passing the oscillator's VSS strap at the top of its columns.
+# The enable gate, the reference and the oscillator label their ports at the lower ends of their columns, so they
+# stand upside down, and each riser leaves its block without passing the oscillator's VSS strap at the top of its
+# columns. The gate stands first, next to the pins, and the blocks take their en from its output.
 set blocks {
-    lobira_reference  v {vdda vdda vss vss en en vbp vbp icomp icomp ready ready}
-    lobira_converter  {} {vdda vdda vss vss en en vin vin vbp vbp iout ifine}
-    lobira_mirror     {} {vdda vdda vss vss en en trim0 trim0 trim1 trim1 trim2 trim2 trim3 trim3 trim4 trim4
+    lobira_enable     v {vdda vdda vss vss en en sleep sleep enable enable}
+    lobira_reference  v {vdda vdda vss vss en enable vbp vbp icomp icomp ready ready}
+    lobira_converter  {} {vdda vdda vss vss en enable vin vin vbp vbp iout ifine}
+    lobira_mirror     {} {vdda vdda vss vss en enable trim0 trim0 trim1 trim1 trim2 trim2 trim3 trim3 trim4 trim4
                           iin ifine icomp icomp iout iring}
-    lobira_oscillator v  {vdda vdda vss vss en en run run vbp vbp iin iring fout fout}
+    lobira_oscillator v  {vdda vdda vss vss en enable run run vbp vbp iin iring fout fout}
 }
-set ports {vdda vss en run vin trim0 trim1 trim2 trim3 trim4 fout ready}
-set nets [concat $ports {vbp icomp ifine iring}]
+set ports {vdda vss en sleep run vin trim0 trim1 trim2 trim3 trim4 fout ready}
+set nets [concat $ports {enable vbp icomp ifine iring}]
 
 # placement
 # Blocks side by side, their tops on one line, 6 um apart.

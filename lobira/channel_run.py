@@ -18,9 +18,11 @@ vemf emf 0 {vin:g}
 relectrode emf vin 10meg
 cpad vin 0 5p
 
-* enable and run
+* enable, sleep and run
 ven en_drive 0 pwl(0 0 1u 0 1.01u {vdd:g})
 ren en_drive en 1k
+vsleep sleep_drive 0 0
+rsleep sleep_drive sleep 1k
 vrun run_drive 0 {vdd:g}
 rrun run_drive run 1k
 
@@ -45,7 +47,7 @@ DECK = """\
 .include {channel}
 {extra}
 """ + PINS + """\
-xchan vdda 0 en run vin trim0 trim1 trim2 trim3 trim4 fout ready lobira_channel
+xchan vdda 0 en sleep run vin trim0 trim1 trim2 trim3 trim4 fout ready lobira_channel
 cload fout 0 10f
 
 .control

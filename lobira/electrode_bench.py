@@ -34,7 +34,7 @@ INPUT_DECK = """\
 .include {netlist}
 .include {channel}
 """ + PINS + """\
-xchan vdda 0 en run vin trim0 trim1 trim2 trim3 trim4 fout ready lobira_channel
+xchan vdda 0 en sleep run vin trim0 trim1 trim2 trim3 trim4 fout ready lobira_channel
 cload fout 0 10f
 
 .control

@@ -169,10 +169,11 @@ def test_deck_includes_and_wiring(signoff_files):
     directives = [line for line in lines if line.startswith(".")]
     assert directives[:3] == [f".include {header}", f".include {netlist}", f".include {CHANNEL}"]
     assert ".temp" not in deck
-    assert "xchan vdda 0 en run vin trim0 trim1 trim2 trim3 trim4 fout ready lobira_channel" in lines
+    assert "xchan vdda 0 en sleep run vin trim0 trim1 trim2 trim3 trim4 fout ready lobira_channel" in lines
     assert "relectrode emf vin 10meg" in lines
     assert "cpad vin 0 5p" in lines
     assert "ren en_drive en 1k" in lines
+    assert "rsleep sleep_drive sleep 1k" in lines
     assert "rrun run_drive run 1k" in lines
     assert "cload fout 0 10f" in lines
     assert "set num_threads=1" in lines
@@ -185,6 +186,7 @@ def test_deck_sources(signoff_files):
     assert values["vemf"] == "0.25"
     assert values["ven"] == "pwl(0 0 1u 0 1.01u 1.14)"
     assert values["vrun"] == "1.14"
+    assert values["vsleep"] == "0"
 
     # 19 is 10011, LSB first
     bits = [values[f"vtrim{bit}"] for bit in range(5)]

@@ -1,5 +1,5 @@
 * Stand-in channel for the run tests, FOUT rate set by the trim code
-.subckt lobira_channel vdda vss en run vin trim0 trim1 trim2 trim3 trim4 fout ready
+.subckt lobira_channel vdda vss en sleep run vin trim0 trim1 trim2 trim3 trim4 fout ready
 bcode code vss v=(v(trim0)>0.6)+2*(v(trim1)>0.6)+4*(v(trim2)>0.6)+8*(v(trim3)>0.6)+16*(v(trim4)>0.6)
 aring code fout_d ring
 .model ring d_osc(cntl_array=[0 31] freq_array=[26e3 57e3] duty_cycle=0.3 init_phase=0)
