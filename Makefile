@@ -79,8 +79,13 @@ build/pictures/%.gds: build/layout/%.mag
 	cd build/pictures && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl < /dev/null > $*.log 2>&1
 	test -s $@
 
+PICTURE_WIDTH := 900
+
+# the enable gate is a small cell, taller than it is wide
+doc/plots/lobira_enable_layout.png: PICTURE_WIDTH := 450
+
 doc/plots/%_layout.png: build/pictures/%.gds doc/plots/layout_picture.py
-	$(PYTHON_EXE) doc/plots/layout_picture.py $< $@ --cell $* --width 900
+	$(PYTHON_EXE) doc/plots/layout_picture.py $< $@ --cell $* --width $(PICTURE_WIDTH)
 
 # main job: the whole channel with its controller at typical
 channel: all
