@@ -9,6 +9,7 @@ import numpy as np
 
 CLOCK = 1e6
 WINDOWS = [2 ** (10 + 2 * window) / CLOCK for window in range(4)]
+RECIPROCAL_PERIODS = [2 ** (5 + 2 * window) for window in range(4)]
 
 
 def read_spectrum(path):
@@ -49,6 +50,13 @@ def count_sigma(frequency, density, current, fout, window):
     return fout * window * averaged_sigma(frequency, density, window) / current
 
 
+def reciprocal_sigma_hz(frequency, density, current, fout, periods):
+    """FOUT noise in Hz of a reciprocal reading, which averages the frequency over its periods."""
+    if current <= 0 or fout <= 0 or periods <= 0:
+        raise ValueError("ring current, FOUT and periods must be positive")
+    return fout * averaged_sigma(frequency, density, periods / fout) / current
+
+
 def read_figure(log, name):
     found = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", Path(log).read_text(), re.MULTILINE)
     if not found:
@@ -64,6 +72,8 @@ def main():
     print(f"band_low_hz = {frequency[0]:g}")
     for index, window in enumerate(WINDOWS):
         print(f"count_sigma_w{index} = {count_sigma(frequency, density, current, fout, window):.4g}")
+    for index, periods in enumerate(RECIPROCAL_PERIODS):
+        print(f"reciprocal_sigma_hz_w{index} = {reciprocal_sigma_hz(frequency, density, current, fout, periods):.4g}")
     return 0
 
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from lobira.count_noise import averaged_sigma, count_sigma, read_figure, read_spectrum
+from lobira.count_noise import averaged_sigma, count_sigma, read_figure, read_spectrum, reciprocal_sigma_hz
 
 
 
@@ -32,6 +32,17 @@ def test_count_sigma_scales_with_counts():
     assert sigma == pytest.approx(expected, rel=0.01)
     with pytest.raises(ValueError):
         count_sigma(frequency, density, current=-100e-9, fout=50e3, window=1e-3)
+
+
+def test_reciprocal_sigma_averages_over_its_periods():
+    frequency, density = white()
+    sigma = reciprocal_sigma_hz(frequency, density, current=100e-9, fout=50e3, periods=32)
+    expected = 50e3 * (1e-12 / math.sqrt(2 * 32 / 50e3)) / 100e-9
+    assert sigma == pytest.approx(expected, rel=0.01)
+    longer = reciprocal_sigma_hz(frequency, density, current=100e-9, fout=50e3, periods=128)
+    assert longer == pytest.approx(sigma / 2, rel=0.01)
+    with pytest.raises(ValueError):
+        reciprocal_sigma_hz(frequency, density, current=100e-9, fout=50e3, periods=0)
 
 
 def test_spectrum_file(tmp_path):
