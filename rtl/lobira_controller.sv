@@ -1,35 +1,40 @@
 `timescale 1ns/1ps
 
 // Conversion controller of the Lobira channel. After reset release it keeps the ring running for a
-// 128-cycle wake-up blank, then stops it for two cycles and restarts it on the CLK edge that opens the
-// gate window, so the ring always starts in the same phase to CLK. Synchronised FOUT rising edges are
-// counted for 2^(10+2*WINDOW) cycles, and COUNT and VALID then hold until EN or ready falls.
+// 128-cycle wake-up blank, then stops it for two cycles and restarts it on a CLK edge, so the ring always
+// starts in the same phase to CLK. MODE 00 counts FOUT edges for 2^(10+2*WINDOW) cycles, and MODE x1 times
+// 2^(5+2*WINDOW) periods from the restart and divides a constant by that span, so COUNT is FOUT in 2 Hz
+// units. With MODE 1x the controller raises sleep at VALID and holds COUNT and VALID through ready falling.
 module lobira_controller (
     input  logic        clk,
     input  logic        en,
     input  logic        ready,
     input  logic        fout,
     input  logic [1:0]  window,
+    input  logic [1:0]  mode,
     output logic [15:0] count,
     output logic        valid,
-    output logic        run
+    output logic        run,
+    output logic        sleep
 );
 
-    localparam int BLANK_CYCLES = 128;
-    localparam int RESTART_CYCLES = 2;
+    localparam logic [18:0] BLANK_CYCLES = 19'd128;
+    localparam logic [18:0] RESTART_CYCLES = 19'd2;
 
     // The FOUT synchroniser and edge detector add two cycles, so the tally is taken over the same span
     // shifted by two cycles. Edges of the window itself are then counted, and none from before the restart.
-    localparam int SYNC_LATENCY = 2;
+    localparam logic [18:0] SYNC_LATENCY = 19'd2;
 
-    typedef enum logic [1:0] {BLANK, RESTART, GATE, DONE} state_t;
+    typedef enum logic [2:0] {BLANK, RESTART, GATE, MEASURE, DIVIDE, DONE} state_t;
 
     // reset synchroniser
+    // Once sleep is high, ready falls because the channel turns its reference off. We keep ready out of the
+    // reset then, so COUNT and VALID hold until EN falls.
     logic enable_n;
     logic [1:0] reset_pipe;
     logic reset_n;
 
-    assign enable_n = ~(en & ready);
+    assign enable_n = ~(en & (ready | sleep));
 
     always_ff @(posedge clk or posedge enable_n)
         if (enable_n) reset_pipe <= 2'b00;
@@ -47,34 +52,85 @@ module lobira_controller (
 
     assign fout_rise = fout_pipe[1] & ~fout_pipe[2];
 
-    // sequencer
+    // sequencer registers
     state_t state;
-    logic [16:0] timer;
-    logic [1:0] span;
+    logic [18:0] timer;
     logic [15:0] tally;
-    logic [16:0] window_cycles;
     logic tally_full;
 
-    assign window_cycles = 17'd1 << (10 + 2 * span);
     assign tally_full = (tally == 16'hffff);
 
+    // settings sampled at reset release
+    logic [1:0] span;
+    logic reciprocal;
+    logic asleep_after;
+
+    // gate window, periods timed and timeout
+    logic [18:0] window_cycles;
+    logic [15:0] periods;
+    logic [18:0] timeout_cycles;
+
+    assign window_cycles = 19'd1 << (10 + 2 * span);
+    assign periods = 16'd1 << (5 + 2 * span);
+    assign timeout_cycles = 19'd1 << (12 + 2 * span);
+
+    // reciprocal constant
+    // The ring's first edge comes 0.106 of a period after run rises (the oscillator bench on the extracted
+    // ring at tt and 140 nA, 2.159 us at 49.19 kHz), so the (P+1)-th rise comes (P + 0.106) / FOUT after
+    // the restart edge, and FOUT / 2 Hz is (P + 0.106) * 1e6 / (2 * cycles) for 1 us cycles. We divide that
+    // constant by 2 * cycles - 1 in half cycles, which centres the wait of 0 to 1 cycle for the edge that
+    // samples FOUT, so COUNT is 25,000 at 50 kHz.
+    logic [30:0] dividend;
+
+    always_comb
+        case (span)
+            2'd0:    dividend = 31'd32_106_000;
+            2'd1:    dividend = 31'd128_106_000;
+            2'd2:    dividend = 31'd512_106_000;
+            default: dividend = 31'd2_048_106_000;
+        endcase
+
+    // divider
+    // Restoring division, one quotient bit a cycle into the low end of the tally, with the low half of
+    // the dividend shifted out of its top. The timer holds the span while it runs.
+    logic [19:0] divisor;
+    logic [19:0] remainder;
+    logic [20:0] trial;
+    logic [3:0] step;
+    logic overflow;
+
+    // At the counting edge the timer reads cycles + SYNC_LATENCY - 1, and the divisor is 2 * cycles - 1.
+    assign divisor = {timer, 1'b0} - {SYNC_LATENCY, 1'b0} + 20'd1;
+    assign trial = {remainder, tally[15]} - {1'b0, divisor};
+    assign overflow = {5'd0, dividend[30:16]} >= divisor;
+
+    // sequencer
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             state <= BLANK;
             timer <= '0;
-            span  <= '0;
+            span <= '0;
+            reciprocal <= 1'b0;
+            asleep_after <= 1'b0;
             tally <= '0;
+            remainder <= '0;
+            step <= '0;
             count <= '0;
             valid <= 1'b0;
-            run   <= 1'b0;
+            run <= 1'b0;
+            sleep <= 1'b0;
         end else begin
             case (state)
                 BLANK: begin
                     run <= 1'b1;
-                    if (timer == 0) span <= window;
-                    if (timer == BLANK_CYCLES - 1) begin
+                    if (timer == '0) begin
+                        span <= window;
+                        reciprocal <= mode[0];
+                        asleep_after <= mode[1];
+                    end
+                    if (timer == BLANK_CYCLES - 19'd1) begin
                         state <= RESTART;
-                        run   <= 1'b0;
+                        run <= 1'b0;
                         timer <= '0;
                     end else begin
                         timer <= timer + 1'b1;
@@ -82,9 +138,10 @@ module lobira_controller (
                 end
 
                 RESTART: begin
-                    if (timer == RESTART_CYCLES - 1) begin
-                        state <= GATE;
-                        run   <= 1'b1;
+                    if (timer == RESTART_CYCLES - 19'd1) begin
+                        if (reciprocal) state <= MEASURE;
+                        else            state <= GATE;
+                        run <= 1'b1;
                         timer <= '0;
                         tally <= '0;
                     end else begin
@@ -95,16 +152,54 @@ module lobira_controller (
                 GATE: begin
                     if (timer >= SYNC_LATENCY && fout_rise && !tally_full)
                         tally <= tally + 1'b1;
-                    if (timer == window_cycles + SYNC_LATENCY - 1) begin
+                    if (timer == window_cycles + SYNC_LATENCY - 19'd1) begin
                         state <= DONE;
                         count <= (fout_rise && !tally_full) ? tally + 1'b1 : tally;
                         valid <= 1'b1;
+                        sleep <= asleep_after;
                     end else begin
                         timer <= timer + 1'b1;
                     end
                 end
 
-                DONE: ;
+                // A stopped or very slow ring ends at the timeout with COUNT 0, below every timed span.
+                MEASURE: begin
+                    if (timer >= SYNC_LATENCY && fout_rise && tally == periods) begin
+                        if (overflow) begin
+                            state <= DONE;
+                            count <= 16'hffff;
+                            valid <= 1'b1;
+                            sleep <= asleep_after;
+                        end else begin
+                            state <= DIVIDE;
+                            remainder <= {5'd0, dividend[30:16]};
+                            tally <= dividend[15:0];
+                            step <= '0;
+                        end
+                    end else if (timer == timeout_cycles - 19'd1) begin
+                        state <= DONE;
+                        valid <= 1'b1;
+                        sleep <= asleep_after;
+                    end else begin
+                        if (timer >= SYNC_LATENCY && fout_rise)
+                            tally <= tally + 1'b1;
+                        timer <= timer + 1'b1;
+                    end
+                end
+
+                DIVIDE: begin
+                    tally <= {tally[14:0], ~trial[20]};
+                    remainder <= trial[20] ? {remainder[18:0], tally[15]} : trial[19:0];
+                    step <= step + 1'b1;
+                    if (step == 4'd15) begin
+                        state <= DONE;
+                        count <= {tally[14:0], ~trial[20]};
+                        valid <= 1'b1;
+                        sleep <= asleep_after;
+                    end
+                end
+
+                default: ;
             endcase
         end
 

@@ -11,28 +11,38 @@ module controller_tb;
     logic ready = 1'bx;
     logic fout = 1'b0;
     logic [1:0] window = 2'd0;
+    logic [1:0] mode = 2'd0;
     logic [15:0] count;
     logic valid;
     logic run;
+    logic sleep;
 
     lobira_controller dut (
-        .clk(clk), .en(en), .ready(ready), .fout(fout), .window(window),
-        .count(count), .valid(valid), .run(run)
+        .clk(clk), .en(en), .ready(ready), .fout(fout), .window(window), .mode(mode),
+        .count(count), .valid(valid), .run(run), .sleep(sleep)
     );
 
     always #(CLK_PERIOD / 2) clk = ~clk;
 
     // ring model
-    // The ring is parked low while run is low and gives its first rising edge RING_DELAY after run rises.
+    // The ring is parked low while run is low and gives its first rising edge ring_delay after run rises.
+    // A stopped ring holds FOUT at stopped_level.
     real fout_period = 20000.0;
+    real ring_delay = RING_DELAY;
+    bit stopped = 1'b0;
+    logic stopped_level = 1'b0;
 
     always @(posedge run) begin : ring
-        #(RING_DELAY);
-        forever begin
-            fout = 1'b1;
-            #(fout_period / 2);
-            fout = 1'b0;
-            #(fout_period / 2);
+        if (stopped) begin
+            fout = stopped_level;
+        end else begin
+            #(ring_delay);
+            forever begin
+                fout = 1'b1;
+                #(fout_period / 2);
+                fout = 1'b0;
+                #(fout_period / 2);
+            end
         end
     end
 
@@ -50,6 +60,7 @@ module controller_tb;
     int run_restart;
     int valid_rise;
     int count_leaks = 0;
+    int sleep_leaks = 0;
     int unknown_outputs = 0;
 
     always @(posedge clk) cycle = cycle + 1;
@@ -62,13 +73,16 @@ module controller_tb;
     always @(posedge valid) valid_rise = cycle - start_cycle;
 
     always @(negedge clk) begin
-        if (^{count, valid, run} === 1'bx) unknown_outputs++;
+        if (^{count, valid, run, sleep} === 1'bx) unknown_outputs++;
         if (valid !== 1'b1 && count !== 16'd0) count_leaks++;
+        if (valid !== 1'b1 && sleep !== 1'b0) sleep_leaks++;
     end
 
     // checks
     int passed = 0;
     int failed = 0;
+
+    real reciprocal_periods [2] = '{10000.0, 25000.0};
 
     task automatic check(input string name, input bit ok, input string detail);
         if (ok) passed++;
@@ -85,6 +99,22 @@ module controller_tb;
     // Edges at RING_DELAY + k * period after the restart that fall inside the window.
     function automatic int expected_count(input logic [1:0] code, input real period);
         return $rtoi((window_cycles(code) * CLK_PERIOD - RING_DELAY) / period) + 1;
+    endfunction
+
+    // Reciprocal count: the (P+1)-th edge comes ring_delay + P periods after the restart and is sampled on
+    // the next CLK edge, so cycles is that edge's index, and COUNT = floor(2K / (2 * cycles - 1)).
+    function automatic longint reciprocal_constant(input logic [1:0] code);
+        return (longint'(1) << (5 + 2 * code)) * 1000000 + 106000;
+    endfunction
+
+    function automatic int reciprocal_cycles(input logic [1:0] code, input real period, input real delay);
+        return $rtoi((delay + (1 << (5 + 2 * code)) * period) / CLK_PERIOD) + 1;
+    endfunction
+
+    function automatic int reciprocal_count(input logic [1:0] code, input real period, input real delay);
+        longint quotient;
+        quotient = reciprocal_constant(code) / (2 * reciprocal_cycles(code, period, delay) - 1);
+        return quotient > 65535 ? 65535 : int'(quotient);
     endfunction
 
     task automatic start_conversion(input logic [1:0] code, input real period);
@@ -113,8 +143,8 @@ module controller_tb;
         #77;
         en = 1'b0;
         #1;
-        check("en low clears", count === 16'd0 && valid === 1'b0 && run === 1'b0,
-              $sformatf("count %0d valid %b run %b", count, valid, run));
+        check("en low clears", count === 16'd0 && valid === 1'b0 && run === 1'b0 && sleep === 1'b0,
+              $sformatf("count %0d valid %b run %b sleep %b", count, valid, run, sleep));
         ready = 1'b0;
         repeat (3) @(posedge clk);
     endtask
@@ -215,7 +245,133 @@ module controller_tb;
         stop_conversion();
         check("no valid from a cut window", valid_rise < 0, $sformatf("valid rose at edge %0d", valid_rise));
 
+        // reciprocal count at 50 kHz, window 0, with the ring's first edge at 0.106 of a period
+        // The edge comes at 642.12 cycles, so cycles is 643 and COUNT 32,106,000 / 1285 = 24985.
+        mode = 2'b01;
+        ring_delay = 2120.0;
+        start_conversion(2'd0, 20000.0);
+        repeat (4) @(posedge clk);
+        mode = 2'b00;
+        wait_valid(2000);
+        check("reciprocal count at 50 kHz", count == 24985 && reciprocal_count(2'd0, 20000.0, 2120.0) == 24985,
+              $sformatf("count %0d", count));
+        check("reciprocal valid after divider", valid_rise == 2 + 128 + 2 + 643 + 2 + 16,
+              $sformatf("valid rose at edge %0d", valid_rise));
+        check("no sleep in mode 01", sleep === 1'b0, $sformatf("sleep %b", sleep));
+        stop_conversion();
+
+        // reciprocal count at 100 kHz and 40 kHz, in every window
+        for (int code = 0; code < 4; code++) begin
+            foreach (reciprocal_periods[i]) begin
+                mode = 2'b01;
+                ring_delay = 0.106 * reciprocal_periods[i];
+                start_conversion(code[1:0], reciprocal_periods[i]);
+                wait_valid(300000);
+                check("reciprocal count", count == reciprocal_count(code[1:0], reciprocal_periods[i], ring_delay),
+                      $sformatf("window %0d, period %.0f ns: count %0d, expected %0d", code,
+                                reciprocal_periods[i], count,
+                                reciprocal_count(code[1:0], reciprocal_periods[i], ring_delay)));
+                stop_conversion();
+            end
+        end
+
+        // reciprocal saturation at 166 kHz
+        mode = 2'b01;
+        ring_delay = 636.0;
+        start_conversion(2'd0, 6000.0);
+        wait_valid(2000);
+        check("reciprocal count saturates", count === 16'hffff, $sformatf("count %0d", count));
+        stop_conversion();
+
+        // timeout with FOUT held low and held high
+        for (int code = 0; code < 4; code++) begin
+            for (int level = 0; level < 2; level++) begin
+                mode = 2'b01;
+                stopped = 1'b1;
+                stopped_level = level[0];
+                start_conversion(code[1:0], 20000.0);
+                wait_valid(300000);
+                check("timeout", valid === 1'b1 && count === 16'd0
+                      && valid_rise == 2 + 128 + 2 + (1 << (12 + 2 * code)),
+                      $sformatf("window %0d, FOUT held %0d: valid %b at edge %0d, count %0d", code, level,
+                                valid, valid_rise, count));
+                stop_conversion();
+                stopped = 1'b0;
+            end
+        end
+
+        // FOUT through the timeout, 7.0 to 8.6 kHz in window 0
+        begin
+            int previous;
+            bit rising;
+            real period;
+            previous = -1;
+            rising = 1'b1;
+            for (int step = 0; step <= 8; step++) begin
+                period = 1.0e9 / (7000.0 + 200.0 * step);
+                mode = 2'b01;
+                ring_delay = 0.106 * period;
+                start_conversion(2'd0, period);
+                wait_valid(6000);
+                if (int'(count) < previous) rising = 1'b0;
+                check("count across the timeout", valid === 1'b1
+                      && (step < 5 ? count === 16'd0 : count == reciprocal_count(2'd0, period, ring_delay)),
+                      $sformatf("%.0f Hz: count %0d", 7000.0 + 200.0 * step, count));
+                previous = count;
+                stop_conversion();
+            end
+            check("count never falls across the timeout", rising, "count fell");
+        end
+
+        // sleep after VALID: ready falls and COUNT holds until EN falls
+        mode = 2'b10;
+        ring_delay = RING_DELAY;
+        start_conversion(2'd0, 20000.0);
+        repeat (4) @(posedge clk);
+        mode = 2'b00;
+        wait_valid(2000);
+        check("sleep at valid", sleep === 1'b1 && count == expected_count(2'd0, 20000.0),
+              $sformatf("sleep %b count %0d", sleep, count));
+        held = count;
+        repeat (5) @(posedge clk);
+        #130;
+        ready = 1'b0;
+        repeat (50) @(posedge clk);
+        #1;
+        check("count holds in sleep", count == held && valid === 1'b1 && sleep === 1'b1,
+              $sformatf("count %0d valid %b sleep %b", count, valid, sleep));
+        stop_conversion();
+
+        // mode 11: reciprocal with sleep, then mode 00 from the next conversion
+        mode = 2'b11;
+        ring_delay = 2120.0;
+        start_conversion(2'd0, 20000.0);
+        repeat (4) @(posedge clk);
+        mode = 2'b00;
+        wait_valid(2000);
+        check("reciprocal with sleep", count == 24985 && sleep === 1'b1, $sformatf("count %0d sleep %b", count, sleep));
+        stop_conversion();
+        start_conversion(2'd0, 20000.0);
+        wait_valid(2000);
+        check("gate count after a mode change", count == expected_count(2'd0, 20000.0) && sleep === 1'b0,
+              $sformatf("count %0d sleep %b", count, sleep));
+        stop_conversion();
+
+        // ready low before VALID still resets in mode 10
+        mode = 2'b10;
+        start_conversion(2'd0, 20000.0);
+        repeat (600) @(posedge clk);
+        @(negedge clk);
+        ready = 1'b0;
+        #1;
+        check("ready low resets before valid", count === 16'd0 && valid === 1'b0 && run === 1'b0 && sleep === 1'b0,
+              $sformatf("count %0d valid %b run %b sleep %b", count, valid, run, sleep));
+        en = 1'b0;
+        mode = 2'b00;
+        repeat (3) @(posedge clk);
+
         check("count zero while valid low", count_leaks == 0, $sformatf("%0d cycles", count_leaks));
+        check("sleep low while valid low", sleep_leaks == 0, $sformatf("%0d cycles", sleep_leaks));
         check("outputs never unknown", unknown_outputs == 0, $sformatf("%0d cycles", unknown_outputs));
 
         $display("%0d passed, %0d failed", passed, failed);
