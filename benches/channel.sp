@@ -6,16 +6,17 @@ Lobira channel with its controller, VIN 0.3 V, code 16, shortest window
 
 .param vin_emf=0.3
 .param code=16
+.param mode=0
 
 * enable
 ven en_src 0 pwl(0 0 1u 0 1.01u {vdd})
 ren en_src en 1k
 
 xchan vdda 0 en run vin trim0 trim1 trim2 trim3 trim4 fout ready lobira_channel
-xctl vddd 0 clk en ready fout window0 window1
+xctl vddd 0 clk en ready fout window0 window1 mode0 mode1
 + count0 count1 count2 count3 count4 count5 count6 count7
 + count8 count9 count10 count11 count12 count13 count14 count15
-+ valid run lobira_controller_cosim
++ valid run sleep lobira_controller_cosim
 
 .control
 set num_threads=1

@@ -6,6 +6,7 @@ Lobira power-down after a conversion, EN falling while FOUT is high
 
 .param vin_emf=0.3
 .param code=16
+.param mode=0
 
 * enable sequencing
 * EN rises at 1 us and falls on the first FOUT rising edge after VALID, so it always falls while FOUT is high.
@@ -21,10 +22,10 @@ abridge_en [en_d] [en_src] sequence_out
 ren en_src en 1k
 
 xchan vdda 0 en run vin trim0 trim1 trim2 trim3 trim4 fout ready lobira_channel
-xctl vddd 0 clk en ready fout window0 window1
+xctl vddd 0 clk en ready fout window0 window1 mode0 mode1
 + count0 count1 count2 count3 count4 count5 count6 count7
 + count8 count9 count10 count11 count12 count13 count14 count15
-+ valid run lobira_controller_cosim
++ valid run sleep lobira_controller_cosim
 
 .control
 set num_threads=1
