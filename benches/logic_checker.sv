@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 // Checker of the conversion controller, co-simulated in the same Icarus image as the controller. It follows
-// each conversion from EN and ready rising to EN falling, measures FOUT's period inside the gate window and
+// each conversion from EN and ready rising to EN falling, measures FOUT's period after the restart and
 // prints one line a check ("check NAME CONVERSION pass|fail DETAIL"). It knows the controller's rules but
 // nothing of the stimulus, so a conversion is cut or complete only by how long EN stayed high.
 module lobira_logic_checker (
@@ -10,9 +10,11 @@ module lobira_logic_checker (
     input logic        ready,
     input logic        fout,
     input logic [1:0]  window,
+    input logic [1:0]  mode,
     input logic [15:0] count,
     input logic        valid,
-    input logic        run
+    input logic        run,
+    input logic        sleep
 );
 
     localparam int BLANK_CYCLES = 128;
@@ -27,8 +29,16 @@ module lobira_logic_checker (
     localparam real STOP_NS = 5000.0;
     localparam real WATCH_NS = 50000.0;
 
+    // reciprocal count
+    localparam int DIVIDER_CYCLES = 16;
+    localparam int SYNC_CYCLES = 2;
+
+    // A conversion starts when EN and ready are both high. After VALID in a sleep mode ready falls and the
+    // conversion goes on until EN falls.
     logic enabled;
+    logic active;
     assign enabled = en === 1'b1 && ready === 1'b1;
+    assign active = en === 1'b1 && (ready === 1'b1 || sleep === 1'b1);
 
     // reporting
     int conversion = 0;
@@ -41,13 +51,32 @@ module lobira_logic_checker (
         return 1 << (10 + 2 * code);
     endfunction
 
+    function automatic int timed_periods(input logic [1:0] code);
+        return 1 << (5 + 2 * code);
+    endfunction
+
+    function automatic int timeout_cycles(input logic [1:0] code);
+        return 1 << (12 + 2 * code);
+    endfunction
+
     // conversion state
     int cycle;
     logic [1:0] span;
+    logic [1:0] kind;
     bit span_known;
     bit window_moved;
+    bit mode_moved;
     int run_rises;
     int open_cycle;
+    real open_time;
+    int rises;
+    real timed_first;
+    real timed_last;
+    bit sleep_seen;
+    int sleep_cycle;
+    bit sleep_early;
+    bit ready_fell_asleep;
+    bit valid_dropped;
     bit valid_seen;
     int valid_cycle;
     bit count_sampled;
@@ -59,14 +88,14 @@ module lobira_logic_checker (
     real first_edge;
     real last_edge;
 
-    // previous conversions
+    // previous conversions, one slot for each window and count
     bit previous_cut = 1'b0;
-    bit have_previous [4];
-    real previous_frequency [4];
-    int previous_count [4];
+    bit have_previous [8];
+    real previous_frequency [8];
+    int previous_count [8];
 
     initial
-        for (int i = 0; i < 4; i++) have_previous[i] = 1'b0;
+        for (int i = 0; i < 8; i++) have_previous[i] = 1'b0;
 
     always @(posedge enabled) begin
         conversion++;
@@ -82,47 +111,73 @@ module lobira_logic_checker (
         count_early = 1'b0;
         counting_edges = 1'b0;
         edges = 0;
+        mode_moved = 1'b0;
+        rises = 0;
+        sleep_seen = 1'b0;
+        sleep_cycle = -1;
+        sleep_early = 1'b0;
+        ready_fell_asleep = 1'b0;
+        valid_dropped = 1'b0;
     end
 
-    // WINDOW is taken a few cycles after release, where the stimulus never moves it
+    // WINDOW and MODE are taken a few cycles after release, where the stimulus never moves them
     always @(posedge clk)
-        if (enabled) begin
+        if (active) begin
             cycle++;
             if (cycle == 4) begin
                 span = window;
+                kind = mode;
                 span_known = 1'b1;
-            end else if (span_known && window !== span) begin
-                window_moved = 1'b1;
+            end else if (span_known) begin
+                if (window !== span) window_moved = 1'b1;
+                if (mode !== kind) mode_moved = 1'b1;
             end
         end
 
     always @(posedge run)
-        if (enabled) begin
+        if (active) begin
             run_rises++;
             if (run_rises == 2) begin
                 open_cycle = cycle;
+                open_time = $realtime;
                 counting_edges = 1'b1;
             end
         end
 
     always @(posedge valid)
-        if (enabled && !valid_seen) begin
+        if (active && !valid_seen) begin
             valid_seen = 1'b1;
             valid_cycle = cycle;
             counting_edges = 1'b0;
         end
 
-    // FOUT period inside the window
+    always @(posedge sleep)
+        if (active) begin
+            sleep_seen = 1'b1;
+            sleep_cycle = cycle;
+            if (valid !== 1'b1) sleep_early = 1'b1;
+        end
+
+    always @(negedge ready)
+        if (en === 1'b1 && sleep === 1'b1) ready_fell_asleep = 1'b1;
+
+    always @(negedge valid)
+        if (en === 1'b1) valid_dropped = 1'b1;
+
+    // FOUT period inside the window, and the rises after the restart that a reciprocal count times
     always @(posedge fout)
         if (counting_edges) begin
             if (edges == 0) first_edge = $realtime;
             last_edge = $realtime;
             edges++;
+            rises++;
+            if (rises == 1) timed_first = $realtime;
+            if (span_known && rises == timed_periods(span) + 1) timed_last = $realtime;
         end
 
     // COUNT is read half a cycle after VALID rises and must not move after that
     always @(negedge clk)
-        if (enabled) begin
+        if (active) begin
             if (valid === 1'b1) begin
                 if (!count_sampled) begin
                     count_held = count;
@@ -142,18 +197,42 @@ module lobira_logic_checker (
     task automatic finish_conversion;
         int length;
         int needed;
+        int slot;
+        int delay;
+        int timed_cycles;
+        bit reciprocal;
+        bit timed;
         real frequency;
         real expected;
+        real tolerance;
+        real span_cycles;
         bit count_ok;
         bit length_ok;
+        bit sleep_ok;
 
-        length = window_cycles(span);
-        needed = 2 + BLANK_CYCLES + 2 + length + 2;
+        reciprocal = kind[0] === 1'b1;
+        timed = 1'b0;
+        timed_cycles = 0;
+        span_cycles = 0.0;
+        if (span_known && rises >= timed_periods(span) + 1) begin
+            span_cycles = (timed_last - open_time) / CLK_PERIOD_NS;
+            timed_cycles = $rtoi(span_cycles) + 1;
+            timed = 1'b1;
+        end
+
+        // A reciprocal conversion ends 16 cycles after the synchroniser passes the (P+1)-th rise, or at
+        // the timeout.
+        if (!span_known) length = 0;
+        else if (!reciprocal) length = window_cycles(span) + SYNC_CYCLES;
+        else if (timed && timed_cycles < timeout_cycles(span)) length = timed_cycles + SYNC_CYCLES + DIVIDER_CYCLES;
+        else length = timeout_cycles(span);
+        needed = 2 + BLANK_CYCLES + 2 + length;
 
         if (!span_known) begin
             report("window_sampled", 1'b0, "EN fell before WINDOW was sampled");
         end else if (cycle >= needed + SLACK_CYCLES) begin
-            report("valid_raised", valid_seen, $sformatf("window %0d, %0d cycles enabled", span, cycle));
+            report("valid_raised", valid_seen, $sformatf("window %0d mode %0d, %0d cycles enabled", span, kind,
+                                                         cycle));
 
             report("valid_after_blank", valid_seen && valid_cycle - 2 > BLANK_CYCLES,
                    $sformatf("VALID at cycle %0d, release at cycle 2", valid_cycle));
@@ -161,55 +240,101 @@ module lobira_logic_checker (
             report("blank_before_window", open_cycle >= 0 && open_cycle - 2 >= BLANK_CYCLES,
                    $sformatf("window opened at cycle %0d", open_cycle));
 
-            length_ok = valid_seen && open_cycle >= 0 && valid_cycle - open_cycle >= length
-                        && valid_cycle - open_cycle <= length + 3;
-            report("window_length", length_ok,
-                   $sformatf("VALID %0d cycles after the window opened, window %0d is %0d cycles",
-                             valid_cycle - open_cycle, span, length));
-
-            if (edges >= 3) begin
-                frequency = (edges - 1) / ((last_edge - first_edge) * 1e-9);
-                expected = frequency * length * CLK_PERIOD_NS * 1e-9;
+            delay = valid_cycle - open_cycle;
+            if (!reciprocal) begin
+                length_ok = valid_seen && open_cycle >= 0 && delay >= window_cycles(span)
+                            && delay <= window_cycles(span) + 3;
+                report("window_length", length_ok,
+                       $sformatf("VALID %0d cycles after the window opened, window %0d is %0d cycles",
+                                 delay, span, window_cycles(span)));
             end else begin
-                frequency = 0.0;
+                // The rise may fall on either side of a CLK edge, so one cycle either way is allowed.
+                length_ok = valid_seen && open_cycle >= 0 && delay >= length - 1 && delay <= length + 1;
+                report("valid_delay", length_ok,
+                       $sformatf("VALID %0d cycles after the restart, %0d expected (%s)", delay, length,
+                                 timed && timed_cycles < timeout_cycles(span) ? "timed" : "timeout"));
+            end
+
+            if (reciprocal && timed) frequency = timed_periods(span) / ((timed_last - timed_first) * 1e-9);
+            else if (edges >= 3) frequency = (edges - 1) / ((last_edge - first_edge) * 1e-9);
+            else frequency = 0.0;
+
+            // COUNT within one step of the quotient and one count of the floor
+            if (!reciprocal) begin
+                expected = edges >= 3 ? frequency * window_cycles(span) * CLK_PERIOD_NS * 1e-9 : -1.0;
+                tolerance = 1.0;
+            end else if (timed && timed_cycles < timeout_cycles(span) - 3) begin
+                expected = frequency / 2.0;
+                tolerance = expected / span_cycles + 1.0;
+                if (expected - tolerance > 65535.0) begin
+                    expected = 65535.0;
+                    tolerance = 0.0;
+                end
+            end else if (!timed || timed_cycles > timeout_cycles(span) + 3) begin
+                expected = 0.0;
+                tolerance = 0.0;
+            end else begin
                 expected = -1.0;
+                tolerance = 0.0;
+                report("rise_clear_of_timeout", 1'b0,
+                       $sformatf("the (P+1)-th rise came %0d cycles after the restart, the timeout is %0d",
+                                 timed_cycles, timeout_cycles(span)));
             end
             count_ok = valid_seen && count_sampled && expected >= 0.0
-                       && count_held >= expected - 1.0 && count_held <= expected + 1.0;
+                       && count_held >= expected - tolerance && count_held <= expected + tolerance;
             report("count_value", count_ok,
-                   $sformatf("COUNT %0d against %.3f from FOUT at %.3f Hz over %0d edges, window %0d",
-                             count_held, expected, frequency, edges, span));
+                   $sformatf("COUNT %0d against %.3f within %.3f from FOUT at %.3f Hz over %0d edges, window %0d mode %0d",
+                             count_held, expected, tolerance, frequency, edges, span, kind));
 
             report("count_final", valid_seen && count_sampled && !count_moved && !count_early,
                    $sformatf("COUNT moved after VALID %0b, COUNT nonzero before VALID %0b",
                              count_moved, count_early));
 
+            if (kind[1] === 1'b1) begin
+                sleep_ok = sleep_seen && sleep_cycle == valid_cycle && !sleep_early;
+                report("sleep_raised", sleep_ok,
+                       $sformatf("sleep rose %0b at cycle %0d, VALID at cycle %0d", sleep_seen, sleep_cycle,
+                                 valid_cycle));
+                report("sleep_hold", ready_fell_asleep && !count_moved && !valid_dropped && count_sampled,
+                       $sformatf("ready fell in sleep %0b, COUNT moved %0b, VALID dropped %0b", ready_fell_asleep,
+                                 count_moved, valid_dropped));
+                sleep_ok = sleep_ok && ready_fell_asleep && !count_moved && !valid_dropped;
+            end else begin
+                sleep_ok = !sleep_seen;
+                report("sleep_low", sleep_ok, $sformatf("sleep rose %0b in mode %0d", sleep_seen, kind));
+            end
+
             if (window_moved)
                 report("window_change_deferred", length_ok && count_ok,
                        $sformatf("WINDOW moved from %0d during the conversion", span));
+
+            if (mode_moved)
+                report("mode_change_deferred", length_ok && count_ok && sleep_ok,
+                       $sformatf("MODE moved from %0d during the conversion", kind));
 
             if (previous_cut)
                 report("new_conversion_after_cut", valid_seen && count_ok,
                        $sformatf("VALID %0b after a cut conversion", valid_seen));
 
-            if (have_previous[span])
+            slot = span + 4 * reciprocal;
+            if (have_previous[slot])
                 report("count_monotonic",
-                       !(frequency > previous_frequency[span] && count_held < previous_count[span])
-                       && !(frequency < previous_frequency[span] && count_held > previous_count[span]),
+                       !(frequency > previous_frequency[slot] && count_held < previous_count[slot])
+                       && !(frequency < previous_frequency[slot] && count_held > previous_count[slot]),
                        $sformatf("COUNT %0d at %.3f Hz after %0d at %.3f Hz", count_held, frequency,
-                                 previous_count[span], previous_frequency[span]));
-            have_previous[span] = 1'b1;
-            previous_frequency[span] = frequency;
-            previous_count[span] = count_held;
+                                 previous_count[slot], previous_frequency[slot]));
+            have_previous[slot] = 1'b1;
+            previous_frequency[slot] = frequency;
+            previous_count[slot] = count_held;
 
-            $display("conversion %0d window %0d count %0d frequency_hz %.3f", conversion, span,
+            $display("conversion %0d window %0d mode %0d count %0d frequency_hz %.3f", conversion, span, kind,
                      count_held, frequency);
             previous_cut = 1'b0;
         end else if (cycle <= needed - SLACK_CYCLES) begin
             report("cut_window_no_valid", !valid_seen && !count_early,
                    $sformatf("EN fell %0d cycles after the window opened, VALID %0b", cycle - open_cycle,
                              valid_seen));
-            $display("conversion %0d window %0d cut", conversion, span);
+            $display("conversion %0d window %0d mode %0d cut", conversion, span, kind);
             previous_cut = 1'b1;
         end else begin
             report("en_fall_clear_of_window_end", 1'b0,
@@ -224,7 +349,7 @@ module lobira_logic_checker (
     int late_edges;
 
     always @(negedge clk)
-        if (watching && (count !== 16'd0 || valid !== 1'b0 || run !== 1'b0)) clear_faults++;
+        if (watching && (count !== 16'd0 || valid !== 1'b0 || run !== 1'b0 || sleep !== 1'b0)) clear_faults++;
 
     always @(posedge fout)
         if (stopping) late_edges++;
@@ -245,14 +370,14 @@ module lobira_logic_checker (
         late_edges = 0;
         #(CLEAR_NS);
         watching = 1'b1;
-        if (count !== 16'd0 || valid !== 1'b0 || run !== 1'b0) clear_faults++;
+        if (count !== 16'd0 || valid !== 1'b0 || run !== 1'b0 || sleep !== 1'b0) clear_faults++;
         #(STOP_NS - CLEAR_NS);
         stopping = 1'b1;
         #(WATCH_NS - STOP_NS);
         watching = 1'b0;
         stopping = 1'b0;
         report("en_low_clears", en === 1'b0 && clear_faults == 0,
-               $sformatf("%0d samples with COUNT, VALID or run set while EN was low", clear_faults));
+               $sformatf("%0d samples with COUNT, VALID, run or sleep set while EN was low", clear_faults));
         report("en_low_stops_fout", en === 1'b0 && late_edges == 0 && fout === 1'b0,
                $sformatf("%0d FOUT edges while EN was low, FOUT %b", late_edges, fout));
     endtask
@@ -268,9 +393,11 @@ module lobira_logic_top (
     input  logic        ready,
     input  logic        fout,
     input  logic [1:0]  window,
+    input  logic [1:0]  mode,
     output logic [15:0] count,
     output logic        valid,
-    output logic        run
+    output logic        run,
+    output logic        sleep
 );
 
     lobira_controller controller (.*);

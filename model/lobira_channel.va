@@ -43,6 +43,7 @@ module lobira_channel(vdda, vss, en, run, vin, trim0, trim1, trim2, trim3, trim4
     parameter real park_time = 0.2e-6 from (0:inf);             // s, ring parked by run low
     parameter real supply_current = 6.8e-6 from [0:inf);        // A, analog blocks with EN high
     parameter real output_resistance = 1e3 from (0:inf);        // Ohm, FOUT driver
+    parameter real first_edge = 0.106 from (0:0.5);              // periods from run rising to FOUT rising
 
     // Logic levels are smooth steps 20 mV wide, and FOUT edges take about 1.6% of a period, so the
     // solver sees only continuous functions.
@@ -90,8 +91,10 @@ module lobira_channel(vdda, vss, en, run, vin, trim0, trim1, trim2, trim3, trim4
         // phase in cycles, held at zero while the ring is parked
         I(phase) <+ ddt(V(phase)) - running*frequency + (1 - running)*V(phase)/park_time;
 
-        // FOUT low at zero phase, rising a twentieth of a period later as from the first ring stage
-        tilt = sin(`M_TWO_PI*(V(phase) - 0.05));
+        // FOUT low at zero phase, rising first_edge of a period later
+        // The transistor ring releases the stage that feeds its output stage first, and the oscillator bench
+        // on the extracted ring puts that edge 0.106 of a period after run at tt (0.103 slow, 0.111 fast).
+        tilt = sin(`M_TWO_PI*(V(phase) - first_edge));
         shaped = running*supply*0.5*(1 + tanh(edge_sharpness*tilt));
         I(fout, vss) <+ (V(fout, vss) - shaped)/output_resistance;
 

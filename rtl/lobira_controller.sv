@@ -92,7 +92,8 @@ module lobira_controller (
 
     // divider
     // Restoring division, one quotient bit a cycle into the low end of the tally, with the low half of
-    // the dividend shifted out of its top. The timer holds the span while it runs.
+    // the dividend shifted out of its top. The timer holds the span while it runs. A quotient of 2^16 or
+    // more starts from a remainder equal to the divisor, which gives 65535 in the same 16 cycles.
     logic [19:0] divisor;
     logic [19:0] remainder;
     logic [20:0] trial;
@@ -165,16 +166,14 @@ module lobira_controller (
                 // A stopped or very slow ring ends at the timeout with COUNT 0, below every timed span.
                 MEASURE: begin
                     if (timer >= SYNC_LATENCY && fout_rise && tally == periods) begin
+                        state <= DIVIDE;
+                        step <= '0;
                         if (overflow) begin
-                            state <= DONE;
-                            count <= 16'hffff;
-                            valid <= 1'b1;
-                            sleep <= asleep_after;
+                            remainder <= divisor;
+                            tally <= '0;
                         end else begin
-                            state <= DIVIDE;
                             remainder <= {5'd0, dividend[30:16]};
                             tally <= dividend[15:0];
-                            step <= '0;
                         end
                     end else if (timer == timeout_cycles - 19'd1) begin
                         state <= DONE;
