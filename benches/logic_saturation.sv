@@ -13,9 +13,11 @@ module lobira_logic_saturation;
     logic ready = 1'bx;
     logic fout = 1'b0;
     logic [1:0] window = 2'd1;
+    logic [1:0] mode = 2'd0;
     logic [15:0] count;
     logic valid;
     logic run;
+    logic sleep;
 
     lobira_controller dut (.*);
 

@@ -3,23 +3,28 @@
 // Reset test of the conversion controller in Icarus
 module lobira_reset_tb;
 
-    // Reset is EN low or ready low, so while one of them holds the controller in reset, the other one can
-    // be 0, 1 or x, and so can FOUT, both WINDOW bits and CLK (which also runs in a fourth case). One
-    // controller is placed for each case, 216 in all. Every input is x up to 100 ns, as on a supply ramp.
-    // The outputs are sampled every 1 us from 1 ns after reset is applied, through a release with every
-    // input known, a conversion of window 0, and a second reset with the held values of the case.
+    // Reset is EN low, or ready low before VALID of a sleep mode, so while one of them holds the controller
+    // in reset, the other one can be 0, 1 or x, and so can FOUT, both WINDOW bits, both MODE bits and CLK
+    // (which also runs in a fourth case). One controller is placed for each case, 648 in all. Every input
+    // is x up to 100 ns, as on a supply ramp, and the case's levels follow at once. EN is then low for all
+    // cases, as the host holds it until the supplies are up, and the case's levels come back. The outputs
+    // are sampled every 1 us from 1 ns after EN falls, through a release with every input known, a
+    // conversion of window 0 (MODE 00, 11 and 01 for the MODE levels 0, 1 and x), and a second reset with
+    // the held values of the case.
     localparam int HOLDERS = 2;
     localparam int LEVELS = 3;
     localparam int CLOCKS = 4;
-    localparam int CASES = HOLDERS * LEVELS * LEVELS * LEVELS * CLOCKS;
+    localparam int CASES = HOLDERS * LEVELS * LEVELS * LEVELS * LEVELS * CLOCKS;
 
     localparam real APPLY_NS = 100.0;
-    localparam real KNOWN_NS = 20000.25;
-    localparam real RELEASE_NS = 25000.25;
-    localparam real AGAIN_NS = 1325000.25;
-    localparam real END_NS = 1345000.25;
+    localparam real EN_LOW_NS = 20000.25;
+    localparam real HELD_NS = 25000.25;
+    localparam real KNOWN_NS = 45000.25;
+    localparam real RELEASE_NS = 50000.25;
+    localparam real AGAIN_NS = 1350000.25;
+    localparam real END_NS = 1370000.25;
 
-    typedef enum int {POWER_UP, HELD, KNOWN, RUNNING, HELD_AGAIN} phase_t;
+    typedef enum int {POWER_UP, HELD_FROM_POWER_UP, EN_LOW, HELD, KNOWN, RUNNING, HELD_AGAIN} phase_t;
     phase_t phase = POWER_UP;
 
     function automatic logic level(input int code);
@@ -48,6 +53,7 @@ module lobira_reset_tb;
 
     bit unknown [CASES];
     real first_unknown [CASES];
+    bit power_up_unknown [CASES];
     bit valid_seen [CASES];
 
     for (genvar index = 0; index < CASES; index++) begin : cases
@@ -55,48 +61,64 @@ module lobira_reset_tb;
         localparam int OTHER = index / HOLDERS % LEVELS;
         localparam int FOUT_LEVEL = index / (HOLDERS * LEVELS) % LEVELS;
         localparam int WINDOW_LEVEL = index / (HOLDERS * LEVELS * LEVELS) % LEVELS;
-        localparam int CLOCK = index / (HOLDERS * LEVELS * LEVELS * LEVELS);
+        localparam int MODE_LEVEL = index / (HOLDERS * LEVELS * LEVELS * LEVELS) % LEVELS;
+        localparam int CLOCK = index / (HOLDERS * LEVELS * LEVELS * LEVELS * LEVELS);
+        localparam logic [1:0] RUN_MODE = MODE_LEVEL == 0 ? 2'b00 : MODE_LEVEL == 1 ? 2'b11 : 2'b01;
 
         logic clk;
         logic en;
         logic ready;
         logic fout;
         logic [1:0] window;
+        logic [1:0] mode;
         logic [15:0] count;
         logic valid;
         logic run;
+        logic sleep;
 
         logic held;
-        assign held = phase == HELD || phase == HELD_AGAIN;
+        assign held = phase == HELD_FROM_POWER_UP || phase == HELD || phase == HELD_AGAIN;
 
         assign en = phase == POWER_UP ? 1'bx
+                  : phase == EN_LOW ? 1'b0
                   : held ? (HOLDER == 0 ? 1'b0 : level(OTHER))
                   : phase == KNOWN ? HOLDER != 0
                   : 1'b1;
         assign ready = phase == POWER_UP ? 1'bx
-                     : held ? (HOLDER == 1 ? 1'b0 : level(OTHER))
+                     : held || phase == EN_LOW ? (HOLDER == 1 ? 1'b0 : level(OTHER))
                      : phase == KNOWN ? HOLDER != 1
                      : 1'b1;
-        assign fout = phase == POWER_UP ? 1'bx : held ? level(FOUT_LEVEL) : phase == KNOWN ? 1'b0 : ring;
-        assign window = phase == POWER_UP ? 2'bxx : held ? {2{level(WINDOW_LEVEL)}} : 2'b00;
-        assign clk = phase == POWER_UP ? 1'bx : held && CLOCK < LEVELS ? level(CLOCK) : clock;
+        assign fout = phase == POWER_UP ? 1'bx
+                    : held || phase == EN_LOW ? level(FOUT_LEVEL)
+                    : phase == KNOWN ? 1'b0
+                    : ring;
+        assign window = phase == POWER_UP ? 2'bxx : held || phase == EN_LOW ? {2{level(WINDOW_LEVEL)}} : 2'b00;
+        assign mode = phase == POWER_UP ? 2'bxx : held || phase == EN_LOW ? {2{level(MODE_LEVEL)}} : RUN_MODE;
+        assign clk = phase == POWER_UP ? 1'bx : (held || phase == EN_LOW) && CLOCK < LEVELS ? level(CLOCK) : clock;
 
         lobira_controller dut (.*);
 
-        always @(posedge valid) valid_seen[index] = 1'b1;
+        always @(posedge valid) if (phase == RUNNING) valid_seen[index] = 1'b1;
 
         initial begin
             unknown[index] = 1'b0;
+            power_up_unknown[index] = 1'b0;
             valid_seen[index] = 1'b0;
         end
 
         // sampling
+        // From a power-up with EN high only EN low resets, because the flops may start in sleep, where
+        // ready low does not reset. Unknowns before EN first falls are kept apart from those after it.
         initial begin
             #(APPLY_NS + 1.0);
             while ($realtime < END_NS) begin
-                if ($isunknown({count, valid, run}) && !unknown[index]) begin
-                    unknown[index] = 1'b1;
-                    first_unknown[index] = $realtime;
+                if ($isunknown({count, valid, run, sleep})) begin
+                    if ($realtime < EN_LOW_NS) begin
+                        power_up_unknown[index] = 1'b1;
+                    end else if ($realtime > EN_LOW_NS + 1.0 && !unknown[index]) begin
+                        unknown[index] = 1'b1;
+                        first_unknown[index] = $realtime;
+                    end
                 end
                 #1000;
             end
@@ -106,27 +128,34 @@ module lobira_reset_tb;
     initial begin
         int failed;
         int converted;
+        int stuck;
 
-        #(APPLY_NS) phase = HELD;
-        #(KNOWN_NS - APPLY_NS) phase = KNOWN;
+        #(APPLY_NS) phase = HELD_FROM_POWER_UP;
+        #(EN_LOW_NS - APPLY_NS) phase = EN_LOW;
+        #(HELD_NS - EN_LOW_NS) phase = HELD;
+        #(KNOWN_NS - HELD_NS) phase = KNOWN;
         #(RELEASE_NS - KNOWN_NS) phase = RUNNING;
         #(AGAIN_NS - RELEASE_NS) phase = HELD_AGAIN;
         #(END_NS - AGAIN_NS);
 
         failed = 0;
         converted = 0;
+        stuck = 0;
         for (int i = 0; i < CASES; i++) begin
             if (unknown[i])
-                $display("unknown outputs from %.3f us: %s low, %s at %s, FOUT %s, WINDOW %s, CLK %s",
+                $display("unknown outputs from %.3f us: %s low, %s at %s, FOUT %s, WINDOW %s, MODE %s, CLK %s",
                          first_unknown[i] / 1000.0, i % HOLDERS == 0 ? "EN" : "ready",
                          i % HOLDERS == 0 ? "ready" : "EN", name(i / HOLDERS % LEVELS),
                          name(i / (HOLDERS * LEVELS) % LEVELS), name(i / (HOLDERS * LEVELS * LEVELS) % LEVELS),
-                         name(i / (HOLDERS * LEVELS * LEVELS * LEVELS)));
+                         name(i / (HOLDERS * LEVELS * LEVELS * LEVELS) % LEVELS),
+                         name(i / (HOLDERS * LEVELS * LEVELS * LEVELS * LEVELS)));
             failed += unknown[i];
+            stuck += power_up_unknown[i];
             converted += valid_seen[i];
         end
         $display("reset_cases = %0d", CASES);
         $display("reset_conversions = %0d", converted);
+        $display("power_up_unknown = %0d", stuck);
         $display("unknown_outputs = %0d", failed);
         $finish;
     end

@@ -1,5 +1,6 @@
 """Self-checking bench of the controller around the Verilog-A channel model, for the logic_bench row."""
 
+import math
 import re
 import subprocess
 import sys
@@ -13,6 +14,7 @@ CONTROLLER = ROOT / "rtl" / "lobira_controller.sv"
 CHECKER = ROOT / "benches" / "logic_checker.sv"
 COSIM = ROOT / "benches" / "logic_cosim.spice"
 SATURATION = ROOT / "benches" / "logic_saturation.sv"
+RING = ROOT / "benches" / "logic_ring.sv"
 MODEL = ROOT / "build" / "model" / "lobira_channel.osdi"
 
 # No corner bears on the logic, so the bench runs at the nominal supply.
@@ -36,11 +38,13 @@ class Conversion(NamedTuple):
     cut: bool = False
     change_to: int = None
     change_in: str = None
+    mode: int = 0
+    mode_to: int = None
 
 
 # Windows 0 to 3 with WINDOW moved in the gate window and in the blank, a conversion that EN cuts and the
 # one after it, then VIN in steps of 0.5 mV (about 30 Hz) across the step of COUNT from 51 to 52.
-PLAN = (
+GATE_PLAN = (
     Conversion(window=0, vin=0.3, change_to=1, change_in="gate"),
     Conversion(window=1, vin=0.3, change_to=2, change_in="blank"),
     Conversion(window=2, vin=0.1, change_to=3, change_in="gate"),
@@ -49,34 +53,114 @@ PLAN = (
     Conversion(window=0, vin=0.3),
 ) + tuple(Conversion(window=0, vin=round(0.2925 + 0.0005 * step, 6)) for step in range(6))
 
+# MODE moved to 01 in a gate count, then reciprocal counts with VIN in steps of 0.25 mV (about 15 Hz) across
+# a step of COUNT (about 78 Hz at 50 kHz), at VIN 0.1 V, MODE moved to 10 in the timed span, sleep after a
+# gate and after a reciprocal count, and a gate count after sleep.
+MODE_PLAN = (
+    Conversion(window=0, vin=0.3, mode=0, mode_to=1, change_in="gate"),
+) + tuple(Conversion(window=0, vin=round(0.3 + 0.00025 * step, 6), mode=1) for step in range(8)) + (
+    Conversion(window=0, vin=0.1, mode=1, mode_to=2, change_in="gate"),
+    Conversion(window=0, vin=0.1, mode=2, mode_to=3, change_in="blank"),
+    Conversion(window=0, vin=0.1, mode=3, mode_to=0, change_in="gate"),
+    Conversion(window=0, vin=0.1, mode=0),
+)
+
+PLAN = GATE_PLAN + MODE_PLAN
+
+
+# FOUT that the model cannot reach, from the bench ring in Icarus (MODE, WINDOW, FOUT in Hz, held level):
+# 40, 50 and 100 kHz in every window, FOUT held low and high in every window, 7.0 to 8.6 kHz across the
+# timeout in window 0, and 160 kHz, whose quotient saturates.
+class RingConversion(NamedTuple):
+    mode: int
+    window: int
+    frequency: float
+    level: int = 0
+    cut: bool = False
+    change_to: int = None
+    mode_to: int = None
+
+
+RING_PLAN = tuple(RingConversion(mode=1, window=window, frequency=frequency)
+                  for window in range(4) for frequency in (40e3, 50e3, 100e3)) + tuple(
+    RingConversion(mode=1, window=window, frequency=0.0, level=level) for window in range(4) for level in (0, 1)
+) + tuple(RingConversion(mode=1, window=0, frequency=7000.0 + 200.0 * step) for step in range(9)) + (
+    RingConversion(mode=1, window=0, frequency=160e3),
+)
+
+
+def ring_plan_text(plan=RING_PLAN):
+    """The bench ring's plan file, one line a conversion."""
+    if not plan:
+        raise ValueError("the ring plan holds no conversion")
+    lines = []
+    for index, step in enumerate(plan, start=1):
+        if step.mode not in range(4) or step.window not in range(4) or step.level not in (0, 1):
+            raise ValueError(f"ring conversion {index}: MODE {step.mode}, WINDOW {step.window}, level {step.level}")
+        if step.frequency != 0.0 and not 1e3 <= step.frequency <= 250e3:
+            raise ValueError(f"ring conversion {index}: FOUT {step.frequency!r} Hz")
+        lines.append(f"{step.mode} {step.window} {step.frequency:.1f} {step.level}")
+    return "\n".join(lines) + "\n"
+
+
+# FOUT of the channel model at its defaults and code 16, within a few percent. It only sets how long EN stays
+# high in a reciprocal conversion, which the bench stretches by RECIPROCAL_MARGIN.
+MODEL_GAIN_A_PER_V = 0.2083 * 3.333e-6
+MODEL_ICOMP_A = 0.38e-6
+MODEL_CODE_GAIN = 0.1468 + 0.0904
+RECIPROCAL_MARGIN = 1.25
+
+
+def model_fout_hz(vin):
+    current = MODEL_CODE_GAIN * (MODEL_GAIN_A_PER_V * vin + MODEL_ICOMP_A)
+    return 36e3 + 36e3 * (current - 100e-9) / 100e-9
+
+
+def timed_periods(window):
+    return 2 ** (5 + 2 * window)
+
 
 class Schedule(NamedTuple):
     enable: list
     window: list
     vin: list
     stop_us: float
+    mode: list
 
 
 def window_us(window):
     return 2 ** (10 + 2 * window)
 
 
+def span_us(step):
+    """The planned length of a conversion's count, from the restart to VALID."""
+    if step.mode & 1:
+        return math.ceil(RECIPROCAL_MARGIN * (timed_periods(step.window) + 1) / model_fout_hz(step.vin) * 1e6) + 18
+    return window_us(step.window)
+
+
 def build_schedule(plan=PLAN):
-    """Corner times in us of the EN, WINDOW and electrode sources for a plan of conversions."""
+    """Corner times in us of the EN, WINDOW, MODE and electrode sources for a plan of conversions."""
     if not plan:
         raise ValueError("the plan holds no conversion")
     level = plan[0].window
+    kind = plan[0].mode
     previous_vin = plan[0].vin
     enable = [(0.0, 0)]
     window = [(0.0, level)]
+    mode = [(0.0, kind)]
     vin = [(0.0, plan[0].vin)]
     time = IDLE_US + PHASE_US
 
     for index, step in enumerate(plan, start=1):
         if step.window != level:
             raise ValueError(f"conversion {index} expects window {step.window}, WINDOW is then {level}")
+        if step.mode != kind:
+            raise ValueError(f"conversion {index} expects mode {step.mode}, MODE is then {kind}")
         if not 0.0 < step.vin <= 0.5:
             raise ValueError(f"conversion {index}: VIN {step.vin!r} lies outside 0 to 0.5 V")
+        if step.cut and step.mode & 1:
+            raise ValueError(f"conversion {index}: a reciprocal count has no planned length to cut")
 
         # the electrode settles through 10 MOhm and 5 pF before EN rises
         if abs(step.vin - previous_vin) > 1e-3:
@@ -89,23 +173,27 @@ def build_schedule(plan=PLAN):
         start = time
         enable.append((start, 1))
         opened = start + OPEN_US
-        length = window_us(step.window)
+        length = span_us(step)
 
-        if step.change_to is not None:
+        if step.change_to is not None or step.mode_to is not None:
             if step.change_in == "blank":
                 moment = start + OPEN_US / 2
             elif step.change_in == "gate":
                 moment = opened + length / 2
             else:
-                raise ValueError(f"conversion {index}: WINDOW change in {step.change_in!r}")
-            level = step.change_to
-            window.append((moment, level))
+                raise ValueError(f"conversion {index}: change in {step.change_in!r}")
+            if step.change_to is not None:
+                level = step.change_to
+                window.append((moment, level))
+            if step.mode_to is not None:
+                kind = step.mode_to
+                mode.append((moment, kind))
 
         end = opened + length / 2 if step.cut else opened + length + HOLD_US
         enable.append((end, 0))
         time = end + IDLE_US
 
-    return Schedule(enable, window, vin, time - IDLE_US + TAIL_US)
+    return Schedule(enable, window, vin, time - IDLE_US + TAIL_US, mode)
 
 
 def pwl(corners, scale, edge_us=0.01):
@@ -137,13 +225,23 @@ vclk clk_src 0 pulse(0 {vdd:g} 0.5u 20n 20n 480n 1u)
 rclk clk_src clk 1k
 cclk clk 0 10f
 
-* enable and window
+* enable, window and mode
 ven en_src 0 pwl({enable})
 ren en_src en 1k
 vwin0 window0_src 0 pwl({window0})
 rwin0 window0_src window0 1k
 vwin1 window1_src 0 pwl({window1})
 rwin1 window1_src window1 1k
+vmode0 mode0_src 0 pwl({mode0})
+rmode0 mode0_src mode0 1k
+vmode1 mode1_src 0 pwl({mode1})
+rmode1 mode1_src mode1 1k
+
+* channel enable, EN and not sleep
+* A stand-in for the channel's static gate, so the model's ready falls in sleep as the channel's does.
+bgate gate_src 0 v={vdd:g}*0.25*(1+tanh((v(en)-{half:g})/0.02))*(1-tanh((v(sleep)-{half:g})/0.02))
+rgate gate_src gate 1k
+cgate gate 0 10f
 
 * trim code 16
 vtrim_low trim_low 0 0
@@ -156,13 +254,13 @@ rtrim4 trim_high trim4 1k
 
 * channel model with its default parameters
 .model channel lobira_channel
-nchan vdda 0 en run vin trim0 trim1 trim2 trim3 trim4 fout ready channel
+nchan vdda 0 gate run vin trim0 trim1 trim2 trim3 trim4 fout ready channel
 cfout fout 0 10f
 
-xlogic vddd 0 clk en ready fout window0 window1
+xlogic vddd 0 clk en ready fout window0 window1 mode0 mode1
 + count0 count1 count2 count3 count4 count5 count6 count7
 + count8 count9 count10 count11 count12 count13 count14 count15
-+ valid run lobira_logic_cosim
++ valid run sleep lobira_logic_cosim
 
 .control
 set num_threads=1
@@ -178,11 +276,13 @@ echo "stop_time = $&last"
 
 def logic_deck(schedule, vdd=VDD):
     return DECK.format(
-        cosim=COSIM, model=MODEL, vdd=vdd, stop=schedule.stop_us,
+        cosim=COSIM, model=MODEL, vdd=vdd, half=vdd / 2, stop=schedule.stop_us,
         vin=pwl(schedule.vin, 1.0, edge_us=1.0),
         enable=pwl(schedule.enable, vdd),
         window0=pwl([(moment, level & 1) for moment, level in schedule.window], vdd),
         window1=pwl([(moment, level >> 1 & 1) for moment, level in schedule.window], vdd),
+        mode0=pwl([(moment, level & 1) for moment, level in schedule.mode], vdd),
+        mode1=pwl([(moment, level >> 1 & 1) for moment, level in schedule.mode], vdd),
     )
 
 
@@ -218,21 +318,25 @@ def expected_checks(plan=PLAN):
     """The checks that the checker must report for each conversion of the plan, 0 being EN low at start."""
     expected = {0: {"en_low_clears", "en_low_stops_fout"}}
     previous_cut = False
-    seen_windows = set()
+    seen = set()
     for index, step in enumerate(plan, start=1):
         names = {"en_low_clears", "en_low_stops_fout"}
         if step.cut:
             names.add("cut_window_no_valid")
         else:
-            names |= {"valid_raised", "valid_after_blank", "blank_before_window", "window_length",
-                      "count_value", "count_final"}
+            names |= {"valid_raised", "valid_after_blank", "blank_before_window", "count_value", "count_final"}
+            names.add("valid_delay" if step.mode & 1 else "window_length")
+            names |= {"sleep_raised", "sleep_hold"} if step.mode & 2 else {"sleep_low"}
             if step.change_to is not None and step.change_to != step.window:
                 names.add("window_change_deferred")
+            if step.mode_to is not None and step.mode_to != step.mode:
+                names.add("mode_change_deferred")
             if previous_cut:
                 names.add("new_conversion_after_cut")
-            if step.window in seen_windows:
+            slot = (step.mode & 1, step.window)
+            if slot in seen:
                 names.add("count_monotonic")
-            seen_windows.add(step.window)
+            seen.add(slot)
         previous_cut = step.cut
         expected[index] = names
     return expected
@@ -303,6 +407,16 @@ def simulate_saturation(folder):
     return run(["vvp", "-n", "logic_saturation.vvp"], folder, "saturation.log")
 
 
+def simulate_ring(folder, plan=RING_PLAN):
+    (Path(folder) / "ring_plan.txt").write_text(ring_plan_text(plan))
+    run(["iverilog", "-g2012", "-s", "lobira_logic_ring", "-o", "logic_ring.vvp", str(CONTROLLER), str(CHECKER),
+         str(RING)], folder, "iverilog_ring.log")
+    output = run(["vvp", "-n", "logic_ring.vvp", "+plan=ring_plan.txt"], folder, "ring.log")
+    if "ring_plan_done" not in output:
+        raise RuntimeError("the bench ring stopped before the end of its plan, see ring.log")
+    return output
+
+
 def main():
     folder = Path(environment_path("SIGNOFF_DIR"))
     folder.mkdir(parents=True, exist_ok=True)
@@ -312,15 +426,23 @@ def main():
     schedule = build_schedule()
     channel_checks = parse_checks(simulate_channel(folder, schedule))
     channel_failures = judge(channel_checks, expected_checks())
+    ring_checks = parse_checks(simulate_ring(folder))
+    ring_failures = judge(ring_checks, expected_checks(RING_PLAN))
     saturation_checks = parse_checks(simulate_saturation(folder))
     saturation_failures = judge(saturation_checks, SATURATION_CHECKS)
 
-    for check in channel_failures + saturation_failures:
+    for check in channel_failures:
         print(f"FAIL {check.name} (conversion {check.conversion}): {check.detail}")
+    for check in ring_failures:
+        print(f"FAIL {check.name} (ring conversion {check.conversion}): {check.detail}")
+    for check in saturation_failures:
+        print(f"FAIL {check.name} (saturation): {check.detail}")
     print(f"conversions = {len(PLAN)}")
-    print(f"checks = {len(channel_checks) + len(saturation_checks)}")
+    print(f"ring_conversions = {len(RING_PLAN)}")
+    print(f"checks = {len(channel_checks) + len(ring_checks) + len(saturation_checks)}")
+    print(f"ring_failures = {len(ring_failures)}")
     print(f"saturation_failures = {len(saturation_failures)}")
-    print(f"failures = {len(channel_failures) + len(saturation_failures)}")
+    print(f"failures = {len(channel_failures) + len(ring_failures) + len(saturation_failures)}")
     return 0
 
 

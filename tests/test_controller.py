@@ -1,4 +1,5 @@
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -32,3 +33,13 @@ def test_controller_bench():
     passed, failed = (int(value) for value in summary[-1])
     assert failed == 0, result.stdout
     assert passed >= 30, result.stdout
+
+
+def test_controller_lint_clean():
+    verilator = shutil.which("verilator")
+    assert verilator, "verilator is not installed"
+    result = subprocess.run([verilator, "--lint-only", "-Wall", str(RTL)], capture_output=True, text=True,
+                            timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "%Warning" not in output and "%Error" not in output, output

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from lobira.logic_bench import (
-    PLAN, Check, Conversion, build_schedule, expected_checks, judge, parse_checks, pwl, read_stop_time,
+    PLAN, RING_PLAN, Check, Conversion, RingConversion, build_schedule, expected_checks, judge, model_fout_hz,
+    parse_checks, pwl, read_stop_time, ring_plan_text, span_us,
 )
 
 
@@ -16,7 +17,34 @@ def test_schedule_known_answer():
     assert schedule.enable == [(0.0, 0), (100.25, 1), (1304.25, 0)]
     assert schedule.window == [(0.0, 0)]
     assert schedule.vin == [(0.0, 0.3)]
+    assert schedule.mode == [(0.0, 0)]
     assert schedule.stop_us == pytest.approx(1364.25)
+
+
+def test_model_fout_known_answer():
+    # 0.2372 * (0.2083 * 3.333 uA/V * 0.3 V + 0.38 uA) = 139.54 nA, and 36 kHz + 0.3954 * 36 kHz
+    assert model_fout_hz(0.3) == pytest.approx(50234, abs=2)
+    assert model_fout_hz(0.1) == pytest.approx(38377, abs=2)
+
+
+def test_reciprocal_span_known_answer():
+    # 33 periods at 50.234 kHz with a quarter more, 821.2 us, then 18 cycles of synchroniser and divider
+    assert span_us(Conversion(window=0, vin=0.3, mode=1)) == 822 + 18
+    assert span_us(Conversion(window=1, vin=0.3, mode=3)) == 3210 + 18
+    assert span_us(Conversion(window=1, vin=0.3, mode=2)) == 4096
+
+
+def test_schedule_mode_changes():
+    plan = (
+        Conversion(window=0, vin=0.3, mode=0, mode_to=1, change_in="gate"),
+        Conversion(window=0, vin=0.3, mode=1, mode_to=2, change_in="blank"),
+        Conversion(window=0, vin=0.3, mode=2),
+    )
+    schedule = build_schedule(plan)
+    assert schedule.mode == [(0.0, 0), (100.25 + 140 + 512, 1), (1404.25 + 70, 2)]
+    assert schedule.window == [(0.0, 0)]
+    # the reciprocal conversion stays on for its span of 840 us and the hold of 40 us
+    assert schedule.enable[3:] == [(1404.25, 1), (1404.25 + 140 + 840 + 40, 0), (2524.25, 1), (3728.25, 0)]
 
 
 def test_schedule_window_changes_and_cut():
@@ -45,6 +73,9 @@ def test_schedule_settles_large_vin_steps_only():
     (Conversion(window=0, vin=0.6),),
     (Conversion(window=0, vin=-0.1),),
     (Conversion(window=0, vin=0.3, change_to=1, change_in="idle"),),
+    (Conversion(window=0, vin=0.3, mode=1), Conversion(window=0, vin=0.3, mode=0)),
+    (Conversion(window=0, vin=0.3, mode=1, cut=True),),
+    (Conversion(window=0, vin=0.3, mode_to=1),),
 ])
 def test_schedule_refuses_bad_plans(plan):
     with pytest.raises(ValueError):
@@ -105,8 +136,43 @@ def test_expected_checks_of_the_plan():
     assert "count_monotonic" not in expected[1] and "count_monotonic" in expected[6]
     assert "cut_window_no_valid" in expected[5] and "count_value" not in expected[5]
     assert "new_conversion_after_cut" in expected[6] and "new_conversion_after_cut" not in expected[7]
-    assert {conversion for conversion, names in expected.items() if "count_value" in names} == {
-        1, 2, 3, 4, 6, 7, 8, 9, 10, 11, 12}
+    assert {conversion for conversion, names in expected.items() if "count_value" in names} == (
+        set(range(1, len(PLAN) + 1)) - {5})
+    assert {conversion for conversion, names in expected.items() if "valid_delay" in names} == (
+        set(range(14, 23)) | {24})
+    assert {conversion for conversion, names in expected.items() if "sleep_hold" in names} == {23, 24}
+    assert {conversion for conversion, names in expected.items() if "mode_change_deferred" in names} == {
+        13, 22, 23, 24}
+    # the first reciprocal count has no earlier one to compare with, though gate counts of window 0 came before
+    assert "count_monotonic" not in expected[14] and "count_monotonic" in expected[15]
+    assert "window_length" in expected[13] and "window_length" not in expected[14]
+    assert "sleep_low" in expected[22] and "sleep_low" not in expected[23]
+
+
+def test_expected_checks_of_the_ring_plan():
+    expected = expected_checks(RING_PLAN)
+    assert len(expected) == 31
+    assert all("valid_delay" in expected[index] and "sleep_low" in expected[index] for index in range(1, 31))
+    assert "count_monotonic" not in expected[1] and "count_monotonic" in expected[2]
+    assert "count_monotonic" not in expected[10] and "count_monotonic" in expected[13]
+
+
+def test_ring_plan_text():
+    plan = (RingConversion(mode=1, window=2, frequency=40e3), RingConversion(mode=1, window=0, frequency=0.0, level=1))
+    assert ring_plan_text(plan) == "1 2 40000.0 0\n1 0 0.0 1\n"
+    assert ring_plan_text(RING_PLAN).count("\n") == 30
+
+
+@pytest.mark.parametrize("plan", [
+    (),
+    (RingConversion(mode=4, window=0, frequency=50e3),),
+    (RingConversion(mode=1, window=4, frequency=50e3),),
+    (RingConversion(mode=1, window=0, frequency=500.0),),
+    (RingConversion(mode=1, window=0, frequency=0.0, level=2),),
+])
+def test_ring_plan_refuses_bad_plans(plan):
+    with pytest.raises(ValueError):
+        ring_plan_text(plan)
 
 
 def all_passing(expected):
@@ -140,7 +206,7 @@ def test_judge_refuses_missing_duplicate_and_unexpected_checks():
 
 ROOT = Path(__file__).resolve().parent.parent
 CHECKER_BENCH = ROOT / "tests" / "cases" / "logic_checker_tb.sv"
-CONVERSION_LINE = re.compile(r"^conversion 1 window 0 count (\d+) frequency_hz (\S+)$", re.MULTILINE)
+CONVERSION_LINE = re.compile(r"^conversion 1 window 0 mode \d count (\d+) frequency_hz (\S+)$", re.MULTILINE)
 
 
 @pytest.fixture(scope="module")
@@ -174,5 +240,30 @@ def test_checker_known_frequency(checker_image, period, frequency, count):
 def test_checker_catches_wrong_count(checker_image, offset):
     checks, counted, _ = run_checker(checker_image, f"+offset={offset}")
     assert counted == 52 + offset
+    failed = {check.name for check in checks if not check.passed}
+    assert failed == {"count_value"}
+
+
+# The (P+1)-th rise comes at 642.12 cycles, so the divisor is 2 * 643 - 1 and COUNT 32,106,000 / 1285.
+@pytest.mark.parametrize("period, mode, frequency, count", [
+    (20000, 1, 50000.0, 24985),
+    (10000, 1, 100000.0, 49931),
+    (25000, 3, 40000.0, 20003),
+])
+def test_checker_reciprocal_known_answers(checker_image, period, mode, frequency, count):
+    checks, counted, measured = run_checker(checker_image, f"+period={period}", f"+mode={mode}")
+    assert measured == pytest.approx(frequency, abs=0.01)
+    assert counted == count
+    assert [check for check in checks if not check.passed] == []
+    names = {check.name for check in checks}
+    assert {"valid_delay", "count_value"} <= names and "window_length" not in names
+    assert ("sleep_hold" in names) == (mode == 3)
+
+
+@pytest.mark.parametrize("plusargs", [
+    ("+scale=2",), ("+offset=60",), ("+offset=-60",), ("+invert=1",),
+])
+def test_checker_catches_wrong_reciprocal_count(checker_image, plusargs):
+    checks, _, _ = run_checker(checker_image, "+mode=1", *plusargs)
     failed = {check.name for check in checks if not check.passed}
     assert failed == {"count_value"}
