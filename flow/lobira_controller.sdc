@@ -13,16 +13,16 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-# WINDOW stays still through a conversion and is sampled once after reset release, but it comes from a host
-# register on CLK, so we time it as a plain input and need no exception. A fifth of the period covers the
-# register's clock-to-output and the wiring.
-set_input_delay -max [expr {0.2 * $clk_period}] -clock clk [get_ports {window[*]}]
-set_input_delay -min 0.0 -clock clk [get_ports {window[*]}]
+# WINDOW and MODE stay still through a conversion and are sampled once after reset release, but they come
+# from a host register on CLK, so we time them as plain inputs and need no exception. A fifth of the period
+# covers the register's clock-to-output and the wiring.
+set_input_delay -max [expr {0.2 * $clk_period}] -clock clk [get_ports {window[*] mode[*]}]
+set_input_delay -min 0.0 -clock clk [get_ports {window[*] mode[*]}]
 
-# COUNT and VALID go to host registers on CLK, and RUN to the oscillator. A fifth of the period covers the
-# wiring and the host's setup.
-set_output_delay -max [expr {0.2 * $clk_period}] -clock clk [get_ports {count[*] valid run}]
-set_output_delay -min 0.0 -clock clk [get_ports {count[*] valid run}]
+# COUNT and VALID go to host registers on CLK, and RUN and SLEEP to the channel. A fifth of the period covers
+# the wiring and the host's setup.
+set_output_delay -max [expr {0.2 * $clk_period}] -clock clk [get_ports {count[*] valid run sleep}]
+set_output_delay -min 0.0 -clock clk [get_ports {count[*] valid run sleep}]
 
 # FOUT has no relation to CLK and enters the two-flop synchroniser, and EN and READY clear every flop at once
 # and are released through the reset synchroniser. We bound them at 1% of the period instead of a false path,

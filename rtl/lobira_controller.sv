@@ -18,13 +18,6 @@ module lobira_controller (
     output logic        sleep
 );
 
-    localparam logic [18:0] BLANK_CYCLES = 19'd128;
-    localparam logic [18:0] RESTART_CYCLES = 19'd2;
-
-    // The FOUT synchroniser and edge detector add two cycles, so the tally is taken over the same span
-    // shifted by two cycles. Edges of the window itself are then counted, and none from before the restart.
-    localparam logic [18:0] SYNC_LATENCY = 19'd2;
-
     typedef enum logic [2:0] {BLANK, RESTART, GATE, MEASURE, DIVIDE, DONE} state_t;
 
     // reset synchroniser
@@ -56,8 +49,10 @@ module lobira_controller (
     state_t state;
     logic [18:0] timer;
     logic [15:0] tally;
+    logic [15:0] tally_next;
     logic tally_full;
 
+    assign tally_next = tally + 16'd1;
     assign tally_full = (tally == 16'hffff);
 
     // settings sampled at reset release
@@ -65,14 +60,15 @@ module lobira_controller (
     logic reciprocal;
     logic asleep_after;
 
-    // gate window, periods timed and timeout
-    logic [18:0] window_cycles;
+    // The FOUT synchroniser and edge detector add two cycles, so a gate count takes its edges over the
+    // window shifted by two cycles, and no edge from before the restart is counted. A reciprocal count
+    // starts its timer at -2 instead, so at the counting edge of the (P+1)-th rise the timer reads
+    // cycles - 1, and the timeout falls 2^(12+2*WINDOW) cycles after the restart.
+    logic [18:0] window_last;
+    logic [18:0] timeout_last;
     logic [15:0] periods;
-    logic [18:0] timeout_cycles;
-
-    assign window_cycles = 19'd1 << (10 + 2 * span);
-    assign periods = 16'd1 << (5 + 2 * span);
-    assign timeout_cycles = 19'd1 << (12 + 2 * span);
+    logic [30:0] dividend;
+    logic after_restart;
 
     // reciprocal constant
     // The ring's first edge comes 0.106 of a period after run rises (the oscillator bench on the extracted
@@ -80,15 +76,35 @@ module lobira_controller (
     // the restart edge, and FOUT / 2 Hz is (P + 0.106) * 1e6 / (2 * cycles) for 1 us cycles. We divide that
     // constant by 2 * cycles - 1 in half cycles, which centres the wait of 0 to 1 cycle for the edge that
     // samples FOUT, so COUNT is 25,000 at 50 kHz.
-    logic [30:0] dividend;
-
     always_comb
         case (span)
-            2'd0:    dividend = 31'd32_106_000;
-            2'd1:    dividend = 31'd128_106_000;
-            2'd2:    dividend = 31'd512_106_000;
-            default: dividend = 31'd2_048_106_000;
+            2'd0: begin
+                window_last = 19'd1025;
+                timeout_last = 19'd4093;
+                periods = 16'd32;
+                dividend = 31'd32_106_000;
+            end
+            2'd1: begin
+                window_last = 19'd4097;
+                timeout_last = 19'd16381;
+                periods = 16'd128;
+                dividend = 31'd128_106_000;
+            end
+            2'd2: begin
+                window_last = 19'd16385;
+                timeout_last = 19'd65533;
+                periods = 16'd512;
+                dividend = 31'd512_106_000;
+            end
+            default: begin
+                window_last = 19'd65537;
+                timeout_last = 19'd262141;
+                periods = 16'd2048;
+                dividend = 31'd2_048_106_000;
+            end
         endcase
+
+    assign after_restart = state == GATE ? timer >= 19'd2 : ~&timer[18:1];
 
     // divider
     // Restoring division, one quotient bit a cycle into the low end of the tally, with the low half of
@@ -99,11 +115,23 @@ module lobira_controller (
     logic [20:0] trial;
     logic [3:0] step;
     logic overflow;
+    logic timed;
 
-    // At the counting edge the timer reads cycles + SYNC_LATENCY - 1, and the divisor is 2 * cycles - 1.
-    assign divisor = {timer, 1'b0} - {SYNC_LATENCY, 1'b0} + 20'd1;
+    assign divisor = {timer, 1'b1};
     assign trial = {remainder, tally[15]} - {1'b0, divisor};
     assign overflow = {5'd0, dividend[30:16]} >= divisor;
+    assign timed = after_restart && fout_rise && tally == periods;
+
+    // end of a conversion
+    logic finish;
+
+    always_comb
+        case (state)
+            GATE:    finish = timer == window_last;
+            MEASURE: finish = !timed && timer == timeout_last;
+            DIVIDE:  finish = step == 4'd15;
+            default: finish = 1'b0;
+        endcase
 
     // sequencer
     always_ff @(posedge clk or negedge reset_n)
@@ -119,8 +147,9 @@ module lobira_controller (
             count <= '0;
             valid <= 1'b0;
             run <= 1'b0;
-            sleep <= 1'b0;
         end else begin
+            if (finish) valid <= 1'b1;
+
             case (state)
                 BLANK: begin
                     run <= 1'b1;
@@ -129,77 +158,74 @@ module lobira_controller (
                         reciprocal <= mode[0];
                         asleep_after <= mode[1];
                     end
-                    if (timer == BLANK_CYCLES - 19'd1) begin
+                    if (timer == 19'd127) begin
                         state <= RESTART;
                         run <= 1'b0;
                         timer <= '0;
                     end else begin
-                        timer <= timer + 1'b1;
+                        timer <= timer + 19'd1;
                     end
                 end
 
+                // two cycles with the ring parked
                 RESTART: begin
-                    if (timer == RESTART_CYCLES - 19'd1) begin
+                    if (timer == 19'd1) begin
                         if (reciprocal) state <= MEASURE;
                         else            state <= GATE;
                         run <= 1'b1;
-                        timer <= '0;
+                        timer <= reciprocal ? 19'h7fffe : 19'd0;
                         tally <= '0;
                     end else begin
-                        timer <= timer + 1'b1;
+                        timer <= timer + 19'd1;
                     end
                 end
 
                 GATE: begin
-                    if (timer >= SYNC_LATENCY && fout_rise && !tally_full)
-                        tally <= tally + 1'b1;
-                    if (timer == window_cycles + SYNC_LATENCY - 19'd1) begin
+                    if (after_restart && fout_rise && !tally_full)
+                        tally <= tally_next;
+                    if (finish) begin
                         state <= DONE;
-                        count <= (fout_rise && !tally_full) ? tally + 1'b1 : tally;
-                        valid <= 1'b1;
-                        sleep <= asleep_after;
+                        count <= (fout_rise && !tally_full) ? tally_next : tally;
                     end else begin
-                        timer <= timer + 1'b1;
+                        timer <= timer + 19'd1;
                     end
                 end
 
                 // A stopped or very slow ring ends at the timeout with COUNT 0, below every timed span.
                 MEASURE: begin
-                    if (timer >= SYNC_LATENCY && fout_rise && tally == periods) begin
+                    if (timed) begin
                         state <= DIVIDE;
                         step <= '0;
-                        if (overflow) begin
-                            remainder <= divisor;
-                            tally <= '0;
-                        end else begin
-                            remainder <= {5'd0, dividend[30:16]};
-                            tally <= dividend[15:0];
-                        end
-                    end else if (timer == timeout_cycles - 19'd1) begin
+                        remainder <= overflow ? divisor : {5'd0, dividend[30:16]};
+                        tally <= overflow ? 16'd0 : dividend[15:0];
+                    end else if (finish) begin
                         state <= DONE;
-                        valid <= 1'b1;
-                        sleep <= asleep_after;
                     end else begin
-                        if (timer >= SYNC_LATENCY && fout_rise)
-                            tally <= tally + 1'b1;
-                        timer <= timer + 1'b1;
+                        if (after_restart && fout_rise)
+                            tally <= tally_next;
+                        timer <= timer + 19'd1;
                     end
                 end
 
                 DIVIDE: begin
                     tally <= {tally[14:0], ~trial[20]};
                     remainder <= trial[20] ? {remainder[18:0], tally[15]} : trial[19:0];
-                    step <= step + 1'b1;
-                    if (step == 4'd15) begin
+                    step <= step + 4'd1;
+                    if (finish) begin
                         state <= DONE;
                         count <= {tally[14:0], ~trial[20]};
-                        valid <= 1'b1;
-                        sleep <= asleep_after;
                     end
                 end
 
                 default: ;
             endcase
         end
+
+    // sleep
+    // Only EN clears sleep. A flop cleared by the controller's own reset would close a loop through the
+    // reset, which sleep holds off.
+    always_ff @(posedge clk or negedge en)
+        if (!en)                                    sleep <= 1'b0;
+        else if (finish && asleep_after) sleep <= 1'b1;
 
 endmodule
