@@ -16,8 +16,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
-export DIE_AREA = 0 0 140 140
-export CORE_AREA = 20 20 120 120
+export DIE_AREA = 0 0 170 170
+export CORE_AREA = 20 20 150 150
 export PLACE_DENSITY = 0.75
 
 # clock tree within the Liberty fanout limit of 8
