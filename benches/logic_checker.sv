@@ -164,15 +164,20 @@ module lobira_logic_checker (
     always @(negedge valid)
         if (en === 1'b1) valid_dropped = 1'b1;
 
-    // FOUT period inside the window, and the rises after the restart that a reciprocal count times
+    // FOUT period inside the window
     always @(posedge fout)
         if (counting_edges) begin
             if (edges == 0) first_edge = $realtime;
             last_edge = $realtime;
             edges++;
+        end
+
+    // The rises that a reciprocal count times are followed up to the (P+1)-th, whenever VALID comes.
+    always @(posedge fout)
+        if (active && open_cycle >= 0 && span_known && rises <= timed_periods(span)) begin
             rises++;
             if (rises == 1) timed_first = $realtime;
-            if (span_known && rises == timed_periods(span) + 1) timed_last = $realtime;
+            if (rises == timed_periods(span) + 1) timed_last = $realtime;
         end
 
     // COUNT is read half a cycle after VALID rises and must not move after that
@@ -209,6 +214,7 @@ module lobira_logic_checker (
         bit count_ok;
         bit length_ok;
         bit sleep_ok;
+        string ending;
 
         reciprocal = kind[0] === 1'b1;
         timed = 1'b0;
@@ -230,7 +236,7 @@ module lobira_logic_checker (
 
         if (!span_known) begin
             report("window_sampled", 1'b0, "EN fell before WINDOW was sampled");
-        end else if (cycle >= needed + SLACK_CYCLES) begin
+        end else if (valid_seen || cycle >= needed + SLACK_CYCLES) begin
             report("valid_raised", valid_seen, $sformatf("window %0d mode %0d, %0d cycles enabled", span, kind,
                                                          cycle));
 
@@ -250,9 +256,11 @@ module lobira_logic_checker (
             end else begin
                 // The rise may fall on either side of a CLK edge, so one cycle either way is allowed.
                 length_ok = valid_seen && open_cycle >= 0 && delay >= length - 1 && delay <= length + 1;
+                ending = "timeout";
+                if (timed && timed_cycles < timeout_cycles(span)) ending = "timed span";
                 report("valid_delay", length_ok,
-                       $sformatf("VALID %0d cycles after the restart, %0d expected (%s)", delay, length,
-                                 timed && timed_cycles < timeout_cycles(span) ? "timed" : "timeout"));
+                       $sformatf("VALID %0d cycles after the restart, %0d expected at the %s", delay, length,
+                                 ending));
             end
 
             if (reciprocal && timed) frequency = timed_periods(span) / ((timed_last - timed_first) * 1e-9);
