@@ -73,9 +73,9 @@ module lobira_controller (
     // reciprocal constant
     // The ring's first edge comes 0.106 of a period after run rises (the oscillator bench on the extracted
     // ring at tt and 140 nA, 2.159 us at 49.19 kHz), so the (P+1)-th rise comes (P + 0.106) / FOUT after
-    // the restart edge, and FOUT / 2 Hz is (P + 0.106) * 1e6 / (2 * cycles) for 1 us cycles. We divide that
-    // constant by 2 * cycles - 1 in half cycles, which centres the wait of 0 to 1 cycle for the edge that
-    // samples FOUT, so COUNT is 25,000 at 50 kHz.
+    // the restart edge, and FOUT / 2 Hz is (P + 0.106) * 1e6 / (2 * cycles) for 1 us cycles. We divide
+    // (P + 0.106) * 1e6 by 2 * cycles - 1 instead, which centres the 0 to 1 cycle that a rise waits for the
+    // CLK edge that samples it, so COUNT is 25,000 at 50 kHz.
     always_comb
         case (span)
             2'd0: begin
