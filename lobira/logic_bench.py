@@ -237,12 +237,6 @@ rmode0 mode0_src mode0 1k
 vmode1 mode1_src 0 pwl({mode1})
 rmode1 mode1_src mode1 1k
 
-* channel enable, EN and not sleep
-* A stand-in for the channel's static gate, so the model's ready falls in sleep as the channel's does.
-bgate gate_src 0 v={vdd:g}*0.25*(1+tanh((v(en)-{half:g})/0.02))*(1-tanh((v(sleep)-{half:g})/0.02))
-rgate gate_src gate 1k
-cgate gate 0 10f
-
 * trim code 16
 vtrim_low trim_low 0 0
 vtrim_high trim_high 0 {vdd:g}
@@ -254,7 +248,7 @@ rtrim4 trim_high trim4 1k
 
 * channel model with its default parameters
 .model channel lobira_channel
-nchan vdda 0 gate run vin trim0 trim1 trim2 trim3 trim4 fout ready channel
+nchan vdda 0 en sleep run vin trim0 trim1 trim2 trim3 trim4 fout ready channel
 cfout fout 0 10f
 
 xlogic vddd 0 clk en ready fout window0 window1 mode0 mode1
@@ -276,7 +270,7 @@ echo "stop_time = $&last"
 
 def logic_deck(schedule, vdd=VDD):
     return DECK.format(
-        cosim=COSIM, model=MODEL, vdd=vdd, half=vdd / 2, stop=schedule.stop_us,
+        cosim=COSIM, model=MODEL, vdd=vdd, stop=schedule.stop_us,
         vin=pwl(schedule.vin, 1.0, edge_us=1.0),
         enable=pwl(schedule.enable, vdd),
         window0=pwl([(moment, level & 1) for moment, level in schedule.window], vdd),

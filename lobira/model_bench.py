@@ -166,7 +166,7 @@ MODEL = """\
 * Lobira channel model, VIN {vin:g} V, trim code {code}
 .include {card}
 """ + PINS + """\
-nchan vdda 0 en run vin trim0 trim1 trim2 trim3 trim4 fout ready channel
+nchan vdda 0 en sleep run vin trim0 trim1 trim2 trim3 trim4 fout ready channel
 cload fout 0 10f
 
 .control

@@ -2,9 +2,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module lobira_channel(vdda, vss, en, run, vin, trim0, trim1, trim2, trim3, trim4, fout, ready);
-    inout vdda, vss, en, run, vin, trim0, trim1, trim2, trim3, trim4, fout, ready;
-    electrical vdda, vss, en, run, vin, trim0, trim1, trim2, trim3, trim4, fout, ready;
+module lobira_channel(vdda, vss, en, sleep, run, vin, trim0, trim1, trim2, trim3, trim4, fout, ready);
+    inout vdda, vss, en, sleep, run, vin, trim0, trim1, trim2, trim3, trim4, fout, ready;
+    electrical vdda, vss, en, sleep, run, vin, trim0, trim1, trim2, trim3, trim4, fout, ready;
     electrical wake, signal, phase;
 
     // converter, twin current against VIN, with a bow that is zero at the two end points
@@ -61,7 +61,7 @@ module lobira_channel(vdda, vss, en, run, vin, trim0, trim1, trim2, trim3, trim4
 
     analog begin
         supply = V(vdda, vss);
-        enabled = level(V(en, vss), supply, level_width);
+        enabled = level(V(en, vss), supply, level_width)*(1 - level(V(sleep, vss), supply, level_width));
         running = enabled*level(V(run, vss), supply, level_width);
 
         bit[0] = level(V(trim0, vss), supply, level_width);
