@@ -16,7 +16,7 @@ EXTRACTED := $(patsubst build/layout/%.mag,build/extracted/%.spice,$(LAYOUTS))
 MAGIC_LOAD = 'crashbackups stop' 'drc off' 'addpath ../layout' 'load $*'
 
 .PHONY: all rtl model venv layout extracted channel crossings records wake-low drift-samples electrode wave noise plots
-.PHONY: pictures flow
+.PHONY: pictures flow recip-transfer
 .PHONY: model-records model-trim model-transfer model-trim-table model-drift pytest signoff test clean
 
 all: rtl model venv layout extracted
@@ -124,6 +124,11 @@ electrode: all
 	cat build/records/electrode_input/spec/table.md
 	signoff sim $(RECORDS) electrode_drift -j 3 --corner $(ELECTRODE_CORNERS) --samples 0 --out build/records/electrode_drift
 	cat build/records/electrode_drift/spec/table.md
+
+# reciprocal COUNT against VIN at the three corners, on the transistor channel with its controller
+recip-transfer: all
+	signoff sim $(RECORDS) recip_transfer -j 6 --samples 0 --out build/records/recip_transfer
+	cat build/records/recip_transfer/spec/table.md
 
 wave: all
 	signoff sim $(RECORDS) wave --corner tt --samples 0 --out build/records/wave

@@ -235,3 +235,56 @@ says.
        (see the failure log). The channel configurations use KLU, and the trim, drift and untrimmed runs were
        cut to the periods that they measure.
      - The clean-clone ``.ci/run`` recorded in the README, against 200 CPU-minutes.
+
+Review of the modes
+-------------------
+
+The plan for the reciprocal count and the sleep mode was read against the landed controller and channel before
+either was built. These findings changed the plan, and each is covered as the table says. The figures are from
+the runs named in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A reciprocal count that times P edges from the restart spans only P - 1 periods plus the first-edge delay.
+       At WINDOW 0 and 50.00 kHz cycles comes to about 624 and COUNT to 25,641, 2.6% high.
+     - high
+     - cycles runs from the restart edge to the (P+1)-th synchronised FOUT rise, less the synchroniser's two
+       cycles, and is taken in half cycles (2 cycles - 1) so the wait for the sampling edge is centred. K holds
+       the first-edge delay of 0.106 of a period that the extracted ring gives at tt.
+     - The logic bench at FOUT of 40, 50 and 100 kHz and every WINDOW, COUNT within one step of FOUT/2 Hz, and
+       VIN in 0.25 mV steps across a step of COUNT with COUNT never falling. Row recip_count on the transistor
+       channel at the three corners. Planted fault ``controller_span_short.patch`` (timed to the P-th rise)
+       caught by logic_bench.
+   * - B4
+     - An enable made inside the controller as "EN and not asleep" reads x in the reset test whenever EN is x
+       with ready low (36 of 216 cases), and the EN-low power-down would then depend on standard cells.
+     - high
+     - sleep is a registered controller output, 0 from reset and cleared by EN low alone. The channel makes
+       its bias enable from EN and not sleep in a static gate on VDDA (``lobira_enable``), so EN low turns every
+       bias off whatever the controller drives.
+     - The reset test with MODE at 0, 1 and x and sleep among the checked outputs (0 unknown). Rows sleep_bias,
+       sleep_current, sleep_held, sleep_fout and sleep_enable_low_count on the transistor channel in MODE 11,
+       and the power-down rows of the specification in MODE 00. ``signoff/lobira_enable.toml`` holds the gate
+       alone (DRC, LVS and its edge row).
+   * - B5
+     - A stopped FOUT hangs a reciprocal conversion. floor(K/limit) reaches 0 only after 16 s to 17 minutes, and a
+       17-bit limit would report a dead ring as 122 to 7,812.
+     - medium
+     - A timeout of 2^(12+2*WINDOW) cycles (a 19-bit timer) loads COUNT 0 and raises VALID. It acts only below
+       about 7.8 kHz, far under code 0 at the slow corner and VIN 0.1 V.
+     - The logic bench with FOUT held low and held high at every WINDOW (VALID at the timeout, COUNT 0), and FOUT
+       stepped from 7.0 to 8.6 kHz through the timeout with COUNT never falling.
+
+The reset test also shows a case that the controller cannot close on its own. Once sleep can hold the
+controller out of a ready-low reset, flops that power up at random with EN high can start asleep, and only EN
+low clears them. The test therefore applies EN low after the supply ramp, as the datasheet asks of the host,
+and prints the 216 power-up cases without it (``power_up_unknown``) as a listed miss in ``signoff/pending``.
+The power-on reset of the hard macro is the fix for that case.
