@@ -16,7 +16,7 @@ EXTRACTED := $(patsubst build/layout/%.mag,build/extracted/%.spice,$(LAYOUTS))
 MAGIC_LOAD = 'crashbackups stop' 'drc off' 'addpath ../layout' 'load $*'
 
 .PHONY: all rtl model venv layout extracted channel crossings records wake-low drift-samples electrode wave noise plots
-.PHONY: pictures flow recip-transfer
+.PHONY: pictures flow recip-transfer plot-recip
 .PHONY: model-records model-trim model-transfer model-trim-table model-drift pytest signoff test clean
 
 all: rtl model venv layout extracted
@@ -150,7 +150,11 @@ $(PLOTS_VENV)/.done: requirements-plots.txt
 plots: $(PLOTS_VENV)/.done
 	$(PLOTS_VENV)/bin/python doc/plots/datasheet_plots.py --signoff $(SIGNOFF_RUN) \
 	  --wave build/records/wave/spec/wave/tt/wakeup_wave.dat \
-	  --model-records $(MODEL_RECORDS)
+	  --model-records $(MODEL_RECORDS) --recip build/records/recip_transfer
+
+# the reciprocal COUNT plot alone, from make recip-transfer
+plot-recip: $(PLOTS_VENV)/.done
+	$(PLOTS_VENV)/bin/python doc/plots/datasheet_plots.py --recip build/records/recip_transfer
 
 # controller through the stock OpenROAD flow, timed at the slow and fast corners
 flow:

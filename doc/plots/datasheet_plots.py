@@ -124,19 +124,48 @@ def wakeup(wave, out):
     save(figure, out / "wakeup.png")
 
 
+def reciprocal(record, out):
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for corner in CORNERS:
+        points = []
+        for folder in sorted((record / "spec" / "recip_transfer").glob(f"{corner}_vin_emf_*")):
+            values = figures(folder / "run.log")
+            points.append((float(folder.name.rsplit("_", 1)[1]), values["count"]))
+        if len(points) != 5:
+            raise SystemExit(f"{corner}: expected 5 VIN points in the reciprocal record, found {len(points)}")
+        points.sort()
+        axes.plot([vin for vin, _ in points], [count for _, count in points], "o-", color=COLOURS[corner],
+                  markersize=4, label=corner)
+    axes.set_xlabel("VIN (V)")
+    axes.set_ylabel("COUNT")
+    axes.set_title("Reciprocal COUNT against VIN, WINDOW 0, trim code 16")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, out / "reciprocal.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--signoff", type=Path, required=True, help="folder of a signoff run of lobira.toml")
-    parser.add_argument("--wave", type=Path, required=True, help="wakeup_wave.dat of the wave record")
-    parser.add_argument("--model-records", type=Path, required=True, help="folder of the model records")
+    parser.add_argument("--signoff", type=Path, help="folder of a signoff run of lobira.toml")
+    parser.add_argument("--wave", type=Path, help="wakeup_wave.dat of the wave record")
+    parser.add_argument("--model-records", type=Path, help="folder of the model records")
+    parser.add_argument("--recip", type=Path, help="folder of the reciprocal transfer record")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     arguments = parser.parse_args()
+    if not any((arguments.signoff, arguments.wave, arguments.model_records, arguments.recip)):
+        parser.error("name at least one run folder or record")
 
     arguments.out.mkdir(parents=True, exist_ok=True)
-    transfer(arguments.signoff, arguments.model_records, arguments.out)
-    trim_table(arguments.model_records, arguments.out)
-    drift(arguments.signoff, arguments.out)
-    wakeup(arguments.wave, arguments.out)
+    if arguments.signoff and arguments.model_records:
+        transfer(arguments.signoff, arguments.model_records, arguments.out)
+    if arguments.model_records:
+        trim_table(arguments.model_records, arguments.out)
+    if arguments.signoff:
+        drift(arguments.signoff, arguments.out)
+    if arguments.wave:
+        wakeup(arguments.wave, arguments.out)
+    if arguments.recip:
+        reciprocal(arguments.recip, arguments.out)
 
 
 if __name__ == "__main__":
