@@ -109,8 +109,8 @@ below.
 VALID therefore rises about 136 us plus the window after EN (1160.5 us for WINDOW = 0 at tt). WINDOW is sampled
 once, at the start of the blank, so a change during a conversion takes effect at the next one. COUNT is
 FOUT times the window, within one count, and saturates at 65535, although FOUT below a quarter of CLK cannot
-reach that count in any window. The ring keeps running after VALID, so the host should drop EN once it has read
-COUNT.
+reach that count in any window. In MODE 00 the ring keeps running after VALID, so the host should drop EN once it
+has read COUNT, or select a sleep mode (see Modes).
 
 .. image:: plots/wakeup.png
    :width: 70%
@@ -118,6 +118,155 @@ COUNT.
 The waveform is the record ``make wave`` of 2026-12-23 (``benches/wakeup_wave.sp``, tt, VIN 0.3 V, code 16,
 extracted converter and mirror), with EN rising at 1 us and the reference cold. ready rises at 4.5 us, the first
 FOUT edge comes at 16.9 us, and the analog supply settles at 5.0 uA.
+
+Modes
+-----
+
+MODE[1:0] is sampled with WINDOW when the controller leaves reset, so a change during a conversion takes effect
+at the next one. Every mode starts the same way: reset release, the 128-cycle blank, two cycles with the ring
+parked and the restart on a CLK edge. Bit 0 selects how the ring is measured and bit 1 what happens after VALID.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MODE
+     - Conversion
+     - COUNT
+     - After VALID
+   * - 00
+     - gate count, the specification's behaviour
+     - FOUT rising edges in 2^(10+2*WINDOW) cycles
+     - the channel runs until EN falls
+   * - 01
+     - reciprocal count
+     - FOUT in units of 2 Hz (25,000 at 50 kHz)
+     - the channel runs until EN falls
+   * - 10
+     - gate count
+     - as MODE 00
+     - sleep
+   * - 11
+     - reciprocal count
+     - as MODE 01
+     - sleep
+
+In a reciprocal conversion the controller times P = 2^(5+2*WINDOW) periods of FOUT (32 to 2048). The span runs
+from the restart edge to the CLK edge that presents the (P+1)-th synchronised FOUT rise, less the synchroniser's
+two cycles, and a 16-step restoring divider then forms COUNT = floor((P + 0.106) 10^6 / (2 cycles - 1)). Counting
+in half cycles centres the wait of up to one cycle between a FOUT rise and the edge that samples it. The 0.106
+is the delay from run rising to the first FOUT rise as a fraction of a period, which the extracted ring gives at
+tt (``benches/oscillator.sp`` at 140 nA: 0.106 at tt, 0.103 at slow and 0.111 at fast). Without it COUNT would
+read one period short in 32, 2.6% high at WINDOW 0. VALID rises 18 to 19 cycles after the last timed rise.
+COUNT saturates at 65535 from about 131 kHz.
+
+A ring that gives fewer than P + 1 rises in 2^(12+2*WINDOW) cycles (4.1, 16.4, 65.5 or 262.1 ms) ends the
+conversion with COUNT 0 and VALID. That happens below about 7.8 kHz, far under code 0 at the slow corner and
+VIN 0.1 V, so a stopped ring reads lower than every input in range.
+
+With MODE bit 1 set the controller raises its registered output sleep on the same CLK edge as VALID. The
+channel's static enable gate (``lobira_enable``, EN and not sleep, on VDDA) then turns every bias off, the
+reference drops ready, and the ring parks with FOUT low. From then on ready low no longer resets the
+controller, so COUNT, VALID and sleep hold until EN falls. Before VALID ready low still resets it, and EN low
+always clears everything. The host may therefore read COUNT at its leisure without paying for the analog supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (transistor channel with its controller, VIN 0.3 V, code 16, WINDOW 0, MODE 11)
+     - tt
+     - slow
+     - fast
+   * - VALID after EN
+     - 779.5 us
+     - 975.5 us
+     - 662.5 us
+   * - COUNT against FOUT/2 Hz of the same run (row recip_count)
+     - +0.049%
+     - -0.047%
+     - -0.084%
+   * - Analog energy from EN to VALID
+     - 4.69 nJ
+     - 4.32 nJ
+     - @FAST_ENERGY@
+   * - Analog supply current asleep with EN high (rows sleep_bias, sleep_current)
+     - 1.98 nA
+     - 0.30 nA
+     - @FAST_SLEEP@
+
+The figures are from ``signoff sim signoff/lobira.toml modes`` at each corner on 2026-12-24 (five extracted
+leaf cells, design of commit 29bec06). The plot is the record ``make recip-transfer`` of the same day and
+design, a reciprocal conversion at VIN 0.1 to 0.5 V at each corner. Its COUNT agrees with FOUT/2 Hz of the same
+run within 0.084% at all 15 points.
+
+.. image:: plots/reciprocal.png
+   :width: 70%
+
+Resolution and energy
+~~~~~~~~~~~~~~~~~~~~~
+
+A gate count moves in steps of one edge, 1/T of FOUT, where T is the gate time. A reciprocal count moves when
+the span changes by one half cycle, a step of FOUT^2 x 1 us/(P + 0.106), but never less than its own 2 Hz. At
+WINDOW 0 the reciprocal step is about 78 Hz at 50 kHz against 977 Hz for the gate count. The steps in mV use the
+trimmed gains of 49.9 to 57.5 Hz/mV (``make model-drift``). The noise is the estimate of ``make noise``
+(``benches/noise.sp`` and ``lobira/count_noise.py`` at tt, 2026-12-24), the ring current's .noise averaged over
+the gate time or the timed span and scaled to FOUT at 50 kHz. Flicker noise of the mirror and the converter
+dominates, so a longer window averages little of it. The energy is that of the analog supply from EN to VALID
+at VIN 0.3 V and tt, with EN dropped at VALID or the channel asleep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MODE, WINDOW
+     - EN to VALID at 50 kHz
+     - Step
+     - Noise (estimate)
+     - Energy
+   * - gate, 0
+     - 1.16 ms
+     - 977 Hz, 17.0 to 19.6 mV
+     - 17.2 Hz, 0.30 to 0.35 mV rms
+     - 7.0 nJ
+   * - gate, 1
+     - 4.23 ms
+     - 244 Hz, 4.2 to 4.9 mV
+     - 15.9 Hz, 0.28 to 0.32 mV rms
+     - 25 nJ
+   * - gate, 2
+     - 16.5 ms
+     - 61.0 Hz, 1.06 to 1.22 mV
+     - 14.6 Hz, 0.25 to 0.29 mV rms
+     - 100 nJ
+   * - gate, 3
+     - 65.7 ms
+     - 15.3 Hz, 0.27 to 0.31 mV
+     - 13.2 Hz, 0.23 to 0.27 mV rms
+     - 0.40 uJ
+   * - reciprocal, 0
+     - 0.80 ms
+     - 78 Hz, 1.35 to 1.56 mV
+     - 17.7 Hz, 0.31 to 0.36 mV rms
+     - 4.7 nJ
+   * - reciprocal, 1
+     - 2.72 ms
+     - 19.5 Hz, 0.34 to 0.39 mV
+     - 16.3 Hz, 0.28 to 0.33 mV rms
+     - 16 nJ
+   * - reciprocal, 2
+     - 10.4 ms
+     - 4.9 Hz, 0.085 to 0.098 mV
+     - 15.0 Hz, 0.26 to 0.30 mV rms
+     - 63 nJ
+   * - reciprocal, 3
+     - 41.1 ms
+     - 2 Hz (the count), 0.035 to 0.040 mV
+     - 13.7 Hz, 0.24 to 0.27 mV rms
+     - 0.25 uJ
+
+A reading good to 1 mV rms needs the quantisation (step over the square root of 12) and the noise to add up to
+no more than 1 mV rms. A gate count first gets there at WINDOW 2 (0.40 to 0.46 mV rms for 100 nJ), while a
+reciprocal count gets there at WINDOW 0 (0.5 to 0.6 mV rms for 4.7 nJ). The reciprocal WINDOW 0 energy is the
+modes bench's figure at tt, and the other reciprocal energies scale its 6.0 uW average by their time. The gate
+count energies are from the table in "Energy of one conversion". The controller's supply is not included.
 
 Trim
 ----

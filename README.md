@@ -4,17 +4,22 @@ Lobira is a hard macro for IHP SG13G2 that converts the potential of an ion-sele
 frequency and counts it. VIN (0.1 to 0.5 V from an electrode with 10 MOhm source resistance) is forced across a
 300 kOhm rppd resistor, the resulting current is scaled down about 20 times in two cascaded mirror stages, the
 second of which is a 5-bit trim array, and that current starves a five-stage ring oscillator. FOUT is 50 kHz at
-VIN 0.3 V after trim. A SystemVerilog controller waits for the analog blocks to wake up, restarts the ring on the
-clock edge that opens the gate window, counts FOUT and raises VALID. The macro runs from 1.14 to 1.26 V on sg13_lv
-devices over -40 to 105 C, and EN low turns every bias off so that it can sleep between readings.
+VIN 0.3 V after trim. A SystemVerilog controller waits for the analog blocks to wake up, restarts the ring on a
+clock edge, and either counts FOUT over a gate window or times a fixed number of its periods (the reciprocal
+count, FOUT in units of 2 Hz), then raises VALID. The macro runs from 1.14 to 1.26 V on sg13_lv devices over -40
+to 105 C. EN low turns every bias off through a static gate on VDDA, and in the sleep modes the controller turns
+the analog blocks off itself once COUNT is valid, so the macro can sleep between readings.
 
 ```
             10 MOhm
  electrode --/\/\-- VIN ---> converter ---iout---> mirror ---iout---> oscillator ---FOUT---> controller ---> COUNT[15:0], VALID
                     5 pF     (OTA, gm stage,       (stage 1 1:4.8,    (5 starved       ^           ^  |
-                              pass, 300k, twin)    stage 2 trim)      stages)          |  CLK, WINDOW, EN
+                              pass, 300k, twin)    stage 2 trim)      stages)          |  CLK, WINDOW, MODE, EN
                                  ^ vbp               ^ icomp  ^ TRIM     ^ vbp  ^ run -+--------------+
                               reference --vbp, icomp, ready-------------------------------> ready
+
+          EN ---> enable gate (EN and not sleep, on VDDA) ---> enable of every analog block
+                    ^ sleep, from the controller at VALID in MODE 1x
 ```
 
 ## Results
