@@ -44,10 +44,11 @@ vrep_twin_d rep_twin_d 0 0
 xrep_twin rep_twin_d rep_twin_g vdda vdda sg13_lv_pmos w=2u l=4u
 vrep_lbias_g rep_lbias_g 0 0
 vrep_lbias_d rep_lbias_d 0 0
-xrep_lbias rep_lbias_d rep_lbias_g vdda vdda sg13_lv_pmos w=1u l=4u
+vrep_lbias_s rep_lbias_s 0 0
+xrep_lbias rep_lbias_d rep_lbias_g rep_lbias_s vdda sg13_lv_pmos w=1u l=4u
 vrep_ib_g rep_ib_g 0 0
 vrep_ib_d rep_ib_d 0 0
-xrep_ib rep_ib_d rep_ib_g vdda vdda sg13_lv_pmos w=2u l=3u
+xrep_ib rep_ib_d rep_ib_g vdda vdda sg13_lv_pmos w=2.5u l=3u
 vrep_tsink_g rep_tsink_g 0 0
 vrep_tsink_d rep_tsink_d 0 0
 vrep_tsink_s rep_tsink_s 0 0
@@ -58,7 +59,8 @@ set num_threads=1
 op
 
 * Headroom is Vds minus the model's Vdsat for every device that must stay saturated. Diodes,
-* the off clamps and the limit devices (triode until the ceiling) are left out. Replicas outside
+* the off clamps and the limit devices (triode until the ceiling) are left out, and of a stack
+* only the top unit is checked, since the ones below it sit in triode by design. Replicas outside
 * the cell are set to the cell's node voltages and solved again, so this works on the extracted
 * cell too, where the devices have other names.
 let level = v(xconv.tbias)
@@ -99,6 +101,8 @@ let level = v(vbp)
 alter vrep_lbias_g dc = $&level
 let level = v(xconv.vlim)
 alter vrep_lbias_d dc = $&level
+let level = v(xconv.lbias1)
+alter vrep_lbias_s dc = $&level
 let level = v(xconv.tbias)
 alter vrep_ib_g dc = $&level
 let level = v(xconv.diode)
@@ -107,7 +111,7 @@ let level = v(xconv.vlim)
 alter vrep_tsink_g dc = $&level
 let level = v(xconv.tbias)
 alter vrep_tsink_d dc = $&level
-let level = v(xconv.tsrc)
+let level = v(xconv.sink1)
 alter vrep_tsink_s dc = $&level
 op
 let margin = 10

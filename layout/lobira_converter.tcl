@@ -76,18 +76,21 @@ proc row {type y row devices} {
 
 set rows {
   mirror pmos {
-    {1 4 vlim vbp vdda} {2 3 diode tbias vdda} {0.5 0.5 diode en vdda} {0.5 0.5 enb en vdda}
+    {1 4 vlim vbp lbias1} {1 4 lbias1 vbp lbias2} {1 4 lbias2 vbp lbias3} {1 4 lbias3 vbp vdda}
+    {2.5 3 diode tbias vdda} {0.5 0.5 diode en vdda} {0.5 0.5 enb en vdda}
     {2 4 iout diode vdda} {2 4 x diode vdda} {2 4 iout diode vdda} {2 4 x diode vdda}
     {2 4 diode diode vdda}
     {2 4 x diode vdda} {2 4 iout diode vdda} {2 4 x diode vdda} {2 4 iout diode vdda}
   }
   pair pmos {
-    {0.5 0.5 tbias en vdda} {8 2 tbias tbias vdda} {8 2 tail tbias vdda}
+    {0.5 0.5 tbias en vdda} {2 2 tbias tbias vdda} {8 2 tail tbias vdda}
     {1 2 load vin tail} {1 2 gate x tail} {1 2 gate x tail} {1 2 load vin tail}
   }
   sinks nmos {
-    {2 8 load load vss} {2 8 gate load vss} {1 2 tbias vlim tsrc} {1 0.5 tsrc en vss}
-    {1 2 lim vlim vss} {1 2 lim vlim vss} {1 2 vlim vlim vss} {1 2 lim vlim vss} {1 2 lim vlim vss}
+    {2 8 load load vss} {2 8 gate load vss}
+    {1 2 tbias vlim sink1} {1 2 sink1 vlim sink2} {1 2 sink2 vlim sink3} {1 2 sink3 vlim tsrc} {1 0.5 tsrc en vss}
+    {1 2 lim vlim vss} {1 2 lim vlim vss} {1 2 vlim vlim ldio1} {1 2 lim vlim vss} {1 2 lim vlim vss}
+    {1 2 ldio1 vlim ldio2} {1 2 ldio2 vlim ldio3} {1 2 ldio3 vlim vss}
     {0.5 0.5 enb en enb_mid} {0.5 0.5 enb_mid en vss} {0.5 0.5 gate enb vss} {0.5 0.5 vlim enb vss} {0.5 0.5 tail enb vss}
   }
   stage nmos {
@@ -181,7 +184,8 @@ foreach strip [list [lindex $padx 0] [lindex $padx end]] {
 
 # routing bands
 # Each band holds one metal4 track a net, the tracks tie to metal3 trunks at the left edge.
-set nets {vdda vss en enb vin vbp iout x gate load tail tbias vlim diode deg lim tsrc enb_mid}
+set nets {vdda vss en enb vin vbp iout x gate load tail tbias vlim diode deg lim tsrc enb_mid
+  lbias1 lbias2 lbias3 sink1 sink2 sink3 ldio1 ldio2 ldio3}
 set trunk {}
 set i 0
 foreach net $nets {
