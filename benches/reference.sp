@@ -6,9 +6,15 @@ ven en_src 0 pwl(0 0 10n 0 20n {vdd})
 ren en_src en 1k
 xref vdda 0 en vbp icomp ready lobira_reference
 
-* vbp units of the converter and the oscillator, each into an NMOS diode, and a probe unit
-xconv_unit vlim vbp vdda vdda sg13_lv_pmos w=1u l=4u
-xconv_sink vlim vlim 0 0 sg13_lv_nmos w=1u l=2u
+* vbp units of the converter (four high) and the oscillator, each into an NMOS diode, and a probe unit
+xconv_unit1 vlim vbp conv_mid1 vdda sg13_lv_pmos w=1u l=4u
+xconv_unit2 conv_mid1 vbp conv_mid2 vdda sg13_lv_pmos w=1u l=4u
+xconv_unit3 conv_mid2 vbp conv_mid3 vdda sg13_lv_pmos w=1u l=4u
+xconv_unit4 conv_mid3 vbp vdda vdda sg13_lv_pmos w=1u l=4u
+xconv_sink1 vlim vlim sink_mid1 0 sg13_lv_nmos w=1u l=2u
+xconv_sink2 sink_mid1 vlim sink_mid2 0 sg13_lv_nmos w=1u l=2u
+xconv_sink3 sink_mid2 vlim sink_mid3 0 sg13_lv_nmos w=1u l=2u
+xconv_sink4 sink_mid3 vlim 0 0 sg13_lv_nmos w=1u l=2u
 xosc_unit out_top vbp vdda vdda sg13_lv_pmos w=1u l=4u
 xosc_sink out_top out_top 0 0 sg13_lv_nmos w=1u l=2u
 xprobe probe vbp vdda vdda sg13_lv_pmos w=1u l=4u

@@ -6,23 +6,20 @@ xenp enb en vdda vdda sg13_lv_pmos w=1u l=0.5u   $ logic only
 xenn enb en vss vss sg13_lv_nmos w=0.15u l=0.13u   $ short NMOS leaks least when hot
 
 * beta multiplier, K = 4
-xm1 vbn vbn vss vss sg13_lv_nmos w=4u l=4u   $ weak inversion at 0.25 uA
-xm2a vbp vbn ns vss sg13_lv_nmos w=4u l=4u   $ four copies of xm1 give K
-xm2b vbp vbn ns vss sg13_lv_nmos w=4u l=4u
-xm2c vbp vbn ns vss sg13_lv_nmos w=4u l=4u
-xm2d vbp vbn ns vss sg13_lv_nmos w=4u l=4u
-* xm3 and xm4 are each four vbp units, two in parallel over two in series, so the layout can
-* interdigitate whole units. Two 0.5u fingers in place of one 1u/4u device gave 8% less unit
-* current at tt from the narrow-width shift, while this stack moves it by at most 1.1%.
-xm3a vbp vbp m3mid vdda sg13_lv_pmos w=1u l=4u   $ 2u/8u in all, as one vbp unit
-xm3b vbp vbp m3mid vdda sg13_lv_pmos w=1u l=4u
-xm3c m3mid vbp vdda vdda sg13_lv_pmos w=1u l=4u
-xm3d m3mid vbp vdda vdda sg13_lv_pmos w=1u l=4u
+* The core runs at half a vbp unit a branch. xm1 and xm2 are half as wide and xm3 and xm4 two
+* units high, so vbn and vbp sit where a full unit would put them and every copy keeps its
+* current, while the core draws half of it. Every part of it is whole units, because in this kit
+* a single longer or narrower device does not scale its current the same way at every corner.
+xm1 vbn vbn vss vss sg13_lv_nmos w=2u l=4u   $ weak inversion at 0.125 uA
+xm2a vbp vbn ns vss sg13_lv_nmos w=2u l=4u   $ four copies of xm1 give K
+xm2b vbp vbn ns vss sg13_lv_nmos w=2u l=4u
+xm2c vbp vbn ns vss sg13_lv_nmos w=2u l=4u
+xm2d vbp vbn ns vss sg13_lv_nmos w=2u l=4u
+xm3a vbp vbp m3mid vdda sg13_lv_pmos w=1u l=4u   $ half a vbp unit
+xm3b m3mid vbp vdda vdda sg13_lv_pmos w=1u l=4u
 xm4a vbn vbp m4mid vdda sg13_lv_pmos w=1u l=4u   $ matches xm3
-xm4b vbn vbp m4mid vdda sg13_lv_pmos w=1u l=4u
-xm4c m4mid vbp vdda vdda sg13_lv_pmos w=1u l=4u
-xm4d m4mid vbp vdda vdda sg13_lv_pmos w=1u l=4u
-xrcore ns nr vss rppd w=1u l=830u   $ sets 0.25 uA a branch at tt
+xm4b m4mid vbp vdda vdda sg13_lv_pmos w=1u l=4u
+xrcore ns nr vss rppd w=1u l=1660u   $ sets 0.125 uA a branch at tt
 * The core resistor returns through a switch, because the off xm2 stack
 * otherwise leaks tens of nA from the vbp clamp at the fast corner.
 xsrc nr en vss vss sg13_lv_nmos w=0.5u l=0.13u   $ short NMOS leaks least when hot, same 1% of the resistor

@@ -48,16 +48,16 @@ proc device_cell {kind width length} {
 # rows, bottom to top: {width length drain gate source} per device
 # The comparator and the logic sit next to the columns, which keeps the swinging nets short.
 # Core group: xm1 in the middle of the four xm2 with a shorted dummy at each end.
-set core_dummy {4 4 vss vss vss}
-set m2 {4 4 vbp vbn ns}
+set core_dummy {2 4 vss vss vss}
+set m2 {2 4 vbp vbn ns}
 set nmos_row [concat {
     {0.15 0.13 enb en vss} {0.15 0.13 vbn enb vss} {0.15 0.13 s enb vss} {0.15 0.13 c enb vss}
     {0.15 0.13 c1 c r1_mid} {0.15 0.13 r1_mid c vss} {0.15 0.13 ready c1 vss}
     {2 4 c vbn nc} {0.5 24 s vbn vss} {0.5 0.13 nr en vss} {0.5 0.13 nrepsw en vss} {1 7 icomp icomp nrep}
-} [list $core_dummy $m2 $m2 {4 4 vbn vbn vss} $m2 $m2 $core_dummy]]
+} [list $core_dummy $m2 $m2 {2 4 vbn vbn vss} $m2 $m2 $core_dummy]]
 
-# Load group: the upper (u) and lower (l) units of xm3 and xm4 interdigitated as A B A B B A B A,
-# so each half of each stack has its centroid in the middle.
+# Load group: the upper (u) and lower (l) units of xm3 and xm4 as A B B A, so both stacks
+# have their centroid in the middle.
 set unit_dummy {1 4 vdda vdda vdda}
 set m3u {1 4 vbp vbp m3mid}
 set m3l {1 4 m3mid vbp vdda}
@@ -66,7 +66,7 @@ set m4l {1 4 m4mid vbp vdda}
 set pmos_row [concat {
     {0.3 0.5 ready c1 vdda} {0.5 2 c1 c vdda} {1 0.5 hys c1 vdda} {1 16 c vbp hys} {1 16 c vbp vdda}
     {1 0.5 enb en vdda} {1 0.5 skick enb vdda} {1 1 vbn s skick} {0.3 0.5 vbp en vdda} {1 4 s vbp vdda}
-} [list $unit_dummy $m3u $m4u $m3l $m4l $m4l $m3l $m4u $m3u $unit_dummy]]
+} [list $unit_dummy $m3u $m4u $m4l $m3l $unit_dummy]]
 
 load lobira_reference
 box values 0 0 0 0
@@ -165,11 +165,11 @@ foreach {kind devices} [list nmos $nmos_row pmos $pmos_row] {
 
 # resistor bank
 # Equal straight segments in series, each chain running up and down so that both of its ends
-# are at the bottom: xrcore in 16 of 51.875u between two dummy strips, xrready in 24 of 50u,
+# are at the bottom: xrcore in 32 of 51.875u between two dummy strips, xrready in 24 of 50u,
 # xrcomp in 50 of 52.1u, and one more dummy at the far end.
 set strips {}
 lappend strips {dummy 1 51.875}
-for {set i 0} {$i < 16} {incr i} { lappend strips {core 1 51.875} }
+for {set i 0} {$i < 32} {incr i} { lappend strips {core 1 51.875} }
 lappend strips {dummy 1 51.875}
 for {set i 0} {$i < 24} {incr i} { lappend strips {ready 0.5 50} }
 for {set i 0} {$i < 50} {incr i} { lappend strips {comp 0.5 52.1} }
