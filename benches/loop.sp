@@ -48,7 +48,7 @@ vrep_lbias_s rep_lbias_s 0 0
 xrep_lbias rep_lbias_d rep_lbias_g rep_lbias_s vdda sg13_lv_pmos w=1u l=4u
 vrep_ib_g rep_ib_g 0 0
 vrep_ib_d rep_ib_d 0 0
-xrep_ib rep_ib_d rep_ib_g vdda vdda sg13_lv_pmos w=2.5u l=3u
+xrep_ib rep_ib_d rep_ib_g vdda vdda sg13_lv_pmos w=2.2u l=3u
 vrep_tsink_g rep_tsink_g 0 0
 vrep_tsink_d rep_tsink_d 0 0
 vrep_tsink_s rep_tsink_s 0 0

@@ -9,15 +9,15 @@ xenn2 enb_mid en vss vss sg13_lv_nmos w=0.5u l=0.5u
 * tail bias
 * The tail runs in weak inversion from its own diode rather than as a vbp unit, because a vbp
 * unit needs 40 mV more Vds and VIN 0.5 V at 1.14 V leaves the tail little room.
-* The diode runs at a quarter of the tail. Its sink is a copy of the xldio stack, since in this
+* The diode runs at a fifth of the tail. Its sink is a copy of the xldio stack, since in this
 * kit a single long device doesn't scale its current with L across the corners.
-xtsink1 tbias vlim sink1 vss sg13_lv_nmos w=1u l=2u   $ copy of the xldio stack, about 70 nA
+xtsink1 tbias vlim sink1 vss sg13_lv_nmos w=1u l=2u   $ copy of the xldio stack, about 65 nA
 xtsink2 sink1 vlim sink2 vss sg13_lv_nmos w=1u l=2u
 xtsink3 sink2 vlim sink3 vss sg13_lv_nmos w=1u l=2u
 xtsink4 sink3 vlim tsrc vss sg13_lv_nmos w=1u l=2u
 xtsw tsrc en vss vss sg13_lv_nmos w=1u l=0.5u   $ stacked under xtsink, which alone leaks 15 nA when off, fast and hot
-xtdio tbias tbias vdda vdda sg13_lv_pmos w=2u l=2u   $ a quarter of xtail at the same density
-xtail tail tbias vdda vdda sg13_lv_pmos w=8u l=2u   $ wide for a low saturation voltage, 0.25 uA
+xtdio tbias tbias vdda vdda sg13_lv_pmos w=1.6u l=2u   $ a fifth of xtail, the tail's density
+xtail tail tbias vdda vdda sg13_lv_pmos w=8u l=2u   $ wide for a low saturation voltage, 0.3 uA
 
 * input stage, x on the output side so the loop inverts through the transconductor
 xinp load vin tail vdda sg13_lv_pmos w=2u l=2u   $ Vsg high enough to saturate xinx and xlo at VIN 0.1 V, small gate for the VIN kick
@@ -35,7 +35,7 @@ xcc4 gate vss cap_cmim w=29u l=29u
 * A standing current through xgm keeps the OTA output clear of xlo's saturation at VIN 0.1 V
 * when fast and hot, and the stage's gain up at low currents. It doesn't reach the pass device.
 xgm diode gate deg vss sg13_lv_nmos w=1u l=16u   $ long, Vgs keeps the OTA load saturated
-xib diode tbias vdda vdda sg13_lv_pmos w=2.5u l=3u   $ about 60 nA, weak inversion like xtdio for headroom
+xib diode tbias vdda vdda sg13_lv_pmos w=2.2u l=3u   $ about 60 nA, weak inversion like xtdio for headroom
 xrdeg deg lim vss rppd w=1u l=385u   $ 100 kOhm, halves the stage gain
 * The limit devices sit in triode up to VIN 0.5 V and saturate near 1 uA.
 xlim1 lim vlim vss vss sg13_lv_nmos w=1u l=2u   $ four xldio units

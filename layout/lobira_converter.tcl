@@ -77,13 +77,13 @@ proc row {type y row devices} {
 set rows {
   mirror pmos {
     {1 4 vlim vbp lbias1} {1 4 lbias1 vbp lbias2} {1 4 lbias2 vbp lbias3} {1 4 lbias3 vbp vdda}
-    {2.5 3 diode tbias vdda} {0.5 0.5 diode en vdda} {0.5 0.5 enb en vdda}
+    {2.2 3 diode tbias vdda} {0.5 0.5 diode en vdda} {0.5 0.5 enb en vdda}
     {2 4 iout diode vdda} {2 4 x diode vdda} {2 4 iout diode vdda} {2 4 x diode vdda}
     {2 4 diode diode vdda}
     {2 4 x diode vdda} {2 4 iout diode vdda} {2 4 x diode vdda} {2 4 iout diode vdda}
   }
   pair pmos {
-    {0.5 0.5 tbias en vdda} {2 2 tbias tbias vdda} {8 2 tail tbias vdda}
+    {0.5 0.5 tbias en vdda} {1.6 2 tbias tbias vdda} {8 2 tail tbias vdda}
     {1 2 load vin tail} {1 2 gate x tail} {1 2 gate x tail} {1 2 load vin tail}
   }
   sinks nmos {
