@@ -16,7 +16,7 @@ xtsink2 sink1 vlim sink2 vss sg13_lv_nmos w=1u l=2u
 xtsink3 sink2 vlim sink3 vss sg13_lv_nmos w=1u l=2u
 xtsink4 sink3 vlim tsrc vss sg13_lv_nmos w=1u l=2u
 xtsw tsrc en vss vss sg13_lv_nmos w=1u l=0.5u   $ stacked under xtsink, which alone leaks 15 nA when off, fast and hot
-xtdio tbias tbias vdda vdda sg13_lv_pmos w=1.6u l=2u   $ a fifth of xtail, the tail's density
+xtdio tbias tbias vdda vdda sg13_lv_pmos w=1.6u l=2u   $ a fifth of xtail at the same density
 xtail tail tbias vdda vdda sg13_lv_pmos w=8u l=2u   $ wide for a low saturation voltage, 0.3 uA
 
 * input stage, x on the output side so the loop inverts through the transconductor

@@ -22,7 +22,7 @@ xm4b m4mid vbp vdda vdda sg13_lv_pmos w=1u l=4u
 xrcore ns nr vss rppd w=1u l=1660u   $ sets 0.125 uA a branch at tt
 * The core resistor returns through a switch, because the off xm2 stack
 * otherwise leaks tens of nA from the vbp clamp at the fast corner.
-xsrc nr en vss vss sg13_lv_nmos w=0.5u l=0.13u   $ short NMOS leaks least when hot, same 1% of the resistor
+xsrc nr en vss vss sg13_lv_nmos w=0.5u l=0.13u   $ short NMOS leaks least when hot, 0.5% of the resistor
 
 * start-up
 * xskick pulls vbn up while s is low. The core current then lifts s through
