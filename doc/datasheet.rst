@@ -187,11 +187,11 @@ always clears everything. The host may therefore read COUNT at its leisure witho
    * - Analog energy from EN to VALID
      - 4.69 nJ
      - 4.32 nJ
-     - @FAST_ENERGY@
+     - 5.53 nJ
    * - Analog supply current asleep with EN high (rows sleep_bias, sleep_current)
-     - 1.98 nA
+     - 1.78 nA
      - 0.30 nA
-     - @FAST_SLEEP@
+     - 64.9 nA
 
 The figures are from ``signoff sim signoff/lobira.toml modes`` at each corner on 2026-12-24 (five extracted
 leaf cells, design of commit 29bec06). The plot is the record ``make recip-transfer`` of the same day and
