@@ -425,3 +425,66 @@ Channel transients twice as long with the drawn reference
 Noise record stopped by KLU
    Once the channel configurations used KLU, the noise record stopped with "Noise simulation is not (yet)
    supported with 'option KLU'". The noise deck now selects Sparse 1.3 with its own option line.
+
+Enable gate leaking at the fast corner
+   The first enable gate used 0.13 um PMOS devices in its NOR stack, which leaked 8 nA with EN low and 12 nA
+   asleep at ff and 105 C, a large share of the 100 nA power-down budget. The PMOS devices are now 0.3 um long,
+   a third of that leakage, and the gate still switches in under 7 ns at slow.
+
+Floating sleep net in the controller benches
+   With the channel given its sleep input but the controller not yet driving it, the channel and power-down
+   decks left sleep floating. It settled near 0.56 V, the enable gate's output sat near 1.0 V, and VALID never
+   rose, so every row of those benches was not measured. The controller's sleep output now drives the net in
+   every deck with the controller, and decks without it hold sleep low through 1 kOhm.
+
+Controller placement over full
+   With the divider, the 19-bit timer and the sampled MODE, the first synthesis of the controller came to 1,010
+   cells, and placement stopped at 161% utilisation in the 140 um die. The constants now come from a table
+   and the divisor needs no adder (703 cells in synthesis), and the die is 170 um square.
+
+Reset loop through sleep
+   An early controller cleared sleep with its own synchronised reset while sleep also held ready out of that
+   reset, so the flow reported a loop through the asynchronous resets. sleep is now cleared by EN low alone.
+
+Reciprocal count one step low around the model
+   The channel model put FOUT's first rise 0.05 of a period after run, while the constant of the reciprocal
+   count holds the 0.106 that the extracted ring gives at tt. Around the model the count read about one step low
+   at WINDOW 0. The model's first_edge parameter now defaults to 0.106.
+
+Planted span fault read as not measured
+   The logic checker stopped timing FOUT rises once VALID rose. Under the fault that times only P rises, VALID
+   came early, the checker took the conversion as cut, and logic_bench came out not measured instead of missed.
+   The checker now follows rises to the (P+1)-th whatever VALID does and judges every conversion with VALID as
+   complete.
+
+Fault patches that no longer applied
+   The MODE 00 controller fault and the converter's limit-device fault were written against the old RTL and the
+   old converter rows, so they failed to apply once those files changed. Both were made again against the new
+   files, with the same bug.
+
+Analog power over 10 uW at the fast corner
+   At ff, 1.26 V and 105 C the analog supply took 10.80 uW at VIN 0.5 V. A bench of the supply current of each
+   block (``benches/power_split.sp``) showed the converter's tail, tail diode and limit bias at 1.38 uA against a
+   0.25 uA budget, and the reference core at 0.85 uA with start-up and ready against 0.57 uA. The tail diode now
+   runs at a fifth of the tail, the limit bias at a quarter unit through four-high stacks, and the reference core
+   at half a vbp unit a branch with its resistor doubled. The fast corner takes 9.33 uW and every crossing 8.8 uW
+   or less. The reference's start-up at slow grew from 8.9 to 14.2 us, inside its 20 us row.
+
+Fractional bias copy from one long device
+   A quarter-current copy drawn as one long device (1u/8u or 1u/10u) gave 0.36, 0.57 and 0.26 of the unit
+   current at tt, slow and fast, because the kit's pocket implant makes a long device's current scale
+   differently at each corner. Fractional copies are now series stacks of whole units.
+
+Converter headroom, fourth attempt
+   With the bias current freed by the power work, more tail current was tried to lift the converter's smallest
+   Vds margin. The lower tail diode current of the power fix had first taken the margin to 81.3 mV, and the larger
+   tail brought it back to 83.9 mV at ff, 105 C, 1.14 V and VIN 0.1 V, still short of 100 mV. A 16 um tail and a
+   4 or 8 um OTA load were tried in schematic decks and added at most 3.6 mV. The input device and the OTA load
+   share a window of about 176 mV there and each needs about 150 mV when hot, so the aim needs a different
+   input stage.
+
+Controller that can power up asleep
+   Once sleep holds the controller out of a ready-low reset, flops that power up at random with EN high can start
+   with sleep set, and then only EN low releases them. The reset test cannot show such a start known, so it now
+   applies EN low after the supply ramp, as the datasheet asks, and prints the 216 power-up cases without it as a
+   listed miss. A power-on reset on VDDD is the fix.
