@@ -50,6 +50,9 @@ Pins
    * - WINDOW[1:0]
      - in
      - gate window of 2^(10+2*WINDOW) CLK cycles (1.024, 4.096, 16.384 or 65.536 ms at 1 MHz)
+   * - MODE[1:0]
+     - in
+     - bit 0 selects the reciprocal count, bit 1 sleep after VALID (see Modes). Tie low for the gate count
    * - CLK
      - in
      - 1 MHz clock
@@ -58,7 +61,8 @@ Pins
      - oscillator output, 50 kHz at VIN 0.3 V after trim
    * - COUNT[15:0]
      - out
-     - FOUT rising edges in the window, held while VALID is high, zero otherwise. Saturates at 65535
+     - FOUT rising edges in the window (MODE x0) or FOUT in units of 2 Hz (MODE x1), held while VALID is high,
+       zero otherwise. Saturates at 65535
    * - VALID
      - out
      - COUNT holds a finished conversion
@@ -870,6 +874,15 @@ corner (drawn channel against the leaf-extracted one).
 Crossings
 ---------
 
+After the power work of 2026-12-24 (lower converter bias, reference core at half a unit a branch, before the
+enable gate joined the channel), the power, loop and start-up benches ran again at the three corners and the five
+crossings (``signoff sim benches/crossings.toml power``, ``loop`` and ``startup`` with ``--samples 0``, design of
+commit 7b4952b). Active power at VIN 0.5 V is now 5.76 to 9.33 uW, worst at the fast corner, and at most
+8.78 uW at the crossings (ss, 105 C, 1.26 V). The worst loop phase margin is 67.1 deg (ff, -40 C, 1.14 V, cap
+bcs), the worst converter headroom 83.9 mV (ff, 105 C, 1.14 V, VIN 0.1 V), and the reference settles within
+14.3 us (slow). The other benches were not run again at the crossings with this design, and the paragraphs below
+are the earlier records.
+
 ``make crossings`` ran again on the fully drawn channel on 2026-12-23 (runners of commit 37b42fb, design of
 9a94687, KLU), at the three locked corners and the five crossings. Every bench ran clean at every crossing. The
 worst figures were: reference settling 8.86 us (slow), loop phase margin 62.6 deg (ff, -40 C, 1.14 V, cap bcs,
@@ -1044,9 +1057,12 @@ Known limitations
 - Above the input range the OTA's tail runs out of room (from VIN 0.86 V), and its output creeps for the whole
   240 us of a linearity point, so the FOUT ceiling is read about 6% below its settled value. That still leaves
   more than half of the 250 kHz limit unused.
-- The converter's smallest Vds margin is 83.8 mV at ff, 105 C, 1.14 V and VIN 0.1 V, under the 100 mV aimed for.
 - The channel model carries one mismatch factor for FOUT. It has no spread of the single trim steps, and its
   three-point bows give about half the transistors' INL.
-- The logic bench runs the channel model at its default parameters, about 50 kHz at VIN 0.3 V.
+- The logic bench runs the channel model at its default parameters, about 50 kHz at VIN 0.3 V, and a bench ring
+  in Icarus for the frequencies that the model does not reach.
+- Flops that power up at random with EN high can start asleep, and only EN low then releases the controller.
+  EN must therefore be held low until both supplies are up. A power-on reset on VDDD would remove the need.
+- The converter's smallest Vds margin is 83.9 mV at ff, 105 C, 1.14 V and VIN 0.1 V, under the 100 mV aimed for.
 - The controller's supply is not simulated, so the energy figures are those of the analog blocks.
 - EN must be held low until both supplies are within range (see Operating conditions).
