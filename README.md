@@ -90,27 +90,28 @@ failure met so far.
 ## Using it
 
 The Makefile builds everything on a fresh machine: the controller for Icarus, the channel model for ngspice
-(OpenVAF), a Python environment with numpy and pytest under `build/`, the four drawn blocks and the assembled
+(OpenVAF), a Python environment with numpy and pytest under `build/`, the five drawn blocks (the four analog blocks and the enable gate) and the assembled
 channel (with its LEF) from their Magic scripts, and their extracted netlists.
 
 | Command | What it does |
 |---|---|
 | `make channel` | runs the whole channel with its controller at the typical corner, VIN 0.3 V, code 16, and prints FOUT (`fout_khz`) and COUNT (`count`) |
 | `make test` | runs the Python and controller tests, then `signoff run` on every configuration in `signoff/` (the drawn blocks and the assembled channel, then the whole channel's rows) |
-| `make layout`, `make extracted` | draws the four blocks and the assembled channel under `build/layout/`, and writes their channel netlists under `build/extracted/` |
+| `make layout`, `make extracted` | draws the five blocks and the assembled channel under `build/layout/`, and writes their channel netlists under `build/extracted/` |
 | `make crossings` | runs each block's short bench at the locked corners and at the crossings of the specification's ranges (`benches/crossings.toml`) |
 | `make wake-low`, `make drift-samples` | wake-up at VIN 0.1 V at the three corners, and trimmed drift over the 12 mismatch samples of each corner (`benches/records.toml`) |
 | `make electrode` | the VIN pin current, the largest electrode that settles before the window opens, and the drift referred to VIN, at the three corners |
 | `make model` | compiles the Verilog-A channel model to `build/model/lobira_channel.osdi` |
 | `make flow` | takes the controller through the kit's stock OpenROAD flow into `build/flow/` and prints its violations, slacks, area and cell count |
 | `make model-trim`, `make model-transfer`, `make model-trim-table`, `make model-drift` | records on the channel model at the three corners: 1,000 mismatch samples of the trim, the transfer in 10 mV steps, the 32-code table and the drift map at VIN 0.1, 0.3 and 0.5 V (`make model-records` runs all four) |
-| `make wave`, `make noise` | the wake-up waveform at tt, and the ring-current .noise record with its count-noise estimate |
+| `make wave`, `make noise` | the wake-up waveform at tt, and the ring-current .noise record with its count-noise estimate for the gate and reciprocal counts |
+| `make recip-transfer`, `make plot-recip` | reciprocal COUNT against VIN at the three corners on the transistor channel with its controller, and its plot |
 | `make plots` | draws the datasheet's curves into `doc/plots/` from a sign-off run (`SIGNOFF_RUN`, default `build/signoff/lobira`) and the records above |
-| `make pictures` | renders the five layouts to `doc/plots/` with KLayout |
+| `make pictures` | renders the six layouts to `doc/plots/` with KLayout |
 
 `make test` is what CI runs (`.ci/run`), and `.ci/run` prints its wall time and the number of cores at the end.
 It needs the tools of this machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF, Icarus
-Verilog, Magic, netgen, Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout's Python module in
+Verilog, Verilator (for the lint test), Magic, netgen, Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout's Python module in
 `$PYTHON_EXE` (for the pictures only) and `signoff`. `make plots` installs matplotlib in a separate environment
 under `build/`, which CI does not need.
 
