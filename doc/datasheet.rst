@@ -15,9 +15,12 @@ controller waits 128 CLK cycles for every block to settle. It then stops the rin
 it on the CLK edge that opens the gate window, counts FOUT's rising edges for the window and raises VALID with
 COUNT. The restart on a CLK edge makes COUNT depend on the ring current alone, not on the phase of FOUT to CLK.
 
+The controller has four modes (see Modes). Tied low, MODE gives the gate count above, and the other modes add a
+reciprocal count, which times a fixed number of FOUT periods, and a sleep that turns the analog blocks off once
+COUNT is valid.
+
 Every figure on this page names its run and says whether it comes from the model, from schematics or from the
-drawn and extracted converter and trim mirror (with the reference and the oscillator as schematics with
-estimated wire loads).
+drawn and extracted blocks. Older records name the design they ran on.
 
 Pins
 ----
@@ -181,26 +184,27 @@ always clears everything. The host may therefore read COUNT at its leisure witho
      - slow
      - fast
    * - VALID after EN
-     - 779.5 us
-     - 975.5 us
+     - 780.5 us
+     - 979.5 us
      - 662.5 us
    * - COUNT against FOUT/2 Hz of the same run (row recip_count)
-     - +0.049%
-     - -0.047%
-     - -0.084%
+     - +0.055%
+     - -0.051%
+     - -0.032%
    * - Analog energy from EN to VALID
-     - 4.69 nJ
-     - 4.32 nJ
-     - 5.53 nJ
+     - 4.00 nJ
+     - 3.81 nJ
+     - 4.55 nJ
    * - Analog supply current asleep with EN high (rows sleep_bias, sleep_current)
-     - 1.78 nA
-     - 0.30 nA
-     - 64.9 nA
+     - 1.75 nA
+     - 0.31 nA
+     - 60.6 nA
 
-The figures are from ``signoff sim signoff/lobira.toml modes`` at each corner on 2026-12-24 (five extracted
-leaf cells, design of commit 29bec06). The plot is the record ``make recip-transfer`` of the same day and
-design, a reciprocal conversion at VIN 0.1 to 0.5 V at each corner. Its COUNT agrees with FOUT/2 Hz of the same
-run within 0.084% at all 15 points.
+The figures are from the modes bench of the clean-clone ``.ci/run`` of commit ba673b8 (2026-12-24, five
+extracted leaf cells). The plot is the record ``make recip-transfer`` of the same day, run on the design of
+commit 29bec06, before the power work lowered the converter's and the reference's bias. It is a reciprocal
+conversion at VIN 0.1 to 0.5 V at each corner, and its COUNT agrees with FOUT/2 Hz of the same run within 0.084%
+at all 15 points.
 
 .. image:: plots/reciprocal.png
    :width: 70%
@@ -229,48 +233,48 @@ at VIN 0.3 V and tt, with EN dropped at VALID or the channel asleep.
      - 1.16 ms
      - 977 Hz, 17.0 to 19.6 mV
      - 17.2 Hz, 0.30 to 0.35 mV rms
-     - 7.0 nJ
+     - 6.0 nJ
    * - gate, 1
      - 4.23 ms
      - 244 Hz, 4.2 to 4.9 mV
      - 15.9 Hz, 0.28 to 0.32 mV rms
-     - 25 nJ
+     - 22 nJ
    * - gate, 2
      - 16.5 ms
      - 61.0 Hz, 1.06 to 1.22 mV
      - 14.6 Hz, 0.25 to 0.29 mV rms
-     - 100 nJ
+     - 85 nJ
    * - gate, 3
      - 65.7 ms
      - 15.3 Hz, 0.27 to 0.31 mV
      - 13.2 Hz, 0.23 to 0.27 mV rms
-     - 0.40 uJ
+     - 0.34 uJ
    * - reciprocal, 0
      - 0.80 ms
      - 78 Hz, 1.35 to 1.56 mV
      - 17.7 Hz, 0.31 to 0.36 mV rms
-     - 4.7 nJ
+     - 4.0 nJ
    * - reciprocal, 1
      - 2.72 ms
      - 19.5 Hz, 0.34 to 0.39 mV
      - 16.3 Hz, 0.28 to 0.33 mV rms
-     - 16 nJ
+     - 14 nJ
    * - reciprocal, 2
      - 10.4 ms
      - 4.9 Hz, 0.085 to 0.098 mV
      - 15.0 Hz, 0.26 to 0.30 mV rms
-     - 63 nJ
+     - 53 nJ
    * - reciprocal, 3
      - 41.1 ms
      - 2 Hz (the count), 0.035 to 0.040 mV
      - 13.7 Hz, 0.24 to 0.27 mV rms
-     - 0.25 uJ
+     - 0.21 uJ
 
 A reading good to 1 mV rms needs the quantisation (step over the square root of 12) and the noise to add up to
-no more than 1 mV rms. A gate count first gets there at WINDOW 2 (0.40 to 0.46 mV rms for 100 nJ), while a
-reciprocal count gets there at WINDOW 0 (0.5 to 0.6 mV rms for 4.7 nJ). The reciprocal WINDOW 0 energy is the
-modes bench's figure at tt, and the other reciprocal energies scale its 6.0 uW average by their time. The gate
-count energies are from the table in "Energy of one conversion". The controller's supply is not included.
+no more than 1 mV rms. A gate count first gets there at WINDOW 2 (0.40 to 0.46 mV rms for 85 nJ), while a
+reciprocal count gets there at WINDOW 0 (0.5 to 0.6 mV rms for 4.0 nJ, inside the 5 nJ aimed for). The
+reciprocal WINDOW 0 energy is the modes bench's figure at tt, and every other energy in the table scales that
+run's average of 5.13 uW from EN to VALID by its own time. The controller's supply is not included.
 
 Trim
 ----
@@ -292,9 +296,9 @@ Characteristics
 ---------------
 
 Unless the source says otherwise, the figures are from the ``signoff run`` that a clean-clone ``.ci/run`` of
-commit 9a94687 made on 2026-12-23 (35 min 7 s on 8 cores), which ended ``SIGNOFF PASS`` for the channel's rows,
-the assembled channel and each of the four drawn blocks. The worst value over the tt, slow and fast corners is
-given. "Extracted" means that all four blocks are their extracted layouts. The trim and sigma rows use the kit's
+commit ba673b8 made on 2026-12-24 (31 min 3 s on 8 cores), which ended ``SIGNOFF PASS`` for the channel's rows,
+the assembled channel, the enable gate and each of the four drawn analog blocks. The worst value over the tt,
+slow and fast corners is given. "Extracted" means that all five leaf blocks are their extracted layouts. The trim and sigma rows use the kit's
 mismatch models with fixed seeds. Rows of the model that are marked ``make model-...`` ran before the blocks were
 drawn (see Records).
 
@@ -308,17 +312,17 @@ drawn (see Records).
      - Source
    * - FOUT, untrimmed
      - VIN 0.3 V, code 16, tt
-     - 51.39 kHz
+     - 51.38 kHz
      - 47.5 to 52.5 kHz
      - extracted
    * - FOUT spread before trim
      - VIN 0.3 V, code 16, tt, 30 samples
-     - 2.33% sigma/mean
+     - 2.66% sigma/mean
      - at most 6%
      - extracted
    * - FOUT error after trim
      - VIN 0.3 V, 27 C, 1.2 V, 12 samples at each corner
-     - -1.38 to +1.30%
+     - -1.21 to +1.26%
      - within 2%
      - extracted
    * - FOUT error after trim, 1,000 samples
@@ -343,52 +347,57 @@ drawn (see Records).
      - model, ``make model-drift``
    * - INL
      - VIN 0.1 to 0.5 V, code 16
-     - 0.68% of span (fast)
+     - 0.70% of span (fast)
      - at most 1.5%
      - extracted
    * - FOUT ceiling
      - VIN up to the supply
-     - 115.7 kHz (fast)
+     - 115.4 kHz (fast)
      - at most 250 kHz
      - extracted
    * - COUNT error
      - WINDOW 0, against FOUT of the same run
-     - 0.82 LSB (slow)
+     - 0.81 LSB (slow)
      - within 1 LSB
      - extracted, with the controller in co-simulation
    * - VALID margin
      - VALID after the first period within 1% of the settled one
-     - 1123 us (slow)
+     - 1126 us (slow)
      - at least 0
      - extracted, with the controller in co-simulation
    * - Wake-up
      - end of the second FOUT period after EN, VIN 0.3 V
-     - 54.4 us (slow), second period within 0.03% of settled
+     - 55.1 us (slow), second period within 0.03% of settled
      - at most 100 us, within 1%
      - extracted
    * - Active power
      - VIN 0.5 V, tt
-     - 8.16 uW
+     - 7.26 uW
      - at most 10 uW
+     - extracted
+   * - Active power
+     - VIN 0.5 V, every corner
+     - 9.34 uW (fast)
+     - at most 10 uW (own row)
      - extracted
    * - Power-down current
      - EN low, fast, 1.26 V, 105 C
-     - 62.2 nA
+     - 60.4 nA
      - at most 100 nA
      - extracted
    * - Power-down current
      - EN low, tt and slow
-     - 2.01 nA
+     - 2.04 nA
      - at most 5 nA
      - extracted
    * - Converter loop phase margin
      - VIN 0.1, 0.3 and 0.5 V
-     - 63.6 deg (fast, VIN 0.1 V)
+     - 67.5 deg (fast, VIN 0.1 V)
      - at least 60 deg
      - extracted
    * - Reference settling
      - EN step and supply ramp
-     - 8.86 us (slow)
+     - 14.2 us (slow)
      - at most 20 us
      - extracted
    * - Trim span
@@ -398,9 +407,19 @@ drawn (see Records).
      - extracted
    * - Model against transistors
      - VIN 0.3 V, code 16
-     - -0.008 to +0.008%
+     - -0.006 to +0.005%
      - within 3%
      - model and extracted
+   * - Reciprocal COUNT against FOUT/2 Hz
+     - MODE 11, WINDOW 0, VIN 0.3 V, code 16
+     - -0.051 to +0.055%
+     - within 0.5% (own row)
+     - extracted, with the controller in co-simulation
+   * - Supply current asleep, EN high
+     - MODE 11 after VALID, tt and slow / fast
+     - 1.75 nA / 60.6 nA
+     - at most 5 nA / 100 nA (own rows)
+     - extracted, with the controller in co-simulation
    * - Conversion gain
      - VIN 0.3 V, code 16
      - 54.5 (tt), 52.9 (slow), 57.8 (fast) Hz/mV
@@ -724,33 +743,42 @@ and fast view (1.32 V, -40 C) lie outside the macro's range, so both are on the 
 
    * - Figure
      - Value
-   * - Die, and rows inside it
-     - 140 x 140 um (19600 um2), 9435 um2 of rows
+   * - Die
+     - 170 x 170 um (28,900 um2)
    * - Cells (without fill)
-     - 402, of which 61 flip-flops
+     - 991
    * - Routing and antenna violations
      - 0
    * - Worst slack, slow
-     - 0.373 ns (hold), setup 9.50 ns
+     - 0.377 ns (hold), setup 9.34 ns
    * - Worst slack, fast
-     - 0.127 ns (hold), setup 9.80 ns
+     - 0.128 ns (hold), setup 9.75 ns
 
 The logic bench (``lobira/logic_bench.py``) runs the controller in d_cosim around the channel model in ngspice,
 with CLK, EN and WINDOW through 1 kOhm and VIN through the 10 MOhm electrode. A SystemVerilog checker compiled
-into the same Icarus image checks 12 conversions (107 checks in the sign-off run, none failed): COUNT against
+into the same Icarus image checks 25 conversions around the model and 30 on a bench ring in Icarus (551 checks
+in the sign-off run of ba673b8, none failed). In MODE 00 it checks COUNT against
 FOUT's measured frequency times each of the four windows, VALID only after the blank and with COUNT final,
 WINDOW changes that wait for the next conversion, EN cut in the middle of a window and a new conversion after
-it, and VIN stepped by 0.5 mV across the step of COUNT from 51 to 52, where COUNT never falls. Saturation at
+it, and VIN stepped by 0.5 mV across the step of COUNT from 51 to 52, where COUNT never falls. In the other
+modes it checks the reciprocal COUNT within one step of FOUT/2 Hz at 40, 50 and 100 kHz and every WINDOW, VIN in
+0.25 mV steps across a reciprocal step with COUNT never falling, FOUT held low and held high at every WINDOW
+(VALID at the timeout with COUNT 0), FOUT stepped from 7.0 to 8.6 kHz through the timeout with COUNT never
+falling, sleep raised at VALID with COUNT held while ready falls and cleared by EN, and MODE changed during a
+conversion taking effect at the next one. The bench ring gives the frequencies that the model does not reach. Saturation at
 65535 cannot be reached from the pins, so an Icarus run (``benches/logic_saturation.sv``) sets the internal tally
 200 below it and checks that COUNT stops at 65535. The reset test (``benches/reset_tb.sv``) holds reset with EN
-low or with ready low and each other input at 0, 1 or x, with CLK held or running (216 cases), and finds no
-unknown or floating output from reset through a conversion.
+low or with ready low and each other input, MODE among them, at 0, 1 or x, with CLK held or running (648 cases),
+and finds no unknown or floating output, sleep among them, from reset through a conversion. A controller whose
+flops power up at random with EN high can start asleep, and then only EN low releases it, so the test applies EN
+low after the supply ramp and prints the 216 power-up cases without it (``power_up_unknown``) as a listed miss.
+``verilator --lint-only -Wall`` finds no warning in the RTL (a pytest test).
 
 Planted faults
 --------------
 
-Each fault is a patch that a sign-off run applies to a copy of the project (``tests/faults/``). All five were
-caught in the sign-off run above.
+Each fault is a patch that a sign-off run applies to a copy of the project (``tests/faults/``). All seven were
+caught in the clean-clone sign-off run of ba673b8 (2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -762,12 +790,16 @@ caught in the sign-off run above.
    * - Trim bit 3 one unit short in the mirror's schematic and layout
      - trim_span_high, 33.32% at slow
    * - The converter's limit device one unit short
-     - converter_inl, 36.9% at tt
-   * - Stage 3's ring capacitor drawn 15.1 x 5.1 um instead of 15.1 x 15.1 um, which moves the model's ring
-       frequency and FOUT by +11.7%
-     - main_typical, 57.12 kHz
+     - converter_inl, 39.1% at slow
+   * - Stage 3's ring capacitor drawn a third of its size, which moves the model's ring frequency and FOUT by
+       about +11.7%
+     - main_typical, 57.31 kHz
+   * - One ring capacitor wired to the wrong stage in the oscillator's layout
+     - LVS of the oscillator
    * - VALID raised two cycles before COUNT is loaded
-     - logic_bench, 28 failures
+     - logic_bench, 38 failures
+   * - The reciprocal span timed to the P-th FOUT rise instead of the (P+1)-th
+     - logic_bench, 59 failures
 
 How the blocks were sized
 -------------------------
@@ -803,14 +835,14 @@ output stage is released first.
 Layout
 ------
 
-All four blocks are drawn in Magic, one script each under ``layout/``, from the kit's device generators wired with
+All five blocks (the four analog blocks and the enable gate) are drawn in Magic, one script each under ``layout/``, from the kit's device generators wired with
 straight metal, and ``layout/lobira_channel.tcl`` places them side by side as subcells. Each block has a sign-off
 configuration of its own with zero DRC errors, an LVS match and one row on the block alone, and the assembled
 channel has one with DRC, LVS, an abstract LEF and three rows on its whole extraction. Every transistor row of
-``signoff/lobira.toml`` simulates the channel views of the four blocks: Magic's extraction of each block,
+``signoff/lobira.toml`` simulates the channel views of the five blocks: Magic's extraction of each block,
 flattened first, with every capacitance, the parallel units of each group folded into one multi-finger device,
 series resistor segments merged into the resistor they stand for, and pre_layout=0 on every device. The areas and
-own rows below are from the clean-clone ``.ci/run`` of commit 9a94687 (2026-12-23).
+own rows below are from the clean-clone ``.ci/run`` of commit ba673b8 (2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -820,17 +852,18 @@ own rows below are from the clean-clone ``.ci/run`` of commit 9a94687 (2026-12-2
      - Matching
      - Own row
    * - Reference
-     - 12,222 um2
-     - The 1:4 core as D m2 m2 m1 m2 m2 D. xm3 and xm4 are four vbp units each (two in parallel over two in
-       series), interdigitated as D A B A B B A B A D. The core rppd is 16 segments of 51.875 um with a dummy
-       strip at each end, and the comparator and replica resistors are 24 and 50 equal segments.
-     - vbp unit current within 1% of final after an EN step from cold, 4.36 to 8.83 us (at most 20 us)
+     - 14,444 um2
+     - The 1:4 core as D m2 m2 m1 m2 m2 D. xm3 and xm4 are two vbp units in series each, their upper and lower
+       units in the order A B B A. The core rppd is 32 segments of 51.875 um with a dummy
+       strip at each end, and the comparator and replica resistors are 24 and 50 equal segments. Since the power work
+       the core runs at half a vbp unit a branch, with half-width xm1 and xm2 and the core resistor doubled.
+     - vbp unit current within 1% of final after an EN step from cold, 5.31 to 14.08 us (at most 20 us)
    * - Converter
-     - 21,009 um2
+     - 23,006 um2
      - Input pair common-centroid (ABBA). Diode, pass and twin units in one row as T P T P D P T P T. The 300 kOhm
        rppd is 12 straight segments of 96.5 um and the 100 kOhm one 4 of 96.25 um, each with a shorted dummy strip
        at both ends. The four capacitor squares form a 2 x 2 array.
-     - Twin current INL over VIN 0.1 to 0.5 V, 0.25 to 0.31% of span (at most 0.5%)
+     - Twin current INL over VIN 0.1 to 0.5 V, 0.25 to 0.32% of span (at most 0.5%)
    * - Mirror
      - 17,973 um2
      - Stage 1 in three rows of 10, 9 and 10 units about one centroid, the five output units at the centre and
@@ -843,12 +876,16 @@ own rows below are from the clean-clone ``.ci/run`` of commit 9a94687 (2026-12-2
        most two pitches, each with its own 14.85 um capacitor square. The ring tracks are drawn to equal length.
        The bias diodes stand beside the stage-3 source and sink that they copy.
      - FOUT at a fixed 140 nA, 44.98 to 51.49 kHz (41.5 to 52.5 kHz)
+   * - Enable gate
+     - 177 um2
+     - An inverter on EN into a NOR with sleep, six devices with 0.3 um PMOS for low leakage when hot.
+     - Slowest of its four edges into the channel's enable load, 5.31 to 6.61 ns (at most 20 ns)
    * - Channel
-     - 92,234 um2
-     - The blocks stand in one row, the reference and the oscillator upside down, and each port rises on its own
-       layer out of its block to a Metal5 track of its net above the row. The twelve pins are labelled on those
-       tracks at the left edge.
-     - FOUT at VIN 0.3 V and code 16, 51.42 kHz at tt (47.5 to 52.5 kHz), 39.26 and 63.12 kHz at slow and fast (within 3% of 39.245 and 63.044 kHz)
+     - 102,382 um2
+     - The blocks stand in one row, the enable gate first, the reference, the oscillator and the gate upside down,
+       and each port rises on its own layer out of its block to a Metal5 track of its net above the row. The
+       thirteen pins are labelled on those tracks at the left edge.
+     - FOUT at VIN 0.3 V and code 16, 51.43 kHz at tt (47.5 to 52.5 kHz), 39.27 and 63.09 kHz at slow and fast (within 3% of 39.245 and 63.044 kHz)
 
 .. image:: plots/lobira_channel_layout.png
    :width: 100%

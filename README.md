@@ -24,60 +24,72 @@ the analog blocks off itself once COUNT is valid, so the macro can sleep between
 
 ## Results
 
-All figures are from one clean-clone `bash .ci/run` of commit 9a94687 on 2026-12-23, which ran `signoff run` on
-`signoff/lobira_channel.toml`, `signoff/lobira_converter.toml`, `signoff/lobira_mirror.toml`,
-`signoff/lobira_oscillator.toml`, `signoff/lobira_reference.toml` and `signoff/lobira.toml`. All six ended
-`SIGNOFF PASS`. All four analog blocks are drawn in Magic, and every transistor row simulates their extracted
-netlists, so `signoff` reports each of them as met, not met on the schematic. Corners are tt (1.2 V, 27 C), slow
-(ss, wcs passives, 1.14 V, -40 C) and fast (ff, bcs passives, 1.26 V, 105 C). Mismatch rows use the kit's
-mismatch models with fixed seeds.
+All figures are from one clean-clone `bash .ci/run` of commit ba673b8 on 2026-12-24, which ran `signoff run` on
+`signoff/lobira_channel.toml`, `signoff/lobira_converter.toml`, `signoff/lobira_enable.toml`,
+`signoff/lobira_mirror.toml`, `signoff/lobira_oscillator.toml`, `signoff/lobira_reference.toml` and
+`signoff/lobira.toml`. All seven ended `SIGNOFF PASS`. The four analog blocks and the enable gate are drawn in
+Magic, and every transistor row simulates their extracted netlists, so `signoff` reports each of them as met, not
+met on the schematic. Corners are tt (1.2 V, 27 C), slow (ss, wcs passives, 1.14 V, -40 C) and fast (ff, bcs
+passives, 1.26 V, 105 C). Mismatch rows use the kit's mismatch models with fixed seeds. Every row of the
+specification runs in MODE 00. The rows marked own are the project's, beyond the specification.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| FOUT at code 16, whole channel with controller (main_typical) | 47.5 to 52.5 kHz | 51.39 kHz | | | met |
-| COUNT against window times FOUT (main_corners) | within 1 LSB | | 0.82 | | met (worst) |
-| VALID after the first settled period (valid_after_settle) | at least 0 us | | 1123 us | | met (worst) |
-| Trimmed error at 0.3 V, 12 samples a corner (trimmed_error) | within 2% | | | -1.38 to 1.30% over all corners | met |
-| Untrimmed sigma/mean, 30 samples (untrimmed_sigma) | at most 6% | 2.33% | | | met |
-| INL over 0.1 to 0.5 V (inl) | at most 1.5% of span | 0.29% (least) | | 0.68% | met |
-| Trimmed drift over supply and temperature (drift, drift_tight) | at most 12% (8% stretch) | | 5.39% | 1.89% (least) | met |
-| Second period after EN against settled (wake_settle) | within 1% | -0.023% | | -0.016% (least) | met |
-| End of the second period after EN (wake_time) | at most 100 us | | 54.4 us | | met |
-| Analog power at VIN 0.5 V (active_power) | at most 10 uW | 8.16 uW | | | met |
-| Supply current with EN low (powerdown_current) | at most 100 nA | | | 62.2 nA | met |
-| Supply current with EN low (enable_low_bias) | at most 5 nA | 2.01 nA | 0.34 nA | | met |
-| FOUT from 2 us after EN falls while FOUT is high (enable_low_fout) | within 60 mV | | | 0.001 mV | met |
+| FOUT at code 16, whole channel with controller (main_typical) | 47.5 to 52.5 kHz | 51.38 kHz | | | met |
+| COUNT against window times FOUT (main_corners) | within 1 LSB | 0.39 | 0.81 | | met (worst) |
+| VALID after the first settled period (valid_after_settle) | at least 0 us | | 1126 us | | met (worst) |
+| Trimmed error at 0.3 V, 12 samples a corner (trimmed_error) | within 2% | | | -1.21 to 1.26% over all corners | met |
+| Untrimmed sigma/mean, 30 samples (untrimmed_sigma) | at most 6% | 2.66% | | | met |
+| INL over 0.1 to 0.5 V (inl) | at most 1.5% of span | 0.30% | 0.40% | 0.70% | met |
+| Trimmed drift over supply and temperature (drift, drift_tight) | at most 12% (8% stretch) | 3.58% | 5.39% | 1.92% | met |
+| Second period after EN against settled (wake_settle) | within 1% | -0.021% | -0.014% | -0.008% | met |
+| End of the second period after EN (wake_time) | at most 100 us | | 55.1 us | | met (worst) |
+| Analog power at VIN 0.5 V (active_power) | at most 10 uW | 7.26 uW | | | met |
+| Analog power at VIN 0.5 V at every corner (active_power_all, own) | at most 10 uW | 7.26 uW | 5.76 uW | 9.34 uW | met |
+| Supply current with EN low (powerdown_current) | at most 100 nA | | | 60.4 nA | met |
+| Supply current with EN low (enable_low_bias) | at most 5 nA | 2.04 nA | 0.36 nA | | met |
+| FOUT from 2 us after EN falls while FOUT is high (enable_low_fout) | within 60 mV | | | 0.001 mV | met (worst) |
 | COUNT from 2 us after EN falls (enable_low_count) | 0 | 0 | 0 | 0 | met |
 | FOUT reversals, VIN 0.1 V to the supply (monotonic) | 0 | 0 | 0 | 0 | met |
-| Highest FOUT up to VIN at the supply (fout_ceiling) | at most 250 kHz | | | 115.7 kHz | met |
+| Highest FOUT up to VIN at the supply (fout_ceiling) | at most 250 kHz | | | 115.4 kHz | met (worst) |
 | Trim span, code 16 to 0 (trim_span_low) | at least 35% | | 38.09% | | met (worst) |
 | Trim span, code 16 to 31 (trim_span_high) | at least 35% | | 35.70% | | met (worst) |
-| Converter loop phase margin, VIN 0.1, 0.3, 0.5 V (loop_phase_margin) | at least 60 deg | | | 63.6 deg | met (worst) |
-| Reference start-up, EN step and supply ramp (reference_startup) | at most 20 us | | 8.86 us | | met (worst) |
-| Verilog-A model against the transistor channel (model_agreement) | within 3% | +0.008% | | | met (worst of -0.008 to +0.008%) |
-| Controller bench around the model, failed checks (logic_bench) | 0 | 0 | | | met |
-| Unknown controller outputs after reset in Icarus (logic_reset) | 0 | 0 | | | met |
+| Converter loop phase margin, VIN 0.1, 0.3, 0.5 V (loop_phase_margin) | at least 60 deg | 68.9 deg | 71.9 deg | 67.5 deg | met |
+| Reference start-up, EN step and supply ramp (reference_startup) | at most 20 us | | 14.2 us | | met (worst) |
+| Verilog-A model against the transistor channel (model_agreement) | within 3% | +0.005% | -0.006% | -0.006% | met |
+| Controller bench around the model, failed checks of 551 (logic_bench) | 0 | 0 | | | met |
+| Unknown controller outputs after reset in Icarus, 648 cases (logic_reset) | 0 | 0 | | | met |
 | Routing and antenna violations of the routed controller (flow_violations) | 0 | 0 | | | met |
-| Worst slack with a 5% derate, slow and fast (flow_slack_slow, flow_slack_fast) | at least 0 ns | | 0.373 ns | 0.127 ns | met |
-| Drawn channel FOUT, free-running, VIN 0.3 V, code 16 (own rows) | tt 47.5 to 52.5 kHz, slow and fast within 3% of the leaf-extracted 39.245 and 63.044 kHz | 51.42 kHz | 39.26 kHz | 63.12 kHz | met, DRC, LVS and LEF clean, 92,234 um2 |
-| Reference alone: vbp unit settling after EN (reference_settle, own row) | at most 20 us | | 8.83 us | | met, DRC and LVS clean, 12,222 um2 |
-| Converter alone: twin current INL (converter_inl, own row) | at most 0.5% of span | | 0.31% | | met, DRC and LVS clean, 21,009 um2 |
-| Mirror alone: output against input at code 16, and area (mirror_ratio, mirror_area, own rows) | 0.045 to 0.055, at most 25,000 um2 | | 0.0499 (least) | 0.0532 | met, DRC and LVS clean, 17,973 um2 |
-| Oscillator alone: FOUT at 140 nA (ring_frequency, own row) | 41.5 to 52.5 kHz | | 51.49 kHz | 44.98 kHz | met, DRC and LVS clean, 8,482 um2 |
+| Worst slack with a 5% derate, slow and fast (flow_slack_slow, flow_slack_fast) | at least 0 ns | | 0.377 ns | 0.128 ns | met |
+| Reciprocal COUNT against FOUT/2 Hz of the same run, MODE 11, WINDOW 0 (recip_count, own) | within 0.5% | +0.055% | -0.051% | -0.032% | met |
+| Supply current asleep after VALID, EN high (sleep_bias, sleep_current, own) | 5 nA at tt and slow, 100 nA at fast | 1.75 nA | 0.31 nA | 60.6 nA | met |
+| COUNT and VALID held asleep, FOUT asleep, COUNT after EN falls (sleep_held, sleep_fout, sleep_enable_low_count, own) | 0, within 60 mV, 0 | 0, 0.00002 mV, 0 | 0, 0.000001 mV, 0 | 0, 0.001 mV, 0 | met |
+| Drawn channel FOUT, free-running, VIN 0.3 V, code 16 (own rows) | tt 47.5 to 52.5 kHz, slow and fast within 3% of the leaf-extracted 39.245 and 63.044 kHz | 51.43 kHz | 39.27 kHz | 63.09 kHz | met, DRC, LVS and LEF clean, 102,382 um2 |
+| Enable gate alone: slowest edge into the channel's load (enable_edge, own) | at most 20 ns | 5.93 ns | 6.61 ns | 5.31 ns | met, DRC and LVS clean, 177 um2 |
+| Reference alone: vbp unit settling after EN (reference_settle, own) | at most 20 us | | 14.08 us | | met, DRC and LVS clean, 14,444 um2 |
+| Converter alone: twin current INL (converter_inl, own) | at most 0.5% of span | | 0.32% | | met, DRC and LVS clean, 23,006 um2 |
+| Mirror alone: output against input at code 16, and area (mirror_ratio, mirror_area, own) | 0.045 to 0.055, at most 25,000 um2 | | 0.0499 (least) | 0.0532 | met, DRC and LVS clean, 17,973 um2 |
+| Oscillator alone: FOUT at 140 nA (ring_frequency, own) | 41.5 to 52.5 kHz | | 51.49 kHz | 44.98 kHz | met, DRC and LVS clean, 8,482 um2 |
 
 The model's figures are FOUT of the Verilog-A model with its parameters from block runs of the same corner,
 against the transistor channel. The logic and reset rows are RTL simulations and the flow rows time the routed
-controller at the kit's slow and fast standard-cell views, so they have no process corner of their own.
+controller (991 cells on a 170 x 170 um die) at the kit's slow and fast standard-cell views, so they have no
+process corner of their own. The reciprocal and sleep rows come from one transistor run a corner in MODE 11
+(reciprocal count with sleep after VALID), and the logic bench covers MODE 01 and MODE 10 each on its own.
 
-Six planted faults are caught in that run: a trim unit wired to the wrong bit in the mirror's layout (LVS), a
+Seven planted faults are caught in that run: a trim unit wired to the wrong bit in the mirror's layout (LVS), a
 trim bit drawn one unit short in both the mirror's schematic and its layout (trim_span_high), a converter limit
 device drawn one unit short (converter_inl), one ring capacitor drawn a third of its size in schematic and layout,
 which moves the model's ring frequency (main_typical), one ring capacitor wired to the wrong stage in the
-oscillator's layout (LVS), and VALID raised two cycles before COUNT is loaded (logic_bench). The run took 35 min 7 s of wall time on 8 cores, shared with record runs, and 161.5 CPU-minutes (user 157.9 min, sys 3.6 min).
+oscillator's layout (LVS), VALID raised two cycles before COUNT is loaded (logic_bench), and a reciprocal span
+timed to the P-th FOUT rise instead of the (P+1)-th (logic_bench). The run took 31 min 3 s of wall time on 8
+cores and 182.5 CPU-minutes (user 177.4 min, sys 5.1 min). Commits after ba673b8 change only the README and
+`doc/`.
 
-One item stays in `signoff/pending`, and it is not a row of the specification. The converter's smallest Vds
-margin is 83.8 mV against the 100 mV aimed for in the plan, after the three attempts that `doc/failures.rst`
-records.
+Two items stay in `signoff/pending`, and neither is a row of the specification. The converter's smallest Vds
+margin is 83.9 mV against the 100 mV aimed for in the plan, after the four attempts that `doc/failures.rst`
+records. The reset test prints 216 power-up cases in which a controller whose flops start at random with EN high
+can start asleep (`power_up_unknown`), a listed miss until the macro has a power-on reset on VDDD.
 
 The design follows the plan of blocks and budgets, with two departures that the datasheet explains: icomp is a
 replica of the ring's switch pair alone, with no PTAT part, and mirror units that share all four nets are one
