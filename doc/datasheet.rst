@@ -1090,7 +1090,8 @@ Known limitations
 -----------------
 
 - The trim span above code 16 is 35.7% at tt and slow, close to the 35% row, because 15 of 42 units is 35.7%
-  by construction.
+  by construction. Only the unit counts can add room, and 25 fixed units instead of 26 would give 36.6% but make
+  the step at code 0 one unit in 25 (4.0%), the largest step the trim plan allows, so the counts stay.
 - Above the input range the OTA's tail runs out of room (from VIN 0.86 V), and its output creeps for the whole
   240 us of a linearity point, so the FOUT ceiling is read about 6% below its settled value. That still leaves
   more than half of the 250 kHz limit unused.
