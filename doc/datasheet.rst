@@ -921,7 +921,10 @@ bcs), the worst converter headroom 83.9 mV (ff, 105 C, 1.14 V, VIN 0.1 V), and t
 are the earlier records.
 
 ``make crossings`` ran again on the fully drawn channel on 2026-12-23 (runners of commit 37b42fb, design of
-9a94687, KLU), at the three locked corners and the five crossings. Every bench ran clean at every crossing. The
+9a94687, KLU), at the three locked corners and the five crossings. That run was not clean. The mirror bench stopped with
+"timestep too small" in its code-31 run at ff, -40 C, 1.14 V with wcs resistors and bcs capacitors, so the trim
+spans were not measured there, and the untrimmed bench was not measured at slow, where its 190 us run ends
+before the eighth FOUT edge. Both stand in ``signoff/pending``. The
 worst figures were: reference settling 8.86 us (slow), loop phase margin 62.6 deg (ff, -40 C, 1.14 V, cap bcs,
 VIN 0.1 V), converter headroom 83.8 mV (ff, 105 C, 1.14 V), trim spans 38.08% and 35.70%, COUNT error 0.82 LSB
 (slow), power-down current 62.2 nA (fast), INL 0.81% of span (ff, 105 C, 1.14 V), no FOUT reversal, highest FOUT
@@ -1011,7 +1014,7 @@ three processes.
      - 7.64
      - 6.76
 
-Every block ran clean at every crossing. The active power of 10.01 uW at ss, 105 C and 1.26 V (and 10.77 uW at
+In this earlier record every bench measured every row at every crossing. The active power of 10.01 uW at ss, 105 C and 1.26 V (and 10.77 uW at
 the fast corner) is above 10 uW, a limit that the specification sets at the typical corner alone.
 
 Records
