@@ -83,8 +83,9 @@ device drawn one unit short (converter_inl), one ring capacitor drawn a third of
 which moves the model's ring frequency (main_typical), one ring capacitor wired to the wrong stage in the
 oscillator's layout (LVS), VALID raised two cycles before COUNT is loaded (logic_bench), and a reciprocal span
 timed to the P-th FOUT rise instead of the (P+1)-th (logic_bench). The run took 31 min 3 s of wall time on 8
-cores and 182.5 CPU-minutes (user 177.4 min, sys 5.1 min). Commits after ba673b8 change only the README and
-`doc/`.
+cores and 182.5 CPU-minutes (user 177.4 min, sys 5.1 min). A second clean-clone run, of b7cd4b4 (whose changes
+after ba673b8 are in the README, `doc/` and `signoff/pending` only), gave every figure unchanged and the same
+faults caught in 32 min 10 s and 191.9 CPU-minutes, so the budget of 200 CPU-minutes has little room left.
 
 Two items stay in `signoff/pending`, and neither is a row of the specification. The converter's smallest Vds
 margin is 83.9 mV against the 100 mV aimed for in the plan, after the four attempts that `doc/failures.rst`
