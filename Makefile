@@ -16,7 +16,7 @@ EXTRACTED := $(patsubst build/layout/%.mag,build/extracted/%.spice,$(LAYOUTS))
 MAGIC_LOAD = 'crashbackups stop' 'drc off' 'addpath ../layout' 'load $*'
 
 .PHONY: all rtl model venv layout extracted channel crossings records wake-low drift-samples electrode wave noise plots
-.PHONY: pictures flow recip-transfer plot-recip
+.PHONY: pictures flow recip-transfer plot-recip selfcal-drift
 .PHONY: model-records model-trim model-transfer model-trim-table model-drift pytest signoff test clean
 
 all: rtl model venv layout extracted
@@ -93,7 +93,7 @@ channel: all
 
 # block benches at the locked corners and the crossings, one table in build/crossings/spec
 CROSSINGS := benches/crossings.toml
-CROSSING_BENCHES ?= startup loop mirror untrimmed channel powerdown linearity power
+CROSSING_BENCHES ?= startup loop mirror untrimmed channel powerdown linearity power converter
 CROSSING_SAMPLES ?= 0
 CROSSING_JOBS ?= 2
 
@@ -129,6 +129,13 @@ electrode: all
 recip-transfer: all
 	signoff sim $(RECORDS) recip_transfer -j 6 --samples 0 --out build/records/recip_transfer
 	cat build/records/recip_transfer/spec/table.md
+
+# self-calibrated drift: VREF_LO, VIN and VREF_HI at nine temperature and supply points of each corner
+SELFCAL_CORNERS ?= tt,slow,fast
+
+selfcal-drift: all
+	signoff sim $(RECORDS) selfcal_drift -j 3 --corner $(SELFCAL_CORNERS) --samples 0 --out build/records/selfcal_drift
+	cat build/records/selfcal_drift/spec/table.md
 
 wave: all
 	signoff sim $(RECORDS) wave --corner tt --samples 0 --out build/records/wave

@@ -14,7 +14,7 @@ csrc vin 0 5p
 xref vdda 0 en vbp icomp ready lobira_reference
 xicomp icomp icomp vdda vdda sg13_lv_pmos w=4u l=4u
 
-xconv vdda 0 en vin vbp iout lobira_converter
+xconv vdda 0 en 0 0 vin 0 0 vbp iout lobira_converter
 xload iout iout 0 0 sg13_lv_nmos w=4u l=4u   $ stands in for the mirror input
 
 * saturation replicas

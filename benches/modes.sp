@@ -1,11 +1,12 @@
 Lobira reciprocal count with sleep after VALID, then EN low
-.include cells/lobira_channel.spice
+.include cells/lobira_analog.spice
 .include benches/controller.spice
 .include benches/pins.spice
 .include benches/clock.spice
 
 .param vin_emf=0.3
 .param code=16
+.param sel=0
 .param mode=3
 
 * enable
@@ -14,11 +15,12 @@ Lobira reciprocal count with sleep after VALID, then EN low
 ven en_src 0 pwl(0 0 1u 0 1.01u {vdd} 1.06m {vdd} 1.06001m 0)
 ren en_src en 1k
 
-xchan vdda 0 en sleep run vin trim0 trim1 trim2 trim3 trim4 fout ready lobira_channel
-xctl vddd 0 clk en ready fout window0 window1 mode0 mode1
+xanalog vdda 0 en sleep selected0 selected1 run vin trim0 trim1 trim2 trim3 trim4 fout ready ref_ready
++ lobira_analog
+xctl vddd 0 clk en ready ref_ready fout window0 window1 mode0 mode1 sel0 sel1
 + count0 count1 count2 count3 count4 count5 count6 count7
 + count8 count9 count10 count11 count12 count13 count14 count15
-+ valid run sleep lobira_controller_cosim
++ valid run sleep selected0 selected1 lobira_controller_cosim
 
 .control
 set num_threads=1

@@ -10,6 +10,7 @@ Lobira ring-current noise at VIN 0.3 V, trim code 16, ring parked
 * KLU has no noise analysis, so this deck goes back to Sparse 1.3
 .option sparse
 .param code=16
+.param sel=0
 
 * blocks as in the channel, with the ring current net at the top level
 * The ring is parked with run low, so the operating point is static and .noise can run. The ring's
@@ -17,7 +18,7 @@ Lobira ring-current noise at VIN 0.3 V, trim code 16, ring parked
 ven en 0 {vdd}
 rrun 0 run 1k
 xref vdda 0 en vbp icomp ready lobira_reference
-xconv vdda 0 en vin vbp ifine lobira_converter
+xconv vdda 0 en 0 0 vin 0 0 vbp ifine lobira_converter
 xmirror vdda 0 en trim0 trim1 trim2 trim3 trim4 ifine icomp mirror_out lobira_mirror
 vring mirror_out iring 0
 xosc vdda 0 en run vbp iring fout lobira_oscillator

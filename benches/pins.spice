@@ -1,5 +1,5 @@
 * Lobira bench pins: supply, electrode and trim code
-* Needs the parameters vin_emf and code.
+* Needs the parameters vin_emf, code and sel.
 
 vdda vdda 0 {vdd}
 
@@ -19,3 +19,9 @@ rtrim1 trim1_src trim1 1k
 rtrim2 trim2_src trim2 1k
 rtrim3 trim3_src trim3 1k
 rtrim4 trim4_src trim4 1k
+
+* input select, SEL[1:0] of the pins
+vsel0 sel0_src 0 {vdd*(floor(sel)-2*floor(sel/2))}
+vsel1 sel1_src 0 {vdd*(floor(sel/2)-2*floor(sel/4))}
+rsel0 sel0_src sel0 1k
+rsel1 sel1_src sel1 1k

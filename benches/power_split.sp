@@ -7,6 +7,7 @@ Lobira supply current by block, VIN 0.5 V
 
 .param vin_emf=0.5
 .param code=16
+.param sel=0
 
 * The channel's wiring, with a supply for each block and a probe in each current between blocks.
 * vdda from the pins stays for the trim sources.
@@ -20,7 +21,7 @@ ren en_src en 1k
 rrun en_src run 1k
 
 xref vdda_ref 0 en vbp icomp_ref ready lobira_reference
-xconv vdda_conv 0 en vin vbp ifine_conv lobira_converter
+xconv vdda_conv 0 en 0 0 vin 0 0 vbp ifine_conv lobira_converter
 vtwin ifine_conv ifine 0
 vicomp icomp icomp_ref 0
 xmirror vdda_mirror 0 en trim0 trim1 trim2 trim3 trim4 ifine icomp iring_mirror lobira_mirror

@@ -12,7 +12,7 @@ vprobe_a probe_a 0 0
 vemf_a emf_a 0 0.3
 rsrc_a emf_a vin_a 10meg
 csrc_a vin_a 0 5p
-xconv_a vdda_a 0 en_a vin_a vbp_a iout_a lobira_converter
+xconv_a vdda_a 0 en_a 0 0 vin_a 0 0 vbp_a iout_a lobira_converter
 xfine_a iout_a iout_a 0 0 sg13_lv_nmos w=4u l=4u
 xdio1_a icomp_a icomp_a vdda_a vdda_a sg13_lv_pmos w=1u l=4u
 xdio2_a icomp_a icomp_a vdda_a vdda_a sg13_lv_pmos w=1u l=4u
@@ -28,7 +28,7 @@ vprobe_b probe_b 0 0
 vemf_b emf_b 0 0.3
 rsrc_b emf_b vin_b 10meg
 csrc_b vin_b 0 5p
-xconv_b vdda_b 0 en_b vin_b vbp_b iout_b lobira_converter
+xconv_b vdda_b 0 en_b 0 0 vin_b 0 0 vbp_b iout_b lobira_converter
 xfine_b iout_b iout_b 0 0 sg13_lv_nmos w=4u l=4u
 xdio1_b icomp_b icomp_b vdda_b vdda_b sg13_lv_pmos w=1u l=4u
 xdio2_b icomp_b icomp_b vdda_b vdda_b sg13_lv_pmos w=1u l=4u

@@ -1,10 +1,11 @@
 Lobira untrimmed frequency, VIN 0.3 V, code 16
-.include cells/lobira_channel.spice
+.include cells/lobira_analog.spice
 .include benches/pins.spice
 .include benches/free_run.spice
 
 .param vin_emf=0.3
 .param code=16
+.param sel=0
 
 .control
 set num_threads=1

@@ -40,15 +40,17 @@ proc block_ports {cell} {
 # stand upside down, and each riser leaves its block without passing the oscillator's VSS strap at the top of its
 # columns. The gate stands first, next to the pins, and the blocks take their en from its output.
 set blocks {
-    lobira_enable     v {vdda vdda vss vss en en sleep sleep enable enable}
+    lobira_enable     v {vdda vdda vss vss en en sleep sleep sel0 sel0 sel1 sel1 enable enable ref_en ref_en
+                          ref_hi ref_hi}
     lobira_reference  v {vdda vdda vss vss en enable vbp vbp icomp icomp ready ready}
-    lobira_converter  {} {vdda vdda vss vss en enable vin vin vbp vbp iout ifine}
+    lobira_converter  {} {vdda vdda vss vss en enable ref_en ref_en ref_hi ref_hi vin vin vref_lo vref_lo
+                          vref_hi vref_hi vbp vbp iout ifine}
     lobira_mirror     {} {vdda vdda vss vss en enable trim0 trim0 trim1 trim1 trim2 trim2 trim3 trim3 trim4 trim4
                           iin ifine icomp icomp iout iring}
     lobira_oscillator v  {vdda vdda vss vss en enable run run vbp vbp iin iring fout fout}
 }
-set ports {vdda vss en sleep run vin trim0 trim1 trim2 trim3 trim4 fout ready}
-set nets [concat $ports {enable vbp icomp ifine iring}]
+set ports {vdda vss en sleep sel0 sel1 run vin vref_lo vref_hi trim0 trim1 trim2 trim3 trim4 fout ready ref_en}
+set nets [concat $ports {enable ref_hi vbp icomp ifine iring}]
 
 # placement
 # Blocks side by side, their tops on one line, 6 um apart.

@@ -38,6 +38,12 @@ rtrim3 trim3_drive trim3 1k
 vtrim4 trim4_drive 0 {trim[4]:g}
 rtrim4 trim4_drive trim4 1k
 
+* input select
+vsel0 sel0_drive 0 {sel[0]:g}
+rsel0 sel0_drive sel0 1k
+vsel1 sel1_drive 0 {sel[1]:g}
+rsel1 sel1_drive sel1 1k
+
 """
 
 DECK = """\
@@ -47,7 +53,7 @@ DECK = """\
 .include {channel}
 {extra}
 """ + PINS + """\
-xchan vdda 0 en sleep run vin trim0 trim1 trim2 trim3 trim4 fout ready lobira_channel
+xanalog vdda 0 en sleep sel0 sel1 run vin trim0 trim1 trim2 trim3 trim4 fout ready ref_ready lobira_analog
 cload fout 0 10f
 
 .control
@@ -64,7 +70,7 @@ wrdata {output} v(fout)
 
 # The sign-off netlist holds the leaf cells, and ngspice keeps the first definition of a subcircuit,
 # so the channel's own includes of those cells are ignored with a warning.
-CHANNEL = Path(__file__).resolve().parents[1] / "cells" / "lobira_channel.spice"
+CHANNEL = Path(__file__).resolve().parents[1] / "cells" / "lobira_analog.spice"
 
 # Five rising edges at 33 kHz, the lowest FOUT that a trim search meets, come by about 145 us.
 STOP_TIME = 160e-6
@@ -93,19 +99,22 @@ def environment_path(name):
     return value
 
 
-def channel_deck(vdd, vin, code, temp=None, output="fout.dat", stop=STOP_TIME, step=MAX_STEP):
+def channel_deck(vdd, vin, code, temp=None, output="fout.dat", stop=STOP_TIME, step=MAX_STEP, select=0):
     if not isinstance(code, int) or not 0 <= code <= 31:
         raise ValueError(f"trim code must be an integer from 0 to 31, got {code!r}")
+    if select not in (0, 1, 2, 3):
+        raise ValueError(f"input select must be 0 to 3, got {select!r}")
     if not vdd > 0:
         raise ValueError(f"supply must be positive, got {vdd!r}")
 
     # the header sets the temperature, and a later .temp overrides it
     extra = "" if temp is None else f".temp {temp:g}\n"
     trim = [vdd if code >> bit & 1 else 0.0 for bit in range(5)]
+    sel = [vdd if select >> bit & 1 else 0.0 for bit in range(2)]
     return DECK.format(
         header=environment_path("SIGNOFF_HEADER"),
         netlist=environment_path("SIGNOFF_NETLIST"), channel=CHANNEL,
-        extra=extra, vdd=vdd, vin=vin, code=code, trim=trim,
+        extra=extra, vdd=vdd, vin=vin, code=code, trim=trim, sel=sel,
         stop=stop, step=step, output=output,
     )
 

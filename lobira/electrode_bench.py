@@ -34,7 +34,7 @@ INPUT_DECK = """\
 .include {netlist}
 .include {channel}
 """ + PINS + """\
-xchan vdda 0 en sleep run vin trim0 trim1 trim2 trim3 trim4 fout ready lobira_channel
+xanalog vdda 0 en sleep sel0 sel1 run vin trim0 trim1 trim2 trim3 trim4 fout ready ref_ready lobira_analog
 cload fout 0 10f
 
 .control
@@ -69,7 +69,7 @@ def input_deck(resistance, enabled, stop, vdd, vin, average_from=None, output="i
     deck = INPUT_DECK.format(
         header=environment_path("SIGNOFF_HEADER"), netlist=environment_path("SIGNOFF_NETLIST"),
         channel=CHANNEL, resistance=resistance, state="rising at 1 us" if enabled else "low",
-        vdd=vdd, vin=vin, trim=[0, 0, 0, 0, vdd], step=min(stop / 2000, 1e-7), stop=stop,
+        vdd=vdd, vin=vin, trim=[0, 0, 0, 0, vdd], sel=[0, 0], step=min(stop / 2000, 1e-7), stop=stop,
         average_from=stop / 2 if average_from is None else average_from, output=output,
     )
     deck = substitute(deck, "relectrode emf vin 10meg", f"relectrode emf vin {resistance:g}")

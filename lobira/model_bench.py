@@ -85,7 +85,7 @@ cpad vin 0 5p
 * the four blocks as in the channel, with sense sources on the twin and icomp
 xref vdda 0 en vbp icomp_ref ready lobira_reference
 vicomp icomp icomp_ref 0
-xconv vdda 0 en vin vbp twin lobira_converter
+xconv vdda 0 en 0 0 vin 0 0 vbp twin lobira_converter
 vtwin twin ifine 0
 xmirror vdda 0 en trim0 trim1 trim2 trim3 trim4 ifine icomp iring lobira_mirror
 viring iring ring 0
@@ -166,7 +166,7 @@ MODEL = """\
 * Lobira channel model, VIN {vin:g} V, trim code {code}
 .include {card}
 """ + PINS + """\
-nchan vdda 0 en sleep run vin trim0 trim1 trim2 trim3 trim4 fout ready channel
+nchan vdda 0 en sleep sel0 sel1 run vin trim0 trim1 trim2 trim3 trim4 fout ready ref_ready channel
 cload fout 0 10f
 
 .control
@@ -252,11 +252,12 @@ def model_card(parameters, sample=0.0):
     return "\n".join(lines) + "\n"
 
 
-def model_deck(card, vdd, vin, code, name, stop=STOP_TIME):
+def model_deck(card, vdd, vin, code, name, stop=STOP_TIME, select=0):
     if not OSDI.exists():
         raise RuntimeError(f"{OSDI} is missing, run make model")
+    sel = [vdd if select >> bit & 1 else 0.0 for bit in range(2)]
     return MODEL.format(
-        card=card, osdi=OSDI, vdd=vdd, vin=vin, code=code, trim=trim_levels(code, vdd),
+        card=card, osdi=OSDI, vdd=vdd, vin=vin, code=code, trim=trim_levels(code, vdd), sel=sel,
         name=name, step=MAX_STEP, stop=stop,
     )
 

@@ -169,7 +169,8 @@ def test_deck_includes_and_wiring(signoff_files):
     directives = [line for line in lines if line.startswith(".")]
     assert directives[:3] == [f".include {header}", f".include {netlist}", f".include {CHANNEL}"]
     assert ".temp" not in deck
-    assert "xchan vdda 0 en sleep run vin trim0 trim1 trim2 trim3 trim4 fout ready lobira_channel" in lines
+    assert "xanalog vdda 0 en sleep sel0 sel1 run vin trim0 trim1 trim2 trim3 trim4 fout ready ref_ready lobira_analog" in lines
+    assert "rsel0 sel0_drive sel0 1k" in lines
     assert "relectrode emf vin 10meg" in lines
     assert "cpad vin 0 5p" in lines
     assert "ren en_drive en 1k" in lines
@@ -187,6 +188,8 @@ def test_deck_sources(signoff_files):
     assert values["ven"] == "pwl(0 0 1u 0 1.01u 1.14)"
     assert values["vrun"] == "1.14"
     assert values["vsleep"] == "0"
+    assert values["vsel0"] == "0"
+    assert values["vsel1"] == "0"
 
     # 19 is 10011, LSB first
     bits = [values[f"vtrim{bit}"] for bit in range(5)]
