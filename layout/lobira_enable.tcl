@@ -46,8 +46,18 @@ proc device_cell {kind width length} {
 }
 
 # rows, bottom to top: {width length drain gate source} per device
-set nmos_row {{0.15 0.13 enb en vss} {0.5 0.13 enable enb vss} {0.5 0.13 enable sleep vss}}
-set pmos_row {{0.5 0.3 enb en vdda} {1 0.3 mid enb vdda} {1 0.3 enable sleep mid}}
+set nmos_row {
+    {0.15 0.13 enb en vss} {0.5 0.13 enable enb vss} {0.5 0.13 enable sleep vss} {0.15 0.13 sel0b sel0 vss}
+    {0.15 0.13 sel1b sel1 vss} {0.3 0.13 hib enable hi1} {0.3 0.13 hi1 sel0b hi2} {0.3 0.13 hi2 sel1 vss}
+    {0.3 0.13 lob enable lo1} {0.3 0.13 lo1 sel0 lo2} {0.3 0.13 lo2 sel1b vss} {0.3 0.13 ref_en hib refm}
+    {0.3 0.13 refm lob vss} {0.15 0.13 ref_hi hib vss}
+}
+set pmos_row {
+    {0.5 0.3 enb en vdda} {1 0.3 mid enb vdda} {1 0.3 enable sleep mid} {0.5 0.3 sel0b sel0 vdda}
+    {0.5 0.3 sel1b sel1 vdda} {0.5 0.3 hib enable vdda} {0.5 0.3 hib sel0b vdda} {0.5 0.3 hib sel1 vdda}
+    {0.5 0.3 lob enable vdda} {0.5 0.3 lob sel0 vdda} {0.5 0.3 lob sel1b vdda} {0.5 0.3 ref_en hib vdda}
+    {0.5 0.3 ref_en lob vdda} {0.5 0.3 ref_hi hib vdda}
+}
 
 load lobira_enable
 box values 0 0 0 0
@@ -145,7 +155,7 @@ foreach {kind devices} [list nmos $nmos_row pmos $pmos_row] {
 }
 
 # Metal4 columns left of the rows, the ports outermost. A net with a single track needs none.
-set ports {vdda vss en sleep enable}
+set ports {vdda vss en sleep sel0 sel1 enable ref_en ref_hi}
 foreach name [array names track] {
     lappend net_tracks([lindex [split $name ,] 2]) $name
 }
