@@ -9,11 +9,19 @@ vemf emf 0 0.3
 rsrc emf vin 10meg
 csrc vin 0 5p
 
+* SEL 00, with the bandgap's outputs off
+vrefen ref_en_src 0 0
+rrefen ref_en_src ref_en 1k
+vrefhi ref_hi_src 0 0
+rrefhi ref_hi_src ref_hi 1k
+rvreflo vref_lo 0 100k
+rvrefhi vref_hi 0 100k
+
 * bias from the real reference
 xref vdda 0 en vbp icomp ready lobira_reference
 xicomp icomp icomp vdda vdda sg13_lv_pmos w=4u l=4u
 
-xconv vdda 0 en vin vbp iout lobira_converter
+xconv vdda 0 en ref_en ref_hi vin vref_lo vref_hi vbp iout lobira_converter
 vsense iout iin 0
 xload iin iin 0 0 sg13_lv_nmos w=4u l=4u   $ stands in for the mirror input
 

@@ -1,6 +1,6 @@
 * Lobira V-to-I converter, I = VIN / 300 kOhm
 
-.subckt lobira_converter vdda vss en vin vbp iout
+.subckt lobira_converter vdda vss en ref_en ref_hi vin vref_lo vref_hi vbp iout
 * enable complement
 xenp enb en vdda vdda sg13_lv_pmos w=0.5u l=0.5u   $ logic only, narrowest that the generator draws clean
 xenn enb en enb_mid vss sg13_lv_nmos w=0.5u l=0.5u   $ stacked, so it leaks little when off, hot and fast
@@ -19,9 +19,58 @@ xtsw tsrc en vss vss sg13_lv_nmos w=1u l=0.5u   $ stacked under xtsink, which al
 xtdio tbias tbias vdda vdda sg13_lv_pmos w=1.6u l=2u   $ a fifth of xtail at the same density
 xtail tail tbias vdda vdda sg13_lv_pmos w=8u l=2u   $ wide for a low saturation voltage, 0.3 uA
 
-* input stage, x on the output side so the loop inverts through the transconductor
-xinp load vin tail vdda sg13_lv_pmos w=2u l=2u   $ Vsg high enough to saturate xinx and xlo at VIN 0.1 V, small gate for the VIN kick
-xinx gate x tail vdda sg13_lv_pmos w=2u l=2u   $ matches xinp
+* input pairs, x on the output side so the loop inverts through the transconductor
+* The reference pair matches the VIN pair and shares its load and tail. The tail goes to one pair
+* at a time, and the other pair is cut from the load with its drains and source at vss, since a
+* pair whose gates sit below the load node still leaks into it when only its tail is off.
+xinp din_p vin src_in vdda sg13_lv_pmos w=2u l=2u   $ Vsg high enough to saturate xinx and xlo at VIN 0.1 V, small gate for the VIN kick
+xinx din_x x src_in vdda sg13_lv_pmos w=2u l=2u   $ matches xinp
+xrp drp rg src_ref vdda sg13_lv_pmos w=2u l=2u   $ matches xinp
+xrx drx x src_ref vdda sg13_lv_pmos w=2u l=2u   $ matches xinp
+
+* tail steering
+xtsin tail ref_en src_in vdda sg13_lv_pmos w=2u l=0.5u   $ under 3 mV at 0.3 uA with VIN 0.5 V at 1.14 V
+xtsref tail ref_enb src_ref vdda sg13_lv_pmos w=2u l=0.5u   $ matches xtsin
+
+* drain switches and holds
+* A thin NMOS at Vgs 0 leaks about 12 nA a square across the 0.13 to 0.4 V of the load and gate
+* nodes when fast and hot, which costs 2 dB of loop gain. The load side switches are thick oxide,
+* which leak about 20 pA, but the gate node reaches 0.4 V slow and cold, where a thick one no longer
+* conducts. Its switches are therefore thin pairs whose middle node is held high when off, so the
+* device on the gate node sits at a negative Vgs.
+xdinp load ref_enb din_p vss sg13_hv_nmos w=2u l=0.7u   $ about 1 mV at half the tail, slow and cold
+xdrp load ref_en drp vss sg13_hv_nmos w=2u l=0.7u
+xdinx gate ref_enb mid_in vss sg13_lv_nmos w=1u l=1u   $ about 1 mV at half the tail
+xdinx2 mid_in ref_enb din_x vss sg13_lv_nmos w=1u l=1u
+xdrx gate ref_en mid_ref vss sg13_lv_nmos w=1u l=1u
+xdrx2 mid_ref ref_en drx vss sg13_lv_nmos w=1u l=1u
+xkin mid_in ref_enb vdda vdda sg13_lv_pmos w=0.5u l=0.5u
+xkref mid_ref ref_en kref vdda sg13_lv_pmos w=0.5u l=0.5u
+xkref2 kref enb vdda vdda sg13_lv_pmos w=0.5u l=0.5u   $ off with en low, since xdrx2 leaks from it
+xhinp din_p ref_en vss vss sg13_hv_nmos w=0.5u l=0.7u
+xhinx din_x ref_en vss vss sg13_hv_nmos w=0.5u l=0.7u
+xhins src_in ref_en vss vss sg13_hv_nmos w=0.5u l=0.7u
+xhrp drp ref_enb vss vss sg13_hv_nmos w=0.5u l=0.7u
+xhrx drx ref_enb vss vss sg13_hv_nmos w=0.5u l=0.7u
+xhrs src_ref ref_enb vss vss sg13_hv_nmos w=0.5u l=0.7u
+
+* reference gate, VREF_LO or VREF_HI, tied to vdda while no reference is selected
+* NMOS alone pass 0.15 and 0.45 V with a gate at vdda, and the gate draws no current.
+xrtie rg ref_en vdda vdda sg13_lv_pmos w=0.5u l=2u   $ long, its leakage flows into the selected reference
+xrsw rg ref_en rsel vss sg13_lv_nmos w=0.5u l=1u
+xrlo rsel ref_hib vref_lo vss sg13_lv_nmos w=0.5u l=1u   $ the off one sits at Vgs -0.15 V or less and leaks little
+xrhi rsel ref_hi vref_hi vss sg13_lv_nmos w=0.5u l=1u
+
+* select complements, stacked like the enable complement, long enough that the bottom row
+* routes their gates beside the drain and source wires
+xrep ref_enb ref_en vdda vdda sg13_lv_pmos w=0.5u l=0.5u
+xren ref_enb ref_en ref_enb_mid vss sg13_lv_nmos w=0.5u l=0.7u
+xren2 ref_enb_mid ref_en vss vss sg13_lv_nmos w=0.5u l=0.7u
+xrhp ref_hib ref_hi vdda vdda sg13_lv_pmos w=0.5u l=0.5u
+xrhn ref_hib ref_hi ref_hib_mid vss sg13_lv_nmos w=0.5u l=0.7u
+xrhn2 ref_hib_mid ref_hi vss vss sg13_lv_nmos w=0.5u l=0.7u
+
+* OTA load
 xld load load vss vss sg13_lv_nmos w=2u l=8u   $ long for output resistance
 xlo gate load vss vss sg13_lv_nmos w=2u l=8u   $ matches xld
 
@@ -67,7 +116,7 @@ xrset x vss vss rppd w=1u l=1158u   $ 300 kOhm with the pass and twin offsets
 
 * power-down clamps
 xofftb tbias en vdda vdda sg13_lv_pmos w=0.5u l=0.5u   $ tail off
-xofft tail enb vss vss sg13_lv_nmos w=0.5u l=0.5u   $ pair off, its source starts from ground at wake-up
+xofft tail enb vss vss sg13_lv_nmos w=0.5u l=0.5u   $ pairs off, their source starts from ground at wake-up
 xoffg gate enb vss vss sg13_lv_nmos w=0.5u l=0.5u   $ transconductor off, little leakage into the pole
 xoffd diode en vdda vdda sg13_lv_pmos w=0.5u l=0.5u   $ pass and twin off
 xoffl vlim enb vss vss sg13_lv_nmos w=0.5u l=0.5u   $ limit off

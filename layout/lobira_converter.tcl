@@ -35,76 +35,104 @@ proc place {name x y} {
   box 0 0 0 0
   getcell $name child 0 0 parent [um $x] [um $y]
 }
-proc mos {type x y w l d g s row} {
+proc mos {type x y w l d g s row {flavour lv} {side high}} {
   set dx [expr {max($l/2.0 + 0.19, 0.285)}]
   set gy [expr {max($w, 0.3)/2.0 + 0.22}]
-  set name [string map {. p} lobira_converter_${type}_${w}_${l}]
-  subcell $name "sg13g2::sg13_lv_${type}_draw \[dict merge \[sg13g2::sg13_lv_${type}_defaults\] {w $w l $l guard 1}\]"
+  set name [string map {. p} lobira_converter_[string map {lv ""} $flavour]${type}_${w}_${l}]
+  subcell $name "sg13g2::sg13_${flavour}_${type}_draw \[dict merge \[sg13g2::sg13_${flavour}_${type}_defaults\] {w $w l $l guard 1}\]"
   place $name $x $y
   terminal ${row}_low $d [expr {$x - $dx}] $y 2 $x
   terminal ${row}_low $s [expr {$x + $dx}] $y 2 $x
-  terminal ${row}_high $g $x [expr {$y + $gy}]
-  # the lower gate contact of a small device is too small a metal2 area on its own
-  if {$w < 1 || $l < 1} { rect metal2 [expr {$x-0.1}] [expr {$y-$gy-0.8}] [expr {$x+0.1}] [expr {$y-$gy}] }
+  # the gate contact on the side away from the band is too small a metal2 area on its own
+  if {$side eq "high"} {
+    terminal ${row}_high $g $x [expr {$y + $gy}]
+    if {$w < 1 || $l < 1} { rect metal2 [expr {$x-0.1}] [expr {$y-$gy-0.8}] [expr {$x+0.1}] [expr {$y-$gy}] }
+  } else {
+    terminal ${row}_low $g $x [expr {$y - $gy}]
+    if {$w < 1 || $l < 1} { rect metal2 [expr {$x-0.1}] [expr {$y+$gy}] [expr {$x+0.1}] [expr {$y+$gy+0.8}] }
+  }
   return [list $dx $gy]
 }
-proc row {type y row devices} {
+proc row {type y row devices {side high}} {
   set x 0.0
   set previous 0.0
   set first 1
+  set last lv
   foreach device $devices {
-    lassign $device w l d g s
+    lassign $device w l d g s flavour
+    if {$flavour eq ""} { set flavour lv }
     set dx [expr {max($l/2.0 + 0.19, 0.285)}]
     if {$first} {
       set x [expr {$dx + 0.51}]
       set first 0
     } else {
+      # thick-oxide devices keep their marker clear of thin ones
+      set gap [expr {$flavour ne $last ? 1.0 : 0.0}]
       set left [expr {$x + $previous + 0.43}]
-      set x [expr {$x + $previous + 0.66 + 0.4 + $dx + 0.66}]
+      set x [expr {$x + $previous + 0.66 + 0.4 + $gap + $dx + 0.66}]
       rect metal1 $left [expr {$y-0.1}] [expr {$x - $dx - 0.43}] [expr {$y+0.1}]
     }
-    lassign [mos $type $x $y $w $l $d $g $s $row] dx gy
+    lassign [mos $type $x $y $w $l $d $g $s $row $flavour $side] dx gy
     set previous $dx
+    set last $flavour
   }
   # bulk tie from the left ring side
   set bulk [expr {$type eq "pmos" ? "vdda" : "vss"}]
   set first [lindex $devices 0]
   set gy [expr {max([lindex $first 0], 0.3)/2.0 + 0.22}]
-  terminal ${row}_high $bulk 0.0 [expr {$y + $gy + 0.37}] 1
+  if {$side eq "high"} {
+    terminal ${row}_high $bulk 0.0 [expr {$y + $gy + 0.37}] 1
+  } else {
+    terminal ${row}_low $bulk 0.0 [expr {$y - $gy - 0.37}] 1
+  }
   return [expr {$x + $previous + 0.66}]
 }
 
 set rows {
-  mirror pmos {
+  mirror pmos 24 high {
     {1 4 vlim vbp lbias1} {1 4 lbias1 vbp lbias2} {1 4 lbias2 vbp lbias3} {1 4 lbias3 vbp vdda}
     {2.2 3 diode tbias vdda} {0.5 0.5 diode en vdda} {0.5 0.5 enb en vdda}
     {2 4 iout diode vdda} {2 4 x diode vdda} {2 4 iout diode vdda} {2 4 x diode vdda}
     {2 4 diode diode vdda}
     {2 4 x diode vdda} {2 4 iout diode vdda} {2 4 x diode vdda} {2 4 iout diode vdda}
   }
-  pair pmos {
+  pair pmos 27 high {
     {0.5 0.5 tbias en vdda} {1.6 2 tbias tbias vdda} {8 2 tail tbias vdda}
-    {1 2 load vin tail} {1 2 gate x tail} {1 2 gate x tail} {1 2 load vin tail}
+    {2 0.5 src_in ref_en tail} {2 0.5 src_ref ref_enb tail}
+    {1 2 vdda vdda vdda}
+    {1 2 din_p vin src_in} {1 2 din_x x src_in} {1 2 drp rg src_ref} {1 2 drx x src_ref}
+    {1 2 drx x src_ref} {1 2 drp rg src_ref} {1 2 din_x x src_in} {1 2 din_p vin src_in}
+    {1 2 vdda vdda vdda}
+    {0.5 2 rg ref_en vdda} {0.5 0.5 ref_enb ref_en vdda} {0.5 0.5 ref_hib ref_hi vdda}
+    {0.5 0.5 mid_in ref_enb vdda} {0.5 0.5 mid_ref ref_en kref} {0.5 0.5 kref enb vdda}
   }
-  sinks nmos {
+  sinks nmos 27.5 high {
     {2 8 load load vss} {2 8 gate load vss}
     {1 2 tbias vlim sink1} {1 2 sink1 vlim sink2} {1 2 sink2 vlim sink3} {1 2 sink3 vlim tsrc} {1 0.5 tsrc en vss}
     {1 2 lim vlim vss} {1 2 lim vlim vss} {1 2 vlim vlim ldio1} {1 2 lim vlim vss} {1 2 lim vlim vss}
     {1 2 ldio1 vlim ldio2} {1 2 ldio2 vlim ldio3} {1 2 ldio3 vlim vss}
     {0.5 0.5 enb en enb_mid} {0.5 0.5 enb_mid en vss} {0.5 0.5 gate enb vss} {0.5 0.5 vlim enb vss} {0.5 0.5 tail enb vss}
   }
-  stage nmos {
+  stage nmos 20 low {
     {1 16 diode gate deg}
+    {0.5 1 rg ref_en rsel} {0.5 1 rsel ref_hib vref_lo} {0.5 1 rsel ref_hi vref_hi}
+    {0.5 0.7 ref_enb ref_en ref_enb_mid} {0.5 0.7 ref_enb_mid ref_en vss}
+    {0.5 0.7 ref_hib ref_hi ref_hib_mid} {0.5 0.7 ref_hib_mid ref_hi vss}
+    {1 1 gate ref_enb mid_in} {1 1 mid_in ref_enb din_x} {1 1 gate ref_en mid_ref} {1 1 mid_ref ref_en drx}
+    {2 0.7 load ref_enb din_p hv} {2 0.7 load ref_en drp hv}
+    {0.5 0.7 din_p ref_en vss hv} {0.5 0.7 din_x ref_en vss hv} {0.5 0.7 src_in ref_en vss hv}
+    {0.5 0.7 drp ref_enb vss hv} {0.5 0.7 drx ref_enb vss hv} {0.5 0.7 src_ref ref_enb vss hv}
   }
 }
 
-# Rows are stacked downwards with room for two routing bands between them.
+# Rows are stacked downwards with room for two routing bands between them. The bottom row routes
+# every terminal into the band below it.
 set y 0.0
 set width 0.0
 set rowy_top {}
-foreach {name type devices} $rows {
-  set y [expr {$y - 24.0}]
-  set right [row $type $y $name $devices]
+foreach {name type gap side devices} $rows {
+  set y [expr {$y - $gap}]
+  set right [row $type $y $name $devices $side]
   set width [expr {max($width, $right)}]
   set half 0.0
   foreach device $devices { set half [expr {max($half, max([lindex $device 0], 0.3)/2.0 + 1.05)}] }
@@ -185,7 +213,9 @@ foreach strip [list [lindex $padx 0] [lindex $padx end]] {
 # routing bands
 # Each band holds one metal4 track a net, the tracks tie to metal3 trunks at the left edge.
 set nets {vdda vss en enb vin vbp iout x gate load tail tbias vlim diode deg lim tsrc enb_mid
-  lbias1 lbias2 lbias3 sink1 sink2 sink3 ldio1 ldio2 ldio3}
+  lbias1 lbias2 lbias3 sink1 sink2 sink3 ldio1 ldio2 ldio3
+  ref_en ref_hi vref_lo vref_hi ref_enb ref_hib ref_enb_mid ref_hib_mid rg rsel
+  src_in src_ref din_p din_x drp drx mid_in mid_ref kref}
 set trunk {}
 set i 0
 foreach net $nets {
@@ -263,7 +293,7 @@ via via3 $gx $strap_gate
 dict lappend span gate $strap_gate
 
 # trunks and labels
-set ports {vdda vss en vin vbp iout}
+set ports {vdda vss en ref_en ref_hi vin vref_lo vref_hi vbp iout}
 dict for {net ys} $span {
   set tx [dict get $trunk $net]
   set low [tcl::mathfunc::min {*}$ys]
