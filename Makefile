@@ -16,7 +16,7 @@ EXTRACTED := $(patsubst build/layout/%.mag,build/extracted/%.spice,$(LAYOUTS))
 MAGIC_LOAD = 'crashbackups stop' 'drc off' 'addpath ../layout' 'load $*'
 
 .PHONY: all rtl model venv layout extracted channel crossings records wake-low drift-samples electrode wave noise plots
-.PHONY: pictures flow recip-transfer plot-recip
+.PHONY: pictures flow recip-transfer plot-recip pair-mismatch
 .PHONY: model-records model-trim model-transfer model-trim-table model-drift pytest signoff test clean
 
 all: rtl model venv layout extracted
@@ -129,6 +129,11 @@ electrode: all
 recip-transfer: all
 	signoff sim $(RECORDS) recip_transfer -j 6 --samples 0 --out build/records/recip_transfer
 	cat build/records/recip_transfer/spec/table.md
+
+# offset difference of the converter's two input pairs over 30 mismatch samples, -40 to 105 C
+pair-mismatch: all
+	signoff sim $(RECORDS) pair_mismatch -j 2 --corner tt --samples 30 --out build/records/pair_mismatch
+	cat build/records/pair_mismatch/spec/table.md
 
 wave: all
 	signoff sim $(RECORDS) wave --corner tt --samples 0 --out build/records/wave

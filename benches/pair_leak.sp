@@ -33,22 +33,27 @@ xload iin iin 0 0 sg13_lv_nmos w=4u l=4u   $ stands in for the mirror input
 .control
 set num_threads=1
 set numdgt=10
-op
-let supply = v(vdda)
-
 * Each change of twin current is referred to VIN through the converter's 1/300 kOhm.
 * SEL 01
 dc vemf 0.1 0.5 0.4
 let current = i(vsense)
 let leak_lo_uv = abs(current[1] - current[0])*300e3*1e6
 let sel01_twin_ua = current[0]*1e6
+echo "leak_lo_uv = $&leak_lo_uv"
+echo "sel01_twin_ua = $&sel01_twin_ua"
+set leak_lo = $&leak_lo_uv
 
 * SEL 10
+let supply = v(vdda)[0]
 alter vselhi dc = $&supply
 dc vemf 0.1 0.5 0.4
 let current = i(vsense)
 let leak_hi_uv = abs(current[1] - current[0])*300e3*1e6
 let sel10_twin_ua = current[0]*1e6
+echo "leak_hi_uv = $&leak_hi_uv"
+echo "sel10_twin_ua = $&sel10_twin_ua"
+let leak_uv = max($leak_lo, leak_hi_uv)
+echo "leak_uv = $&leak_uv"
 
 * SEL 00
 alter vselen dc = 0
@@ -58,13 +63,6 @@ let current = i(vsense)
 let sel00_twin_100mv_ua = current[0]*1e6
 let sel00_twin_300mv_ua = current[1]*1e6
 let sel00_twin_500mv_ua = current[2]*1e6
-
-let leak_uv = max(leak_lo_uv, leak_hi_uv)
-echo "leak_lo_uv = $&leak_lo_uv"
-echo "leak_hi_uv = $&leak_hi_uv"
-echo "leak_uv = $&leak_uv"
-echo "sel01_twin_ua = $&sel01_twin_ua"
-echo "sel10_twin_ua = $&sel10_twin_ua"
 echo "sel00_twin_100mv_ua = $&sel00_twin_100mv_ua"
 echo "sel00_twin_300mv_ua = $&sel00_twin_300mv_ua"
 echo "sel00_twin_500mv_ua = $&sel00_twin_500mv_ua"

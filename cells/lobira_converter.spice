@@ -29,24 +29,25 @@ xrp drp rg src_ref vdda sg13_lv_pmos w=2u l=2u   $ matches xinp
 xrx drx x src_ref vdda sg13_lv_pmos w=2u l=2u   $ matches xinp
 
 * tail steering
-xtsin tail ref_en src_in vdda sg13_lv_pmos w=2u l=0.5u   $ under 3 mV at 0.3 uA with VIN 0.5 V at 1.14 V
+xtsin tail ref_en src_in vdda sg13_lv_pmos w=2u l=0.5u   $ about 1 mV at 0.3 uA with VIN 0.5 V at 1.14 V, where the tail is short of room
 xtsref tail ref_enb src_ref vdda sg13_lv_pmos w=2u l=0.5u   $ matches xtsin
 
 * drain switches and holds
 * A thin NMOS at Vgs 0 leaks about 12 nA a square across the 0.13 to 0.4 V of the load and gate
-* nodes when fast and hot, which costs 2 dB of loop gain. The load side switches are thick oxide,
+* nodes when fast and hot, and cost 2 dB of loop gain when we tried it. The load side switches are thick oxide,
 * which leak about 20 pA, but the gate node reaches 0.4 V slow and cold, where a thick one no longer
 * conducts. Its switches are therefore thin pairs whose middle node is held high when off, so the
 * device on the gate node sits at a negative Vgs.
 xdinp load ref_enb din_p vss sg13_hv_nmos w=2u l=0.7u   $ about 1 mV at half the tail, slow and cold
 xdrp load ref_en drp vss sg13_hv_nmos w=2u l=0.7u
-xdinx gate ref_enb mid_in vss sg13_lv_nmos w=1u l=1u   $ about 1 mV at half the tail
-xdinx2 mid_in ref_enb din_x vss sg13_lv_nmos w=1u l=1u
-xdrx gate ref_en mid_ref vss sg13_lv_nmos w=1u l=1u
-xdrx2 mid_ref ref_en drx vss sg13_lv_nmos w=1u l=1u
-xkin mid_in ref_enb vdda vdda sg13_lv_pmos w=0.5u l=0.5u
-xkref mid_ref ref_en kref vdda sg13_lv_pmos w=0.5u l=0.5u
-xkref2 kref enb vdda vdda sg13_lv_pmos w=0.5u l=0.5u   $ off with en low, since xdrx2 leaks from it
+xdinx gate ref_enb mid_in vss sg13_lv_nmos w=2u l=0.7u   $ 0.9 mV for the two at half the tail, fast and hot
+xdinx2 mid_in ref_enb din_x vss sg13_lv_nmos w=1u l=0.7u
+xdrx gate ref_en mid_ref vss sg13_lv_nmos w=2u l=0.7u
+xdrx2 mid_ref ref_en drx vss sg13_lv_nmos w=1u l=0.7u
+xkin mid_in ref_enb kin vdda sg13_lv_pmos w=0.5u l=1u   $ stacked and matched with xkref, as their leakage reaches the gate node
+xkin2 kin enb vdda vdda sg13_lv_pmos w=0.5u l=1u
+xkref mid_ref ref_en kref vdda sg13_lv_pmos w=0.5u l=1u
+xkref2 kref enb vdda vdda sg13_lv_pmos w=0.5u l=1u   $ off with en low, since xdrx2 leaks from it
 xhinp din_p ref_en vss vss sg13_hv_nmos w=0.5u l=0.7u
 xhinx din_x ref_en vss vss sg13_hv_nmos w=0.5u l=0.7u
 xhins src_in ref_en vss vss sg13_hv_nmos w=0.5u l=0.7u
@@ -61,14 +62,17 @@ xrsw rg ref_en rsel vss sg13_lv_nmos w=0.5u l=1u
 xrlo rsel ref_hib vref_lo vss sg13_lv_nmos w=0.5u l=1u   $ the off one sits at Vgs -0.15 V or less and leaks little
 xrhi rsel ref_hi vref_hi vss sg13_lv_nmos w=0.5u l=1u
 
-* select complements, stacked like the enable complement, long enough that the bottom row
-* routes their gates beside the drain and source wires
-xrep ref_enb ref_en vdda vdda sg13_lv_pmos w=0.5u l=0.5u
-xren ref_enb ref_en ref_enb_mid vss sg13_lv_nmos w=0.5u l=0.7u
-xren2 ref_enb_mid ref_en vss vss sg13_lv_nmos w=0.5u l=0.7u
-xrhp ref_hib ref_hi vdda vdda sg13_lv_pmos w=0.5u l=0.5u
-xrhn ref_hib ref_hi ref_hib_mid vss sg13_lv_nmos w=0.5u l=0.7u
-xrhn2 ref_hib_mid ref_hi vss vss sg13_lv_nmos w=0.5u l=0.7u
+* select complements
+* NOR with enb, so both are low with en low and no switch gate sits at vdda. A thin gate at vdda
+* leaks a few nA through the oxide when fast and hot, which would add to the power-down current.
+xrep1 ref_enb_top enb vdda vdda sg13_lv_pmos w=0.5u l=1u   $ long, leaks with en low
+xrep2 ref_enb ref_en ref_enb_top vdda sg13_lv_pmos w=0.5u l=1u
+xren ref_enb ref_en vss vss sg13_lv_nmos w=0.5u l=0.7u   $ long enough that the bottom row routes its gate beside the drain and source
+xren2 ref_enb enb vss vss sg13_hv_nmos w=0.5u l=0.7u   $ thick, no oxide leakage with en low
+xrhp1 ref_hib_top enb vdda vdda sg13_lv_pmos w=0.5u l=1u
+xrhp2 ref_hib ref_hi ref_hib_top vdda sg13_lv_pmos w=0.5u l=1u
+xrhn ref_hib ref_hi vss vss sg13_lv_nmos w=0.5u l=0.7u
+xrhn2 ref_hib enb vss vss sg13_hv_nmos w=0.5u l=0.7u
 
 * OTA load
 xld load load vss vss sg13_lv_nmos w=2u l=8u   $ long for output resistance

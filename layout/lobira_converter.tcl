@@ -103,10 +103,11 @@ set rows {
     {1 2 din_p vin src_in} {1 2 din_x x src_in} {1 2 drp rg src_ref} {1 2 drx x src_ref}
     {1 2 drx x src_ref} {1 2 drp rg src_ref} {1 2 din_x x src_in} {1 2 din_p vin src_in}
     {1 2 vdda vdda vdda}
-    {0.5 2 rg ref_en vdda} {0.5 0.5 ref_enb ref_en vdda} {0.5 0.5 ref_hib ref_hi vdda}
-    {0.5 0.5 mid_in ref_enb vdda} {0.5 0.5 mid_ref ref_en kref} {0.5 0.5 kref enb vdda}
+    {0.5 2 rg ref_en vdda} {0.5 1 ref_enb_top enb vdda} {0.5 1 ref_enb ref_en ref_enb_top}
+    {0.5 1 ref_hib_top enb vdda} {0.5 1 ref_hib ref_hi ref_hib_top}
+    {0.5 1 mid_in ref_enb kin} {0.5 1 kin enb vdda} {0.5 1 mid_ref ref_en kref} {0.5 1 kref enb vdda}
   }
-  sinks nmos 27.5 high {
+  sinks nmos 30 high {
     {2 8 load load vss} {2 8 gate load vss}
     {1 2 tbias vlim sink1} {1 2 sink1 vlim sink2} {1 2 sink2 vlim sink3} {1 2 sink3 vlim tsrc} {1 0.5 tsrc en vss}
     {1 2 lim vlim vss} {1 2 lim vlim vss} {1 2 vlim vlim ldio1} {1 2 lim vlim vss} {1 2 lim vlim vss}
@@ -116,10 +117,9 @@ set rows {
   stage nmos 20 low {
     {1 16 diode gate deg}
     {0.5 1 rg ref_en rsel} {0.5 1 rsel ref_hib vref_lo} {0.5 1 rsel ref_hi vref_hi}
-    {0.5 0.7 ref_enb ref_en ref_enb_mid} {0.5 0.7 ref_enb_mid ref_en vss}
-    {0.5 0.7 ref_hib ref_hi ref_hib_mid} {0.5 0.7 ref_hib_mid ref_hi vss}
-    {1 1 gate ref_enb mid_in} {1 1 mid_in ref_enb din_x} {1 1 gate ref_en mid_ref} {1 1 mid_ref ref_en drx}
-    {2 0.7 load ref_enb din_p hv} {2 0.7 load ref_en drp hv}
+    {0.5 0.7 ref_enb ref_en vss} {0.5 0.7 ref_hib ref_hi vss}
+    {2 0.7 gate ref_enb mid_in} {1 0.7 mid_in ref_enb din_x} {2 0.7 gate ref_en mid_ref} {1 0.7 mid_ref ref_en drx}
+    {2 0.7 load ref_enb din_p hv} {2 0.7 load ref_en drp hv} {0.5 0.7 ref_enb enb vss hv} {0.5 0.7 ref_hib enb vss hv}
     {0.5 0.7 din_p ref_en vss hv} {0.5 0.7 din_x ref_en vss hv} {0.5 0.7 src_in ref_en vss hv}
     {0.5 0.7 drp ref_enb vss hv} {0.5 0.7 drx ref_enb vss hv} {0.5 0.7 src_ref ref_enb vss hv}
   }
@@ -214,8 +214,8 @@ foreach strip [list [lindex $padx 0] [lindex $padx end]] {
 # Each band holds one metal4 track a net, the tracks tie to metal3 trunks at the left edge.
 set nets {vdda vss en enb vin vbp iout x gate load tail tbias vlim diode deg lim tsrc enb_mid
   lbias1 lbias2 lbias3 sink1 sink2 sink3 ldio1 ldio2 ldio3
-  ref_en ref_hi vref_lo vref_hi ref_enb ref_hib ref_enb_mid ref_hib_mid rg rsel
-  src_in src_ref din_p din_x drp drx mid_in mid_ref kref}
+  ref_en ref_hi vref_lo vref_hi ref_enb ref_hib ref_enb_top ref_hib_top rg rsel
+  src_in src_ref din_p din_x drp drx mid_in mid_ref kin kref}
 set trunk {}
 set i 0
 foreach net $nets {
