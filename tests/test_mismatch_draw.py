@@ -25,7 +25,8 @@ def mismatch_header(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
 
     def write(seed, process="tt", passives="typ"):
-        sections = {"MOSlv": f"mos_{process}_mismatch", "RES": f"res_{passives}_mismatch", "CAP": f"cap_{passives}_mismatch"}
+        sections = {"MOSlv": f"mos_{process}_mismatch", "MOShv": f"mos_{process}_mismatch",
+                    "RES": f"res_{passives}_mismatch", "CAP": f"cap_{passives}_mismatch"}
         lines = [f".lib {MODELS}/models/corner{name}.lib {section}" for name, section in sections.items()]
         lines += [f".option seed={seed} method=trap abstol=1e-14 rshunt=1e13", ".temp 27", ".param vdd=1.2"]
         header = tmp_path / f"header{seed}.spice"
