@@ -10,11 +10,19 @@ vemf emf 0 dc {vin} ac 1
 rsrc emf vin 10meg
 csrc vin 0 5p
 
+* SEL 00, with the bandgap's outputs off
+vrefen ref_en_src 0 0
+rrefen ref_en_src ref_en 1k
+vrefhi ref_hi_src 0 0
+rrefhi ref_hi_src ref_hi 1k
+rvreflo vref_lo 0 100k
+rvrefhi vref_hi 0 100k
+
 * bias from the real reference
 xref vdda 0 en vbp icomp ready lobira_reference
 xicomp icomp icomp vdda vdda sg13_lv_pmos w=4u l=4u
 
-xconv vdda 0 en 0 0 vin 0 0 vbp iout lobira_converter
+xconv vdda 0 en ref_en ref_hi vin vref_lo vref_hi vbp iout lobira_converter
 xload iout iout 0 0 sg13_lv_nmos w=4u l=4u   $ stands in for the mirror input
 
 * saturation replicas
@@ -69,15 +77,15 @@ let level = v(xconv.tail)
 alter vrep_tail_d dc = $&level
 let level = v(vin)
 alter vrep_inp_g dc = $&level
-let level = v(xconv.load)
+let level = v(xconv.din_p)
 alter vrep_inp_d dc = $&level
-let level = v(xconv.tail)
+let level = v(xconv.src_in)
 alter vrep_inp_s dc = $&level
 let level = v(xconv.x)
 alter vrep_inx_g dc = $&level
-let level = v(xconv.gate)
+let level = v(xconv.din_x)
 alter vrep_inx_d dc = $&level
-let level = v(xconv.tail)
+let level = v(xconv.src_in)
 alter vrep_inx_s dc = $&level
 let level = v(xconv.load)
 alter vrep_lo_g dc = $&level
