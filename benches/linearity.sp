@@ -2,6 +2,7 @@ Lobira transfer linearity and over-range, code 16
 .include cells/lobira_analog.spice
 .include benches/pins.spice
 .include benches/free_run.spice
+.include benches/edge_stop.spice
 
 .param vin_emf=0.1
 .param code=16
@@ -24,6 +25,7 @@ foreach vin 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.7 0.9 top
   * FOUT falls in about 17 ns at the end of a 160 ns swing of the output stage. A 50 ns step took the
   * fall at once, which moved each crossing by up to 25 ns, and a few such steps failed to converge and left
   * every node NaN, from which no shorter retry recovers. 20 ns steps follow the swing.
+  stop when v(edges6) > 0.5
   tran 20n 240u 0 20n
   meas tran span trig v(fout) val=0.6 rise=3 targ v(fout) val=0.6 rise=6
   let const.vins[const.point] = v(emf)[0]

@@ -55,13 +55,14 @@ DECK = """\
 """ + PINS + """\
 xanalog vdda 0 en sleep sel0 sel1 run vin trim0 trim1 trim2 trim3 trim4 fout ready ref_ready lobira_analog
 cload fout 0 10f
-
+{counter}
 .control
 set num_threads=1
 set numdgt=12
 unset wr_vecnames
 unset wr_singlescale
-save v(fout)
+save v(fout) v(edges)
+stop when v(edges) > 0.5
 tran {step:g} {stop:g} 0 {step:g}
 wrdata {output} v(fout)
 .endc
@@ -81,6 +82,31 @@ STOP_TIME = 160e-6
 MAX_STEP = 20e-9
 PERIODS = 4
 
+# A run ends at the FOUT edge that closes its last period, or at its stop time. The first period
+# after EN is the wake-up one, so the periods measured start at the second edge.
+EDGES = PERIODS + 2
+
+COUNTER_HEAD = """\
+* FOUT edge counter
+abridge_edge [fout] [fout_edge] edge_slicer
+.model edge_slicer adc_bridge(in_low={threshold:g} in_high={threshold:g} rise_delay=1n fall_delay=1n)
+apullup edge0 edge_pullup
+.model edge_pullup d_pullup(load=0)
+.model edge_flop d_dff(clk_delay=1n set_delay=1n reset_delay=1n ic=0)
+abridge_count [edge{edges}] [edges] edge_level
+.model edge_level dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
+"""
+
+
+def edge_counter(edges, vdd):
+    """XSPICE shift register whose node edges rises on the edges-th rising edge of FOUT."""
+    if not isinstance(edges, int) or edges < 1:
+        raise ValueError(f"edge count must be a positive integer, got {edges!r}")
+    lines = [COUNTER_HEAD.format(threshold=0.5 * vdd, edges=edges)]
+    for stage in range(1, edges + 1):
+        lines.append(f"aedge{stage} edge{stage - 1} fout_edge null null edge{stage} null edge_flop")
+    return "\n".join(lines) + "\n"
+
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 
 
@@ -99,7 +125,8 @@ def environment_path(name):
     return value
 
 
-def channel_deck(vdd, vin, code, temp=None, output="fout.dat", stop=STOP_TIME, step=MAX_STEP, select=0):
+def channel_deck(vdd, vin, code, temp=None, output="fout.dat", stop=STOP_TIME, step=MAX_STEP, select=0,
+                 edges=EDGES):
     if not isinstance(code, int) or not 0 <= code <= 31:
         raise ValueError(f"trim code must be an integer from 0 to 31, got {code!r}")
     if select not in (0, 1, 2, 3):
@@ -115,6 +142,7 @@ def channel_deck(vdd, vin, code, temp=None, output="fout.dat", stop=STOP_TIME, s
         header=environment_path("SIGNOFF_HEADER"),
         netlist=environment_path("SIGNOFF_NETLIST"), channel=CHANNEL,
         extra=extra, vdd=vdd, vin=vin, code=code, trim=trim, sel=sel,
+        counter=edge_counter(edges, vdd),
         stop=stop, step=step, output=output,
     )
 

@@ -48,7 +48,8 @@ def main():
 
     # FOUT scales with VIN, so the run is stretched to hold the same number of periods
     result = trim_channel(folder, 1.2, temp=27.0)
-    run = run_channel(folder, "wakeup", vdd, vin, result.code, temp=temp, stop=STOP_TIME * max(1.0, VIN / vin))
+    run = run_channel(folder, "wakeup", vdd, vin, result.code, temp=temp, stop=STOP_TIME * max(1.0, VIN / vin),
+                      edges=3 + SETTLED_PERIODS + 1)
     print(f"vin = {vin:g}")
     print(f"code = {result.code}")
     for name, value in wake_figures(run.crossings).items():
