@@ -8,13 +8,16 @@ module lobira_logic_checker (
     input logic        clk,
     input logic        en,
     input logic        ready,
+    input logic        ref_ready,
     input logic        fout,
     input logic [1:0]  window,
     input logic [1:0]  mode,
+    input logic [1:0]  sel,
     input logic [15:0] count,
     input logic        valid,
     input logic        run,
-    input logic        sleep
+    input logic        sleep,
+    input logic [1:0]  sel_sampled
 );
 
     localparam int BLANK_CYCLES = 128;
@@ -63,9 +66,14 @@ module lobira_logic_checker (
     int cycle;
     logic [1:0] span;
     logic [1:0] kind;
+    logic [1:0] choice;
+    logic [1:0] source;
     bit span_known;
     bit window_moved;
     bit mode_moved;
+    bit sel_moved;
+    bit source_moved;
+    int ref_ready_cycle;
     int run_rises;
     int open_cycle;
     real open_time;
@@ -102,6 +110,9 @@ module lobira_logic_checker (
         cycle = 0;
         span_known = 1'b0;
         window_moved = 1'b0;
+        sel_moved = 1'b0;
+        source_moved = 1'b0;
+        ref_ready_cycle = -1;
         run_rises = 0;
         open_cycle = -1;
         valid_seen = 1'b0;
@@ -120,18 +131,24 @@ module lobira_logic_checker (
         valid_dropped = 1'b0;
     end
 
-    // WINDOW and MODE are taken a few cycles after release, where the stimulus never moves them
+    // WINDOW, MODE and SEL are taken a few cycles after release, where the stimulus never moves them. SEL 11
+    // selects VIN as 00 does, and sel_sampled must hold the selected input from then until EN falls.
     always @(posedge clk)
         if (active) begin
             cycle++;
+            if (ref_ready === 1'b1 && ref_ready_cycle < 0) ref_ready_cycle = cycle;
             if (cycle == 4) begin
                 span = window;
                 kind = mode;
+                choice = sel;
+                source = sel === 2'b11 ? 2'b00 : sel;
                 span_known = 1'b1;
             end else if (span_known) begin
                 if (window !== span) window_moved = 1'b1;
                 if (mode !== kind) mode_moved = 1'b1;
+                if (sel !== choice) sel_moved = 1'b1;
             end
+            if (span_known && sel_sampled !== source) source_moved = 1'b1;
         end
 
     always @(posedge run)
@@ -214,6 +231,8 @@ module lobira_logic_checker (
         bit count_ok;
         bit length_ok;
         bit sleep_ok;
+        bit reference;
+        int blank_start;
         string ending;
 
         reciprocal = kind[0] === 1'b1;
@@ -232,10 +251,21 @@ module lobira_logic_checker (
         else if (!reciprocal) length = window_cycles(span) + SYNC_CYCLES;
         else if (timed && timed_cycles < timeout_cycles(span)) length = timed_cycles + SYNC_CYCLES + DIVIDER_CYCLES;
         else length = timeout_cycles(span);
-        needed = 2 + BLANK_CYCLES + 2 + length;
+
+        // A reference holds the blank until ref_ready has passed its synchroniser. The controller sees
+        // ref_ready at the same edge as we do and passes it on at the next, which then stands for the release.
+        reference = span_known && (source === 2'b01 || source === 2'b10);
+        blank_start = reference ? ref_ready_cycle + SYNC_CYCLES - 1 : 2;
+        needed = blank_start + BLANK_CYCLES + 2 + length;
 
         if (!span_known) begin
             report("window_sampled", 1'b0, "EN fell before WINDOW was sampled");
+        end else if (reference && ref_ready_cycle < 0) begin
+            report("no_valid_without_ref_ready", !valid_seen && !count_early && !source_moved && !sleep_seen,
+                   $sformatf("SEL %0d, %0d cycles enabled, VALID %0b, COUNT early %0b, sel_sampled moved %0b, sleep %0b",
+                             source, cycle, valid_seen, count_early, source_moved, sleep_seen));
+            $display("conversion %0d window %0d mode %0d sel %0d without ref_ready", conversion, span, kind, source);
+            previous_cut = 1'b0;
         end else if (valid_seen || cycle >= needed + SLACK_CYCLES) begin
             report("valid_raised", valid_seen, $sformatf("window %0d mode %0d, %0d cycles enabled", span, kind,
                                                          cycle));
@@ -245,6 +275,20 @@ module lobira_logic_checker (
 
             report("blank_before_window", open_cycle >= 0 && open_cycle - 2 >= BLANK_CYCLES,
                    $sformatf("window opened at cycle %0d", open_cycle));
+
+            report("sel_held", !source_moved,
+                   $sformatf("SEL %0d at release, sel_sampled left %0d before EN fell %0b", choice, source,
+                             source_moved));
+
+            if (reference)
+                report("blank_after_ref_ready", open_cycle == blank_start + BLANK_CYCLES + 2
+                       && valid_seen && valid_cycle > open_cycle,
+                       $sformatf("ref_ready at cycle %0d, window opened at cycle %0d, VALID at cycle %0d",
+                                 ref_ready_cycle, open_cycle, valid_cycle));
+            else
+                report("no_reference_wait", open_cycle == 2 + BLANK_CYCLES + 2,
+                       $sformatf("SEL %0d, ref_ready at cycle %0d, window opened at cycle %0d", choice,
+                                 ref_ready_cycle, open_cycle));
 
             delay = valid_cycle - open_cycle;
             if (!reciprocal) begin
@@ -320,6 +364,10 @@ module lobira_logic_checker (
                 report("mode_change_deferred", length_ok && count_ok && sleep_ok,
                        $sformatf("MODE moved from %0d during the conversion", kind));
 
+            if (sel_moved)
+                report("sel_change_deferred", length_ok && count_ok && !source_moved,
+                       $sformatf("SEL moved from %0d during the conversion", choice));
+
             if (previous_cut)
                 report("new_conversion_after_cut", valid_seen && count_ok,
                        $sformatf("VALID %0b after a cut conversion", valid_seen));
@@ -335,14 +383,14 @@ module lobira_logic_checker (
             previous_frequency[slot] = frequency;
             previous_count[slot] = count_held;
 
-            $display("conversion %0d window %0d mode %0d count %0d frequency_hz %.3f", conversion, span, kind,
-                     count_held, frequency);
+            $display("conversion %0d window %0d mode %0d sel %0d count %0d frequency_hz %.3f", conversion, span,
+                     kind, source, count_held, frequency);
             previous_cut = 1'b0;
         end else if (cycle <= needed - SLACK_CYCLES) begin
             report("cut_window_no_valid", !valid_seen && !count_early,
                    $sformatf("EN fell %0d cycles after the window opened, VALID %0b", cycle - open_cycle,
                              valid_seen));
-            $display("conversion %0d window %0d mode %0d cut", conversion, span, kind);
+            $display("conversion %0d window %0d mode %0d sel %0d cut", conversion, span, kind, source);
             previous_cut = 1'b1;
         end else begin
             report("en_fall_clear_of_window_end", 1'b0,
@@ -356,8 +404,12 @@ module lobira_logic_checker (
     int clear_faults;
     int late_edges;
 
+    function automatic bit cleared;
+        return count === 16'd0 && valid === 1'b0 && run === 1'b0 && sleep === 1'b0 && sel_sampled === 2'b00;
+    endfunction
+
     always @(negedge clk)
-        if (watching && (count !== 16'd0 || valid !== 1'b0 || run !== 1'b0 || sleep !== 1'b0)) clear_faults++;
+        if (watching && !cleared()) clear_faults++;
 
     always @(posedge fout)
         if (stopping) late_edges++;
@@ -378,14 +430,15 @@ module lobira_logic_checker (
         late_edges = 0;
         #(CLEAR_NS);
         watching = 1'b1;
-        if (count !== 16'd0 || valid !== 1'b0 || run !== 1'b0 || sleep !== 1'b0) clear_faults++;
+        if (!cleared()) clear_faults++;
         #(STOP_NS - CLEAR_NS);
         stopping = 1'b1;
         #(WATCH_NS - STOP_NS);
         watching = 1'b0;
         stopping = 1'b0;
         report("en_low_clears", en === 1'b0 && clear_faults == 0,
-               $sformatf("%0d samples with COUNT, VALID, run or sleep set while EN was low", clear_faults));
+               $sformatf("%0d samples with COUNT, VALID, run, sleep or sel_sampled set while EN was low",
+                         clear_faults));
         report("en_low_stops_fout", en === 1'b0 && late_edges == 0 && fout === 1'b0,
                $sformatf("%0d FOUT edges while EN was low, FOUT %b", late_edges, fout));
     endtask
@@ -399,13 +452,16 @@ module lobira_logic_top (
     input  logic        clk,
     input  logic        en,
     input  logic        ready,
+    input  logic        ref_ready,
     input  logic        fout,
     input  logic [1:0]  window,
     input  logic [1:0]  mode,
+    input  logic [1:0]  sel,
     output logic [15:0] count,
     output logic        valid,
     output logic        run,
-    output logic        sleep
+    output logic        sleep,
+    output logic [1:0]  sel_sampled
 );
 
     lobira_controller controller (.*);

@@ -11,13 +11,16 @@ module lobira_logic_saturation;
     logic clk = 1'b0;
     logic en = 1'bx;
     logic ready = 1'bx;
+    logic ref_ready = 1'b0;
     logic fout = 1'b0;
     logic [1:0] window = 2'd1;
     logic [1:0] mode = 2'd0;
+    logic [1:0] sel = 2'd0;
     logic [15:0] count;
     logic valid;
     logic run;
     logic sleep;
+    logic [1:0] sel_sampled;
 
     lobira_controller dut (.*);
 

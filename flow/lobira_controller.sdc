@@ -13,20 +13,20 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-# WINDOW and MODE stay still through a conversion and are sampled once after reset release, but they come
-# from a host register on CLK, so we time them as plain inputs and need no exception. A fifth of the period
-# covers the register's clock-to-output and the wiring.
-set_input_delay -max [expr {0.2 * $clk_period}] -clock clk [get_ports {window[*] mode[*]}]
-set_input_delay -min 0.0 -clock clk [get_ports {window[*] mode[*]}]
+# WINDOW, MODE and SEL stay still through a conversion and are sampled once after reset release, but they
+# come from a host register on CLK, so we time them as plain inputs and need no exception. A fifth of the
+# period covers the register's clock-to-output and the wiring.
+set_input_delay -max [expr {0.2 * $clk_period}] -clock clk [get_ports {window[*] mode[*] sel[*]}]
+set_input_delay -min 0.0 -clock clk [get_ports {window[*] mode[*] sel[*]}]
 
-# COUNT and VALID go to host registers on CLK, and RUN and SLEEP to the channel. A fifth of the period covers
-# the wiring and the host's setup.
-set_output_delay -max [expr {0.2 * $clk_period}] -clock clk [get_ports {count[*] valid run sleep}]
-set_output_delay -min 0.0 -clock clk [get_ports {count[*] valid run sleep}]
+# COUNT and VALID go to host registers on CLK, and RUN, SLEEP and the sampled SEL to the channel. A fifth of
+# the period covers the wiring and the host's setup.
+set_output_delay -max [expr {0.2 * $clk_period}] -clock clk [get_ports {count[*] valid run sleep sel_sampled[*]}]
+set_output_delay -min 0.0 -clock clk [get_ports {count[*] valid run sleep sel_sampled[*]}]
 
-# FOUT has no relation to CLK and enters the two-flop synchroniser, and EN and READY clear every flop at once
-# and are released through the reset synchroniser. We bound them at 1% of the period instead of a false path,
-# so a long detour from the pins cannot hide, and take no hold check.
-set_input_delay 0.0 -clock clk [get_ports {fout en ready}]
-set_max_delay [expr {0.01 * $clk_period}] -ignore_clock_latency -from [get_ports {fout en ready}]
-set_false_path -hold -from [get_ports {fout en ready}]
+# FOUT and REF_READY have no relation to CLK and enter two-flop synchronisers, and EN and READY clear every
+# flop at once and are released through the reset synchroniser. We bound them at 1% of the period instead of
+# a false path, so a long detour from the pins cannot hide, and take no hold check.
+set_input_delay 0.0 -clock clk [get_ports {fout ref_ready en ready}]
+set_max_delay [expr {0.01 * $clk_period}] -ignore_clock_latency -from [get_ports {fout ref_ready en ready}]
+set_false_path -hold -from [get_ports {fout ref_ready en ready}]

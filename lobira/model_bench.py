@@ -166,8 +166,16 @@ MODEL = """\
 * Lobira channel model, VIN {vin:g} V, trim code {code}
 .include {card}
 """ + PINS + """\
-nchan vdda 0 en sleep run vin trim0 trim1 trim2 trim3 trim4 fout ready channel
+
+* input select
+vsel0 sel0_drive 0 {sel0:g}
+rsel0 sel0_drive sel0 1k
+vsel1 sel1_drive 0 {sel1:g}
+rsel1 sel1_drive sel1 1k
+
+nchan vdda 0 en sleep sel0 sel1 run vin trim0 trim1 trim2 trim3 trim4 fout ready ref_ready channel
 cload fout 0 10f
+cref_ready ref_ready 0 10f
 
 .control
 pre_osdi {osdi}
@@ -252,12 +260,14 @@ def model_card(parameters, sample=0.0):
     return "\n".join(lines) + "\n"
 
 
-def model_deck(card, vdd, vin, code, name, stop=STOP_TIME):
+def model_deck(card, vdd, vin, code, name, stop=STOP_TIME, sel=0):
     if not OSDI.exists():
         raise RuntimeError(f"{OSDI} is missing, run make model")
+    if sel not in range(4):
+        raise ValueError(f"SEL must be 0 to 3, got {sel!r}")
     return MODEL.format(
         card=card, osdi=OSDI, vdd=vdd, vin=vin, code=code, trim=trim_levels(code, vdd),
-        name=name, step=MAX_STEP, stop=stop,
+        name=name, step=MAX_STEP, stop=stop, sel0=vdd * (sel & 1), sel1=vdd * (sel >> 1),
     )
 
 
@@ -509,10 +519,10 @@ def write_card(folder, parameters, name="lobira_channel_model.spice", sample=0.0
     return card
 
 
-def run_model(folder, card, vdd, vin, code, name, stop=STOP_TIME):
+def run_model(folder, card, vdd, vin, code, name, stop=STOP_TIME, sel=0):
     folder = Path(folder)
     deck = folder / f"{name}.sp"
-    deck.write_text(model_deck(card, vdd, vin, code, name, stop))
+    deck.write_text(model_deck(card, vdd, vin, code, name, stop, sel))
     waveform = simulate(deck)
     time, voltage = read_wrdata(waveform)
     return 1.0 / measure_period(time, voltage, supply=vdd, periods=PERIODS).mean

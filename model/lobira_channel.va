@@ -2,10 +2,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module lobira_channel(vdda, vss, en, sleep, run, vin, trim0, trim1, trim2, trim3, trim4, fout, ready);
-    inout vdda, vss, en, sleep, run, vin, trim0, trim1, trim2, trim3, trim4, fout, ready;
-    electrical vdda, vss, en, sleep, run, vin, trim0, trim1, trim2, trim3, trim4, fout, ready;
-    electrical wake, signal, phase;
+module lobira_channel(vdda, vss, en, sleep, sel0, sel1, run, vin, trim0, trim1, trim2, trim3, trim4, fout, ready,
+                      ref_ready);
+    inout vdda, vss, en, sleep, sel0, sel1, run, vin, trim0, trim1, trim2, trim3, trim4, fout, ready, ref_ready;
+    electrical vdda, vss, en, sleep, sel0, sel1, run, vin, trim0, trim1, trim2, trim3, trim4, fout, ready, ref_ready;
+    electrical wake, signal, phase, bandgap;
 
     // converter, twin current against VIN, with a bow that is zero at the two end points
     parameter real converter_gain = 3.333e-6 from (0:inf);      // A/V
@@ -25,6 +26,13 @@ module lobira_channel(vdda, vss, en, sleep, run, vin, trim0, trim1, trim2, trim3
     parameter real icomp = 0.38e-6 from [0:inf);                // A, sunk at the stage 2 input at icomp_vin
     parameter real icomp_slope = 0.0;                          // A/V, falls as the stage 2 input rises
     parameter real icomp_vin = 0.3;                            // V
+
+    // bandgap references, straight lines in temperature through their values at 27 C
+    parameter real vref_low = 0.15 from (0:inf);                // V
+    parameter real vref_high = 0.45 from (0:inf);               // V
+    parameter real vref_low_slope = 0.0;                       // V/K
+    parameter real vref_high_slope = 0.0;                      // V/K
+    parameter real ref_ready_delay = 20e-6 from (0:inf);        // s, bandgap enable to ref_ready
 
     // ring frequency through two measured points, with a bow that is zero at both
     parameter real ring_current_low = 100e-9 from (0:inf);      // A
@@ -51,6 +59,7 @@ module lobira_channel(vdda, vss, en, sleep, run, vin, trim0, trim1, trim2, trim3
     parameter real edge_sharpness = 20 from (0:inf);
 
     real supply, enabled, running, twin, code_gain, target_current, ring, frequency, tilt, shaped;
+    real select_low, select_high, input_voltage, reference_on;
     real bit[0:4];
 
     analog function real level;
@@ -70,16 +79,29 @@ module lobira_channel(vdda, vss, en, sleep, run, vin, trim0, trim1, trim2, trim3
         bit[3] = level(V(trim3, vss), supply, level_width);
         bit[4] = level(V(trim4, vss), supply, level_width);
 
+        // converter input, VIN or one of the references
+        select_low = level(V(sel0, vss), supply, level_width)*(1 - level(V(sel1, vss), supply, level_width));
+        select_high = level(V(sel1, vss), supply, level_width)*(1 - level(V(sel0, vss), supply, level_width));
+        input_voltage = (1 - select_low - select_high)*V(vin, vss)
+                        + select_low*(vref_low + vref_low_slope*($temperature - 300.15))
+                        + select_high*(vref_high + vref_high_slope*($temperature - 300.15));
+        reference_on = enabled*(select_low + select_high);
+
         // ring current, I = G(code) (s1 twin + icomp)
-        twin = converter_gain*V(vin, vss) + converter_offset
-               + converter_bend*(V(vin, vss) - converter_vin_low)*(V(vin, vss) - converter_vin_high);
+        twin = converter_gain*input_voltage + converter_offset
+               + converter_bend*(input_voltage - converter_vin_low)*(input_voltage - converter_vin_high);
         code_gain = stage2_fixed + bit[0]*stage2_bit0 + bit[1]*stage2_bit1 + bit[2]*stage2_bit2
                     + bit[3]*stage2_bit3 + bit[4]*stage2_bit4;
-        target_current = enabled*code_gain*(stage1_ratio*twin + icomp + icomp_slope*(V(vin, vss) - icomp_vin));
+        target_current = enabled*code_gain*(stage1_ratio*twin + icomp + icomp_slope*(input_voltage - icomp_vin));
 
         // blocks settle after EN with one time constant, and ready follows the reference
         I(signal) <+ ddt(settle_time*V(signal)) + V(signal) - target_current*1e6;
         I(wake) <+ ddt(ready_delay*V(wake)) + V(wake) - enabled;
+
+        // The bandgap's start-up is a ramp that reaches 1 ref_ready_delay after its enable and stops near
+        // 1.5. It discharges a hundred times faster than it charges once the reference is off.
+        I(bandgap) <+ ddt(V(bandgap)) - reference_on*0.5*(1 - tanh((V(bandgap) - 1.5)/0.05))/ref_ready_delay
+                      + (1 - reference_on)*V(bandgap)/(0.01*ref_ready_delay);
 
         // frequency against the ring current, scaled by the mismatch sample
         ring = V(signal)*1e-6;
@@ -99,6 +121,7 @@ module lobira_channel(vdda, vss, en, sleep, run, vin, trim0, trim1, trim2, trim3
         I(fout, vss) <+ (V(fout, vss) - shaped)/output_resistance;
 
         I(ready, vss) <+ (V(ready, vss) - supply*level(V(wake), 1.0, 0.05))/output_resistance;
+        I(ref_ready, vss) <+ (V(ref_ready, vss) - supply*level(V(bandgap), 2.0, 0.02))/output_resistance;
         I(vdda, vss) <+ enabled*supply_current;
     end
 endmodule

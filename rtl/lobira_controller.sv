@@ -5,17 +5,22 @@
 // starts in the same phase to CLK. MODE 00 counts FOUT edges for 2^(10+2*WINDOW) cycles, and MODE x1 times
 // 2^(5+2*WINDOW) periods from the restart and divides a constant by that span, so COUNT is FOUT in 2 Hz
 // units. With MODE 1x the controller raises sleep at VALID and holds COUNT and VALID through ready falling.
+// SEL is sampled with WINDOW and MODE at release, and a selected reference holds the blank at its start
+// until the bandgap's ref_ready is high, with no timeout, so a reference that never starts leaves VALID low.
 module lobira_controller (
     input  logic        clk,
     input  logic        en,
     input  logic        ready,
+    input  logic        ref_ready,
     input  logic        fout,
     input  logic [1:0]  window,
     input  logic [1:0]  mode,
+    input  logic [1:0]  sel,
     output logic [15:0] count,
     output logic        valid,
     output logic        run,
-    output logic        sleep
+    output logic        sleep,
+    output logic [1:0]  sel_sampled
 );
 
     typedef enum logic [2:0] {BLANK, RESTART, GATE, MEASURE, DIVIDE, DONE} state_t;
@@ -45,6 +50,20 @@ module lobira_controller (
 
     assign fout_rise = fout_pipe[1] & ~fout_pipe[2];
 
+    // ref_ready synchroniser
+    // ref_ready only holds the blank. It never resets the controller, because a reset would clear the
+    // sampled SEL that enables the bandgap, and the reference would never start.
+    logic [1:0] ref_ready_pipe;
+    logic reference;
+    logic reference_wait;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) ref_ready_pipe <= 2'b00;
+        else          ref_ready_pipe <= {ref_ready_pipe[0], ref_ready};
+
+    assign reference = sel_sampled[0] ^ sel_sampled[1];
+    assign reference_wait = reference & ~ref_ready_pipe[1];
+
     // sequencer registers
     state_t state;
     logic [18:0] timer;
@@ -59,6 +78,7 @@ module lobira_controller (
     logic [1:0] span;
     logic reciprocal;
     logic asleep_after;
+    logic settings_taken;
 
     // The FOUT synchroniser and edge detector add two cycles, so a gate count takes its edges over the
     // window shifted by two cycles, and no edge from before the restart is counted. A reciprocal count
@@ -141,6 +161,8 @@ module lobira_controller (
             span <= '0;
             reciprocal <= 1'b0;
             asleep_after <= 1'b0;
+            settings_taken <= 1'b0;
+            sel_sampled <= 2'b00;
             tally <= '0;
             remainder <= '0;
             step <= '0;
@@ -151,14 +173,21 @@ module lobira_controller (
             if (finish) valid <= 1'b1;
 
             case (state)
+                // The settings are taken once, on the first cycle after release, since a reference may hold
+                // the timer at zero for many cycles after that. SEL 11 is kept as 00, so the channel's enable
+                // gate only ever sees VIN or one reference.
                 BLANK: begin
                     run <= 1'b1;
-                    if (timer == '0) begin
+                    if (!settings_taken) begin
                         span <= window;
                         reciprocal <= mode[0];
                         asleep_after <= mode[1];
+                        sel_sampled <= sel == 2'b11 ? 2'b00 : sel;
+                        settings_taken <= 1'b1;
                     end
-                    if (timer == 19'd127) begin
+                    if (reference_wait) begin
+                        timer <= '0;
+                    end else if (timer == 19'd127) begin
                         state <= RESTART;
                         run <= 1'b0;
                         timer <= '0;

@@ -5,8 +5,9 @@ from pathlib import Path
 import pytest
 
 from lobira.logic_bench import (
-    PLAN, RING_PLAN, Check, Conversion, RingConversion, build_schedule, expected_checks, judge, model_fout_hz,
-    parse_checks, pwl, read_stop_time, ring_plan_text, span_us,
+    NEVER_READY_PLAN, PLAN, RING_PLAN, SEL_PLAN, VREF_HIGH, VREF_LOW, Check, Conversion, RingConversion,
+    build_schedule, clean_checks, clean_partner, expected_checks, judge, logic_deck, model_fout_hz, parse_checks,
+    parse_counts, pwl, read_stop_time, ring_plan_text, span_us,
 )
 
 
@@ -18,6 +19,7 @@ def test_schedule_known_answer():
     assert schedule.window == [(0.0, 0)]
     assert schedule.vin == [(0.0, 0.3)]
     assert schedule.mode == [(0.0, 0)]
+    assert schedule.sel == [(0.0, 0)]
     assert schedule.stop_us == pytest.approx(1364.25)
 
 
@@ -76,10 +78,48 @@ def test_schedule_settles_large_vin_steps_only():
     (Conversion(window=0, vin=0.3, mode=1), Conversion(window=0, vin=0.3, mode=0)),
     (Conversion(window=0, vin=0.3, mode=1, cut=True),),
     (Conversion(window=0, vin=0.3, mode_to=1),),
+    (Conversion(window=0, vin=0.3, sel=4),),
+    (Conversion(window=0, vin=0.3, sel_to=5, change_in="gate"),),
+    (Conversion(window=0, vin=0.3, sel_to=1, change_in="wait"),),
 ])
 def test_schedule_refuses_bad_plans(plan):
     with pytest.raises(ValueError):
         build_schedule(plan)
+
+
+def test_reference_span_known_answer():
+    # a reference converts its own voltage, whatever VIN is
+    assert span_us(Conversion(window=0, vin=0.1, mode=1, sel=1)) == span_us(Conversion(window=0, vin=VREF_LOW, mode=1))
+    assert span_us(Conversion(window=0, vin=0.1, mode=1, sel=2)) == span_us(Conversion(window=0, vin=VREF_HIGH, mode=1))
+    assert span_us(Conversion(window=0, vin=0.1, mode=1, sel=3)) == span_us(Conversion(window=0, vin=0.1, mode=1))
+
+
+def test_schedule_sel_changes():
+    plan = (
+        Conversion(window=0, vin=0.3, mode=1, sel=2, sel_to=1, change_in="wait"),
+        Conversion(window=0, vin=0.3, mode=1, sel=0, sel_to=2, change_in="gate"),
+        Conversion(window=0, vin=0.3, mode=1, sel=2, sel_to=3, change_in="blank"),
+    )
+    schedule = build_schedule(plan)
+    first = span_us(plan[0])
+    second = span_us(plan[1])
+    # the first waits 25 us for its reference, SEL goes back to 0 in the idle time and the third waits again
+    assert schedule.enable[1:3] == [(100.25, 1), (100.25 + 140 + 25 + first + 40, 0)]
+    start2 = 100.25 + 140 + 25 + first + 40 + 100
+    start3 = start2 + 140 + second + 40 + 100
+    assert schedule.sel == [(0.0, 2), (100.25 + 15, 1), (start2 - 50, 0), (start2 + 140 + second / 2, 2),
+                            (start3 + 70, 3)]
+    assert schedule.enable[3:] == [(start2, 1), (start2 + 140 + second + 40, 0), (start3, 1),
+                                   (start3 + 140 + 25 + span_us(plan[2]) + 40, 0)]
+
+
+def test_deck_drives_sel_and_the_references():
+    schedule = build_schedule((Conversion(window=0, vin=0.3, sel=2, sel_to=1, change_in="blank"),))
+    deck = logic_deck(schedule, ref_ready_delay=1.0)
+    assert "vsel0 sel0_src 0 pwl(0 0 170.250u 0 170.260u 1.2)" in deck
+    assert "vsel1 sel1_src 0 pwl(0 1.2 170.250u 1.2 170.260u 0)" in deck
+    assert "vref_low=0.15 vref_high=0.45" in deck and "ref_ready_delay=1\n" in deck
+    assert "nchan vdda 0 en sleep sel_sampled0 sel_sampled1 run vin" in deck
 
 
 def test_pwl_steps():
@@ -139,14 +179,66 @@ def test_expected_checks_of_the_plan():
     assert {conversion for conversion, names in expected.items() if "count_value" in names} == (
         set(range(1, len(PLAN) + 1)) - {5})
     assert {conversion for conversion, names in expected.items() if "valid_delay" in names} == (
-        set(range(14, 23)) | {24})
+        set(range(14, 23)) | {24} | set(range(27, 33)))
     assert {conversion for conversion, names in expected.items() if "sleep_hold" in names} == {23, 24}
     assert {conversion for conversion, names in expected.items() if "mode_change_deferred" in names} == {
-        13, 22, 23, 24}
+        13, 22, 23, 24, 26}
     # the first reciprocal count has no earlier one to compare with, though gate counts of window 0 came before
     assert "count_monotonic" not in expected[14] and "count_monotonic" in expected[15]
     assert "window_length" in expected[13] and "window_length" not in expected[14]
     assert "sleep_low" in expected[22] and "sleep_low" not in expected[23]
+
+
+def test_expected_checks_of_the_sel_plan():
+    expected = expected_checks(PLAN)
+    first = len(PLAN) - len(SEL_PLAN) + 1
+    assert first == 26
+    assert {conversion for conversion, names in expected.items() if "blank_after_ref_ready" in names} == {
+        27, 28, 29}
+    assert {conversion for conversion, names in expected.items() if "sel_change_deferred" in names} == {
+        27, 28, 31}
+    assert {conversion for conversion, names in expected.items() if "count_matches_clean" in names} == {
+        26, 27, 28, 29, 31}
+    assert all("sel_held" in expected[index] for index in range(1, len(PLAN) + 1) if index != 5)
+    assert all("no_reference_wait" in expected[index] for index in range(1, 26) if index != 5)
+
+
+def test_expected_checks_without_ref_ready():
+    expected = expected_checks(NEVER_READY_PLAN, reference_starts=False)
+    assert expected == {0: {"en_low_clears", "en_low_stops_fout"},
+                        1: {"en_low_clears", "en_low_stops_fout", "no_valid_without_ref_ready"}}
+
+
+def test_clean_partners_of_the_plan():
+    # SEL 11 at 0.1 V against the gate count at 0.1 V, the references against VIN at their voltages
+    assert [clean_partner(PLAN, index) for index in (26, 27, 28, 29, 31)] == [25, 30, 32, 32, 30]
+    with pytest.raises(ValueError, match="no clean conversion"):
+        clean_partner((Conversion(window=0, vin=0.3, sel=1),), 1)
+
+
+def test_clean_checks_known_answer():
+    # At 41.34 kHz a reciprocal count of window 0 spans 776.5 cycles, so one cycle moves COUNT by 26.6.
+    plan = (Conversion(window=0, vin=VREF_LOW, mode=1), Conversion(window=0, vin=0.3, mode=1, sel=1),
+            Conversion(window=0, vin=VREF_LOW, mode=1, sel_to=2, change_in="gate"),
+            Conversion(window=0, vin=0.3, mode=1, sel=1), Conversion(window=0, vin=0.1, mode=0),
+            Conversion(window=0, vin=0.1, mode=0, sel=3))
+    checks = clean_checks({1: 20673, 2: 20700, 3: 20645, 4: 20673, 5: 40, 6: 42}, plan)
+    assert [(check.conversion, check.passed) for check in checks] == [(2, True), (3, False), (4, True), (6, False)]
+    assert "within 27.6" in checks[0].detail
+    assert clean_checks({1: 40, 2: 41}, plan[4:])[0].passed
+    missing = clean_checks({1: 20673}, plan[:2])
+    assert [(check.conversion, check.passed) for check in missing] == [(2, False)]
+    with pytest.raises(ValueError, match="no clean conversion"):
+        clean_checks({}, plan + (Conversion(window=1, vin=0.3, sel=2),))
+
+
+def test_parse_counts():
+    text = ("conversion 3 window 0 mode 1 sel 2 count 29536 frequency_hz 59131.098\n"
+            "conversion 4 window 0 mode 1 sel 0 cut\n"
+            "conversion 5 window 0 mode 0 sel 0 count 40 frequency_hz 38377.827\n")
+    assert parse_counts(text) == {3: 29536, 5: 40}
+    with pytest.raises(ValueError, match="twice"):
+        parse_counts(text + "conversion 5 window 0 mode 0 sel 0 count 41 frequency_hz 38377.827\n")
 
 
 def test_expected_checks_of_the_ring_plan():
@@ -206,7 +298,7 @@ def test_judge_refuses_missing_duplicate_and_unexpected_checks():
 
 ROOT = Path(__file__).resolve().parent.parent
 CHECKER_BENCH = ROOT / "tests" / "cases" / "logic_checker_tb.sv"
-CONVERSION_LINE = re.compile(r"^conversion 1 window 0 mode \d count (\d+) frequency_hz (\S+)$", re.MULTILINE)
+CONVERSION_LINE = re.compile(r"^conversion 1 window 0 mode \d sel 0 count (\d+) frequency_hz (\S+)$", re.MULTILINE)
 
 
 @pytest.fixture(scope="module")

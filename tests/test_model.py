@@ -362,3 +362,71 @@ def test_model_in_ngspice_with_icomp_slope(compiled_model, tmp_path):
     card.write_text(".model channel lobira_channel icomp_slope=-25e-9\n")
     frequency = model_bench.run_model(tmp_path, card, 1.2, 0.1, 16, "sloped", stop=300e-6)
     assert frequency == pytest.approx(38804.38, rel=3e-4)
+
+
+# input select and the bandgap's ready
+
+@pytest.mark.parametrize("sel, vin", [(1, 0.15), (2, 0.45), (3, 0.3)])
+def test_model_in_ngspice_converts_the_selected_input(compiled_model, tmp_path, sel, vin):
+    frequency = model_bench.run_model(tmp_path, compiled_model, 1.2, 0.3, 16, f"sel{sel}", sel=sel)
+    assert frequency == pytest.approx(model_frequency(DEFAULTS, vin, 16), rel=1e-3)
+
+
+def test_model_deck_refuses_bad_sel(compiled_model, tmp_path):
+    with pytest.raises(ValueError):
+        model_bench.model_deck(compiled_model, 1.2, 0.3, 16, "bad", sel=4)
+
+
+REF_READY_DECK = """\
+* ref_ready of the channel model after EN at 1 us
+.include {card}
+vvdda vdda 0 1.2
+vemf emf 0 0.3
+relectrode emf vin 10meg
+ven en_drive 0 pwl(0 0 1u 0 1.01u 1.2)
+ren en_drive en 1k
+rsleep sleep 0 1k
+vsel0 sel0_drive 0 {sel0:g}
+rsel0 sel0_drive sel0 1k
+rsel1 sel1 0 1k
+rrun run 0 1k
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 0 1k
+rtrim4 trim4 0 1k
+nchan vdda 0 en sleep sel0 sel1 run vin trim0 trim1 trim2 trim3 trim4 fout ready ref_ready channel
+cfout fout 0 10f
+cref_ready ref_ready 0 10f
+.control
+pre_osdi {osdi}
+set num_threads=1
+tran 0.05u 40u 0 0.05u
+meas tran top max v(ref_ready)
+echo "highest = $&top"
+meas tran edge when v(ref_ready)=0.6 rise=1
+echo "rise = $&edge"
+.endc
+.end
+"""
+
+
+def ref_ready_run(card, folder, sel0):
+    deck = folder / f"ref_ready_sel{sel0}.sp"
+    deck.write_text(REF_READY_DECK.format(card=card, osdi=model_bench.OSDI, sel0=1.2 * sel0))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+def test_model_ref_ready_after_its_delay(compiled_model, tmp_path):
+    # EN crosses half the supply at 1.005 us, and the bandgap's ramp takes 20 us from there
+    output = ref_ready_run(compiled_model, tmp_path, 1)
+    figures = read_figures(output, ["highest", "rise"])
+    assert figures["highest"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["rise"] == pytest.approx(21.0e-6, abs=0.2e-6)
+
+
+def test_model_ref_ready_low_with_vin_selected(compiled_model, tmp_path):
+    output = ref_ready_run(compiled_model, tmp_path, 0)
+    assert read_figures(output, ["highest"])["highest"] < 0.01

@@ -9,17 +9,20 @@ module controller_tb;
     logic clk = 1'b0;
     logic en = 1'bx;
     logic ready = 1'bx;
+    logic ref_ready = 1'b0;
     logic fout = 1'b0;
     logic [1:0] window = 2'd0;
     logic [1:0] mode = 2'd0;
+    logic [1:0] sel = 2'd0;
     logic [15:0] count;
     logic valid;
     logic run;
     logic sleep;
+    logic [1:0] sel_sampled;
 
     lobira_controller dut (
-        .clk(clk), .en(en), .ready(ready), .fout(fout), .window(window), .mode(mode),
-        .count(count), .valid(valid), .run(run), .sleep(sleep)
+        .clk(clk), .en(en), .ready(ready), .ref_ready(ref_ready), .fout(fout), .window(window), .mode(mode),
+        .sel(sel), .count(count), .valid(valid), .run(run), .sleep(sleep), .sel_sampled(sel_sampled)
     );
 
     always #(CLK_PERIOD / 2) clk = ~clk;
@@ -73,7 +76,7 @@ module controller_tb;
     always @(posedge valid) valid_rise = cycle - start_cycle;
 
     always @(negedge clk) begin
-        if (^{count, valid, run, sleep} === 1'bx) unknown_outputs++;
+        if (^{count, valid, run, sleep, sel_sampled} === 1'bx) unknown_outputs++;
         if (valid !== 1'b1 && count !== 16'd0) count_leaks++;
         if (valid !== 1'b1 && sleep !== 1'b0) sleep_leaks++;
     end
@@ -143,9 +146,11 @@ module controller_tb;
         #77;
         en = 1'b0;
         #1;
-        check("en low clears", count === 16'd0 && valid === 1'b0 && run === 1'b0 && sleep === 1'b0,
-              $sformatf("count %0d valid %b run %b sleep %b", count, valid, run, sleep));
+        check("en low clears", count === 16'd0 && valid === 1'b0 && run === 1'b0 && sleep === 1'b0
+              && sel_sampled === 2'b00,
+              $sformatf("count %0d valid %b run %b sleep %b sel_sampled %b", count, valid, run, sleep, sel_sampled));
         ready = 1'b0;
+        ref_ready = 1'b0;
         repeat (3) @(posedge clk);
     endtask
 
@@ -372,6 +377,68 @@ module controller_tb;
 
         check("count zero while valid low", count_leaks == 0, $sformatf("%0d cycles", count_leaks));
         check("sleep low while valid low", sleep_leaks == 0, $sformatf("%0d cycles", sleep_leaks));
+        // SEL 11 converts VIN as 00 does, and ref_ready is ignored
+        sel = 2'b11;
+        start_conversion(2'd0, 20000.0);
+        repeat (4) @(posedge clk);
+        #1;
+        check("sel 11 samples as 00", sel_sampled === 2'b00, $sformatf("sel_sampled %b", sel_sampled));
+        wait_valid(2000);
+        check_sequence(2'd0);
+        check("count with sel 11", count == expected_count(2'd0, 20000.0), $sformatf("count %0d", count));
+        stop_conversion();
+
+        // SEL 10: the blank waits for ref_ready, and SEL moved in the wait is not taken
+        begin
+            int ready_edge;
+            sel = 2'b10;
+            start_conversion(2'd0, 20000.0);
+            repeat (4) @(posedge clk);
+            #1;
+            check("sel 10 sampled", sel_sampled === 2'b10, $sformatf("sel_sampled %b", sel_sampled));
+            sel = 2'b01;
+            repeat (200) @(posedge clk);
+            #1;
+            check("blank held without ref_ready", run === 1'b1 && run_fall < 0 && sel_sampled === 2'b10,
+                  $sformatf("run %b fell at edge %0d, sel_sampled %b", run, run_fall, sel_sampled));
+            @(negedge clk);
+            #130;
+            ref_ready = 1'b1;
+            ready_edge = cycle - start_cycle + 1;
+
+            // ready is seen at ready_edge and leaves its synchroniser at the next edge, which stands for release
+            wait_valid(2000);
+            check("blank of 128 cycles after ref_ready", run_fall == ready_edge + 1 + 128,
+                  $sformatf("ref_ready seen at edge %0d, run fell at edge %0d", ready_edge, run_fall));
+            check("restart after ref_ready", run_restart == ready_edge + 1 + 128 + 2,
+                  $sformatf("run rose again at edge %0d", run_restart));
+            check("valid after ref_ready", valid_rise == run_restart + window_cycles(2'd0) + 2,
+                  $sformatf("valid rose at edge %0d", valid_rise));
+            check("count of a reference", count == expected_count(2'd0, 20000.0) && sel_sampled === 2'b10,
+                  $sformatf("count %0d sel_sampled %b", count, sel_sampled));
+
+            // ref_ready falling after VALID resets nothing
+            @(negedge clk);
+            ref_ready = 1'b0;
+            held = count;
+            repeat (20) @(posedge clk);
+            #1;
+            check("ref_ready low keeps valid", valid === 1'b1 && count == held && sel_sampled === 2'b10,
+                  $sformatf("valid %b count %0d sel_sampled %b", valid, count, sel_sampled));
+            stop_conversion();
+        end
+
+        // SEL 01 with a reference that never starts: no VALID, the reference stays selected
+        sel = 2'b01;
+        start_conversion(2'd0, 20000.0);
+        repeat (6000) @(posedge clk);
+        #1;
+        check("no valid without ref_ready", valid === 1'b0 && count === 16'd0 && run === 1'b1 && run_fall < 0
+              && sel_sampled === 2'b01,
+              $sformatf("valid %b count %0d run %b sel_sampled %b", valid, count, run, sel_sampled));
+        stop_conversion();
+        sel = 2'b00;
+
         check("outputs never unknown", unknown_outputs == 0, $sformatf("%0d cycles", unknown_outputs));
 
         $display("%0d passed, %0d failed", passed, failed);

@@ -6,13 +6,16 @@ module logic_checker_tb;
     logic clk = 1'b0;
     logic en = 1'b0;
     logic ready = 1'b0;
+    logic ref_ready = 1'b0;
     logic fout = 1'b0;
     logic [1:0] window = 2'd0;
     logic [1:0] mode = 2'd0;
+    logic [1:0] sel = 2'd0;
     logic [15:0] count;
     logic valid;
     logic run;
     logic sleep;
+    logic [1:0] sel_sampled;
 
     lobira_logic_top top (.*);
 
