@@ -168,6 +168,7 @@ MODEL = """\
 """ + PINS + """\
 nchan vdda 0 en sleep sel0 sel1 run vin trim0 trim1 trim2 trim3 trim4 fout ready ref_ready channel
 cload fout 0 10f
+cref_ready ref_ready 0 10f
 
 .control
 pre_osdi {osdi}
@@ -252,13 +253,14 @@ def model_card(parameters, sample=0.0):
     return "\n".join(lines) + "\n"
 
 
-def model_deck(card, vdd, vin, code, name, stop=STOP_TIME, select=0):
+def model_deck(card, vdd, vin, code, name, stop=STOP_TIME, sel=0):
     if not OSDI.exists():
         raise RuntimeError(f"{OSDI} is missing, run make model")
-    sel = [vdd if select >> bit & 1 else 0.0 for bit in range(2)]
+    if sel not in range(4):
+        raise ValueError(f"SEL must be 0 to 3, got {sel!r}")
     return MODEL.format(
-        card=card, osdi=OSDI, vdd=vdd, vin=vin, code=code, trim=trim_levels(code, vdd), sel=sel,
-        name=name, step=MAX_STEP, stop=stop,
+        card=card, osdi=OSDI, vdd=vdd, vin=vin, code=code, trim=trim_levels(code, vdd),
+        name=name, step=MAX_STEP, stop=stop, sel=[vdd * (sel & 1), vdd * (sel >> 1)],
     )
 
 
@@ -510,10 +512,10 @@ def write_card(folder, parameters, name="lobira_channel_model.spice", sample=0.0
     return card
 
 
-def run_model(folder, card, vdd, vin, code, name, stop=STOP_TIME):
+def run_model(folder, card, vdd, vin, code, name, stop=STOP_TIME, sel=0):
     folder = Path(folder)
     deck = folder / f"{name}.sp"
-    deck.write_text(model_deck(card, vdd, vin, code, name, stop))
+    deck.write_text(model_deck(card, vdd, vin, code, name, stop, sel))
     waveform = simulate(deck)
     time, voltage = read_wrdata(waveform)
     return 1.0 / measure_period(time, voltage, supply=vdd, periods=PERIODS).mean
