@@ -11,6 +11,7 @@ import numpy as np
 from lobira.channel_run import (
     ERROR_LINE, MAX_STEP, PERIODS, PINS, bench_main, environment_path, run_channel, simulate,
 )
+from lobira.bandgap_bench import references
 from lobira.period import measure_period, read_wrdata, rising_crossings
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,6 +19,7 @@ OSDI = ROOT / "build" / "model" / "lobira_channel.osdi"
 
 VIN = 0.3
 CODE = 16
+SELECT_HIGH = 2
 
 # The ring's low point, 30% under its expected current, needs the longer run.
 STOP_TIME = 200e-6
@@ -40,7 +42,11 @@ PARAMETER_NAMES = (
     "converter_gain", "converter_offset", "converter_bend", "converter_vin_low", "converter_vin_high",
     "stage1_ratio", "stage2_fixed", *BIT_NAMES, "icomp", "icomp_slope", "icomp_vin",
     "ring_current_low", "ring_frequency_low", "ring_current_high", "ring_frequency_high", "ring_bend", "spread",
+    "vref_low", "vref_high", "vref_low_slope", "vref_high_slope",
 )
+
+# the model's references are given at 27 C, with their slopes
+REFERENCE_TEMP = 27.0
 
 
 # decks
@@ -487,6 +493,20 @@ def error_pct(model, transistor):
     return 100.0 * (model / transistor - 1)
 
 
+def reference_parameters(folder, vdd, temp=None, prefix="model"):
+    """VREF_LO and VREF_HI with their slopes at the run's temperature, carried back to 27 C."""
+    if temp is None:
+        temp = float(environment_path("SIGNOFF_TEMP"))
+    found = references(folder, vdd, temp, name=f"{prefix}_bandgap")
+    offset = temp - REFERENCE_TEMP
+    return {
+        "vref_low": found["vref_lo"] - found["slope_lo"] * offset,
+        "vref_high": found["vref_hi"] - found["slope_hi"] * offset,
+        "vref_low_slope": found["slope_lo"],
+        "vref_high_slope": found["slope_hi"],
+    }
+
+
 def extract(folder, vdd, temp=None, prefix="model"):
     """Model parameters from the converter, icomp, mirror and ring runs at one corner."""
     converter, icomp, chain_ring, twin = run_converter(folder, vdd, temp, prefix)
@@ -503,6 +523,7 @@ def extract(folder, vdd, temp=None, prefix="model"):
     ]
     parameters.update(ring_parameters(ring))
     parameters["spread"] = SPREAD
+    parameters.update(reference_parameters(folder, vdd, temp, prefix))
     return parameters, Blocks(converter, icomp, chain_ring, mirror, ring)
 
 
@@ -531,6 +552,10 @@ def main():
     model = run_model(folder, card, vdd, VIN, CODE, "model_channel")
     transistor = run_channel(folder, "transistor_channel", vdd, VIN, CODE).frequency
 
+    # VREF_HI selected, the bandgap's output through the reference pair
+    model_reference = run_model(folder, card, vdd, VIN, CODE, "model_reference", sel=SELECT_HIGH)
+    transistor_reference = run_channel(folder, "transistor_reference", vdd, VIN, CODE, select=SELECT_HIGH).frequency
+
     # conversion gain from two more model runs either side of 0.3 V, and the line's value at VIN 0
     below = run_model(folder, card, vdd, VIN - 0.05, CODE, "model_channel_below")
     above = run_model(folder, card, vdd, VIN + 0.05, CODE, "model_channel_above")
@@ -554,6 +579,9 @@ def main():
     print(f"gain_hz_per_mv = {gain / 1e3:.4f}")
     print(f"offset_khz = {(model - gain * VIN) / 1e3:.4f}")
     print(f"error_pct = {error_pct(model, transistor):.4f}")
+    print(f"reference_fout_khz = {model_reference / 1e3:.4f}")
+    print(f"transistor_reference_khz = {transistor_reference / 1e3:.4f}")
+    print(f"reference_error_pct = {error_pct(model_reference, transistor_reference):.4f}")
     return 0
 
 

@@ -8,7 +8,7 @@ from lobira.channel_run import run_channel
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-LEAVES = ["lobira_reference", "lobira_converter", "lobira_mirror", "lobira_oscillator"]
+LEAVES = ["lobira_enable", "lobira_reference", "lobira_converter", "lobira_mirror", "lobira_oscillator", "lobira_bandgap"]
 
 
 @pytest.fixture
@@ -26,7 +26,8 @@ def mismatch_header(tmp_path, monkeypatch):
 
     def write(seed, process="tt", passives="typ"):
         sections = {"MOSlv": f"mos_{process}_mismatch", "MOShv": f"mos_{process}_mismatch",
-                    "RES": f"res_{passives}_mismatch", "CAP": f"cap_{passives}_mismatch"}
+                    "RES": f"res_{passives}_mismatch", "CAP": f"cap_{passives}_mismatch",
+                    "HBT": f"hbt_{passives}_mismatch"}
         lines = [f".lib {MODELS}/models/corner{name}.lib {section}" for name, section in sections.items()]
         lines += [f".option seed={seed} method=trap abstol=1e-14 rshunt=1e13", ".temp 27", ".param vdd=1.2"]
         header = tmp_path / f"header{seed}.spice"

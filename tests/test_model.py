@@ -24,6 +24,7 @@ DEFAULTS = {
     "ring_current_high": 200e-9, "ring_frequency_high": 72e3, "spread": 0.0,
     "converter_bend": 0.0, "converter_vin_low": 0.1, "converter_vin_high": 0.5, "ring_bend": 0.0,
     "icomp_slope": 0.0, "icomp_vin": 0.3,
+    "vref_low": 0.15, "vref_high": 0.45, "vref_low_slope": 0.0, "vref_high_slope": 0.0,
 }
 
 # Both bows at once: the twin at 0.3 V drops by 2e-7 x 0.2 x 0.2 = 8 nA to 0.9919 uA, the ring current
