@@ -23,7 +23,7 @@ xctl vddd 0 clk en ready ref_ready fout window0 window1 mode0 mode1 sel0 sel1
 .control
 set num_threads=1
 * 20 ns steps follow FOUT's 17 ns fall, which a 50 ns step could take at once and fail to converge
-tran 20n 850u 0 20n
+tran 20n 880u 0 20n
 
 * COUNT read 5 us after VALID
 meas tran tvalid when v(valid)=0.6 rise=1
