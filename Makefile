@@ -16,7 +16,7 @@ EXTRACTED := $(patsubst build/layout/%.mag,build/extracted/%.spice,$(LAYOUTS))
 MAGIC_LOAD = 'crashbackups stop' 'drc off' 'addpath ../layout' 'load $*'
 
 .PHONY: all rtl model venv layout extracted channel crossings records wake-low drift-samples electrode wave noise plots
-.PHONY: pictures flow recip-transfer plot-recip selfcal-drift pair-mismatch
+.PHONY: pictures flow recip-transfer plot-recip selfcal-drift plot-selfcal pair-mismatch
 .PHONY: model-records model-trim model-transfer model-trim-table model-drift pytest signoff test clean
 
 all: rtl model venv layout extracted
@@ -167,6 +167,10 @@ plots: $(PLOTS_VENV)/.done
 # the reciprocal COUNT plot alone, from make recip-transfer
 plot-recip: $(PLOTS_VENV)/.done
 	$(PLOTS_VENV)/bin/python doc/plots/datasheet_plots.py --recip build/records/recip_transfer
+
+# the self-calibration plot alone, from make selfcal-drift
+plot-selfcal: $(PLOTS_VENV)/.done
+	$(PLOTS_VENV)/bin/python doc/plots/datasheet_plots.py --selfcal build/records/selfcal_drift
 
 # controller through the stock OpenROAD flow, timed at the slow and fast corners
 flow:

@@ -56,6 +56,9 @@ Pins
    * - MODE[1:0]
      - in
      - bit 0 selects the reciprocal count, bit 1 sleep after VALID (see Modes). Tie low for the gate count
+   * - SEL[1:0]
+     - in
+     - input converted: 00 VIN, 01 VREF_LO, 10 VREF_HI, 11 as 00 (see Self-calibration). Tie low for VIN alone
    * - CLK
      - in
      - 1 MHz clock

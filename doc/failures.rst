@@ -488,3 +488,59 @@ Controller that can power up asleep
    with sleep set, and then only EN low releases them. The reset test cannot show such a start known, so it now
    applies EN low after the supply ramp, as the datasheet asks, and prints the 216 power-up cases without it as a
    listed miss. A power-on reset on VDDD is the fix.
+
+Bandgap resting at a low current
+   With equal shunt resistors on both sides of the self-calibration bandgap, the DC temperature sweeps settled
+   with the junctions off, node a at 0.18 to 0.25 V, and ready wrongly high. The B side's shunt is now 10% lower,
+   so b sits below a while the junctions are off and the amplifier raises the current. Every corner now reaches
+   the working point with no nodeset.
+
+Bandgap curving up when hot
+   An NMOS start-up device leaked 2.7 to 3.5 nA into the mirror gate at 105 C (a narrow thin-oxide NMOS has a
+   threshold near 0.06 V at ff and 105 C), which put -4 to -13 mV on the amplifier and 100 to 5800 ppm/K on the
+   references. The kick is now a PMOS, which leaks almost nothing into that gate.
+
+Bandgap amplifier offset
+   The load mirror's drain did not sit at the mirror gate, which gave 4.2 mV of systematic offset. The load
+   devices now carry the mirror's current density, and the offset is 0.74 mV at most over every corner and
+   temperature.
+
+Bandgap off current at the fast corner
+   With ref_en low the bandgap drew 4.3 nA at ff and 105 C, 2.2 nA of it through the long tail NMOS with its gate
+   at VSS. A ref_en switch now opens the tail, and the kick's enable PMOS is narrower, for 2.15 nA.
+
+Unselected reference switches leaking into the converter
+   Thin-oxide switches and holds at Vgs 0 on the OTA's gate node leaked 12 and 7.5 nA at ff, 105 C and 1.14 V and
+   cost 1.75 dB of loop gain. All thick-oxide switches stopped conducting on the gate node, which sits at 0.36 to
+   0.40 V when cold (converter_inl 59% at slow). The load side now has thick-oxide switches and the gate side two
+   thin NMOS in series whose middle node a matched PMOS stack holds high when off. The first working version drew
+   43 nA with EN low, through the select inverters and through thin gates held at VDDA; the select complements
+   are now NOR gates with the enable complement and the pull-downs thick oxide, for 24.6 nA in the converter.
+
+Thick-oxide switches too short for the converter's rows
+   Thick-oxide devices of 0.45 um length gave M2.b and M3.b spacing errors in the converter's bottom row, and
+   0.5/0.5 thin devices more M3.b errors. A length of 0.7 um clears both.
+
+Channel runs 45% slower with the reference pair
+   The reference pair, its switches and the enable gate's decode took the channel from 192 to 247 devices, and a
+   160 us channel run at tt from 21.5 to 31.2 s of CPU with the same 8,000 time points. The CI would have gone
+   over its budget by about a third. Every free-running channel run now ends at the FOUT edge that closes the
+   last period it measures (an XSPICE edge counter and ngspice's ``stop when``), so a trim run at 50 kHz ends
+   near 112 us instead of 160 us and a linearity point at 0.5 V near 91 us instead of 240 us (tt).
+
+Bandgap resistors merged into single devices
+   To shorten the channel runs the bandgap's 95 rhigh segments were tried as five long devices. The references
+   and their coefficients did not move, but VREF_HI took 41.9 us to settle at slow instead of 6.3 us, because the
+   segments' distributed capacitance no longer matched. The segments were restored, since they are also what
+   the layout will draw.
+
+No operating point with the bandgap beside the channel
+   A mismatch draw of the whole channel at ff and 27 C (seed 9 of the draw test) found no operating point once
+   the bandgap was added: gmin and source stepping failed and the transient start stopped with trouble at the
+   pnp of node a. The channel alone already needed source stepping for that draw. The junctions' emitters are now
+   held at VSS by thick-oxide NMOS while the bandgap is off, and 24 draws all find their operating point.
+
+Power bench losing its first figure
+   The power bench converts with SEL 00 and then with SEL 10 after ``reset``, and the first run's vector was gone
+   by the time the larger of the two was taken. The first figure is now kept in a control variable, and the
+   second run's measures have names of their own, because a failed measure would keep the value of the first run.

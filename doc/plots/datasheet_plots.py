@@ -144,15 +144,40 @@ def reciprocal(record, out):
     save(figure, out / "reciprocal.png")
 
 
+def selfcal(record, out):
+    figure, (raw_axes, calibrated_axes) = plt.subplots(1, 2, figsize=(8, 3.8), sharex=True)
+    temps = (-40, 27, 105)
+    for corner in CORNERS:
+        values = figures(record / "spec" / "selfcal_drift" / corner / "command.log")
+        for vin, style in ((100, ":"), (300, "-"), (500, "--")):
+            for axes, kind in ((raw_axes, "raw"), (calibrated_axes, "selfcal")):
+                names = [f"reading_{vin}mv_{str(temp).replace('-', 'm')}C_{kind}_mv" for temp in temps]
+                missing = [name for name in names if name not in values]
+                if missing:
+                    raise SystemExit(f"{corner}: the self-calibration record has no {missing[0]}")
+                readings = [values[name] for name in names]
+                axes.plot(temps, [reading - readings[1] for reading in readings], style, marker="o", markersize=3,
+                          color=COLOURS[corner], label=f"{corner}, VIN {vin / 1e3:g} V")
+    raw_axes.set_title("Raw reading")
+    calibrated_axes.set_title("Self-calibrated reading")
+    raw_axes.set_ylabel("change from 27 C, referred to VIN (mV)")
+    for axes in (raw_axes, calibrated_axes):
+        axes.set_xlabel("temperature (C)")
+        axes.grid(alpha=0.3)
+    calibrated_axes.legend(fontsize=6, ncol=1)
+    save(figure, out / "selfcal.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--signoff", type=Path, help="folder of a signoff run of lobira.toml")
     parser.add_argument("--wave", type=Path, help="wakeup_wave.dat of the wave record")
     parser.add_argument("--model-records", type=Path, help="folder of the model records")
     parser.add_argument("--recip", type=Path, help="folder of the reciprocal transfer record")
+    parser.add_argument("--selfcal", type=Path, help="folder of the self-calibrated drift record")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     arguments = parser.parse_args()
-    if not any((arguments.signoff, arguments.wave, arguments.model_records, arguments.recip)):
+    if not any((arguments.signoff, arguments.wave, arguments.model_records, arguments.recip, arguments.selfcal)):
         parser.error("name at least one run folder or record")
 
     arguments.out.mkdir(parents=True, exist_ok=True)
@@ -166,6 +191,8 @@ def main():
         wakeup(arguments.wave, arguments.out)
     if arguments.recip:
         reciprocal(arguments.recip, arguments.out)
+    if arguments.selfcal:
+        selfcal(arguments.selfcal, arguments.out)
 
 
 if __name__ == "__main__":
