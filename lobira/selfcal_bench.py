@@ -1,5 +1,6 @@
 """Self-calibrated reading against the raw one over temperature and supply, a record outside CI."""
 
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from lobira.channel_run import bench_main, environment_path, run_channel
@@ -16,9 +17,11 @@ BUFFERS = (0.1, 0.5)
 
 SELECT_VIN, SELECT_LOW, SELECT_HIGH = 0, 1, 2
 
-# FOUT near VREF_LO and VIN 0.1 V runs down to about 27 kHz when cold, so those runs are longer
-LOW_INPUT_STOP = 240e-6
-STOP_TIME = 160e-6
+# The host reads after the controller's 128-cycle blank, which starts once ref_ready is high, so every
+# reading here is the mean of the last four periods before 300 us, at least 130 us after EN.
+STOP_TIME = 300e-6
+LAST_EDGE = 99
+JOBS = 3
 
 
 def ratio(input_frequency, low_frequency, high_frequency):
@@ -57,18 +60,28 @@ def main():
     trimmed = trim_channel(folder, CALIBRATION_VDD, temp=CALIBRATION_TEMP)
     code = trimmed.code
 
-    def convert(name, temp, vdd, vin, select):
-        stop = LOW_INPUT_STOP if select == SELECT_LOW or (select == SELECT_VIN and vin < 0.2) else STOP_TIME
-        run = run_channel(folder, name, vdd, vin, code, temp=temp, stop=stop, select=select)
+    def convert(job):
+        name, temp, vdd, vin, select = job
+        run = run_channel(folder, name, vdd, vin, code, temp=temp, stop=STOP_TIME, select=select, edges=LAST_EDGE)
         return run.frequency
+
+    jobs = []
+    for temp in TEMPS:
+        for vdd in SUPPLIES:
+            point = f"{temp:g}C_{vdd:g}V"
+            jobs.append((f"low_{point}", temp, vdd, 0.3, SELECT_LOW))
+            jobs.append((f"high_{point}", temp, vdd, 0.3, SELECT_HIGH))
+            jobs += [(f"vin{vin:g}_{point}", temp, vdd, vin, SELECT_VIN) for vin in INPUTS]
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        frequencies = dict(zip((job[0] for job in jobs), pool.map(convert, jobs)))
 
     readings = {}
     for temp in TEMPS:
         for vdd in SUPPLIES:
             point = f"{temp:g}C_{vdd:g}V"
-            low = convert(f"low_{point}", temp, vdd, 0.3, SELECT_LOW)
-            high = convert(f"high_{point}", temp, vdd, 0.3, SELECT_HIGH)
-            inputs = {vin: convert(f"vin{vin:g}_{point}", temp, vdd, vin, SELECT_VIN) for vin in INPUTS}
+            low = frequencies[f"low_{point}"]
+            high = frequencies[f"high_{point}"]
+            inputs = {vin: frequencies[f"vin{vin:g}_{point}"] for vin in INPUTS}
             readings[(temp, vdd)] = (low, high, inputs)
             print(f"{temp:5g} C {vdd:5g} V: VREF_LO {low / 1e3:.4f} kHz, VREF_HI {high / 1e3:.4f} kHz, "
                   + ", ".join(f"VIN {vin:g} V {frequency / 1e3:.4f} kHz" for vin, frequency in inputs.items()))
