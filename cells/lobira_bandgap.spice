@@ -143,10 +143,13 @@ xtsw tsw ref_en vss vss sg13_lv_nmos w=0.5u l=0.13u   $ a few mV on, short for l
 * z starts high. The kick pulls g down while ref_ready is low, and the junction voltage on
 * xmd then pulls z down against the small copy in xpr. Short stacked NMOS keep z up against
 * leakage at fast until the core conducts.
+* The kick is long and narrow, so the core climbs to its working point instead of
+* overshooting. A full-strength kick at 1.26 V drove it to several times its current, and at
+* -40 C it then fell past the working point into a slow relaxation near zero current.
 xpr z g vdda vdda sg13_lv_pmos w=0.15u l=16u   $ about a twelfth of a branch
 xmd z a md vss sg13_lv_nmos w=0.15u l=0.13u
 xmd2 md a vss vss sg13_lv_nmos w=0.15u l=0.13u
-xms sm ref_ready g vdda sg13_lv_pmos w=0.5u l=0.5u   $ kick, PMOS so that it leaks nothing into g
+xms sm ref_ready g vdda sg13_lv_pmos w=0.15u l=30u   $ kick, PMOS so that it leaks nothing into g, long to limit its current
 xms2 vss enb sm vdda sg13_lv_pmos w=0.15u l=1u   $ narrow and long, it leaks from g with ref_en low
 xrp ref_ready z vdda vdda sg13_lv_pmos w=0.3u l=0.5u
 xrn ref_ready z vss vss sg13_lv_nmos w=0.15u l=0.13u
