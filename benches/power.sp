@@ -16,7 +16,7 @@ stop when v(edges8) > 0.5
 
 * SEL 00
 * 20 ns steps follow FOUT's 17 ns fall, which a 50 ns step could take at once and fail to converge
-tran 20n 160u 0 20n
+tran 20n 200u 0 20n
 meas tran tstart when v(fout)=0.6 rise=4
 meas tran tstop when v(fout)=0.6 rise=8
 meas tran idd avg i(vdda) from=$&tstart to=$&tstop
@@ -30,7 +30,7 @@ set analog_power = "$&analog_uw"
 alterparam sel=2
 reset
 stop when v(edges8) > 0.5
-tran 20n 160u 0 20n
+tran 20n 200u 0 20n
 * new measure names, because a failed measure would keep the value of the first run
 meas tran tstart_ref when v(fout)=0.6 rise=4
 meas tran tstop_ref when v(fout)=0.6 rise=8

@@ -178,12 +178,13 @@ EN_EDGE = 2e-6
 START_STOP = 200e-6
 
 # VREF_HI must stay within SETTLED of its working point, and over the last FLAT_SPAN of the
-# run within FLAT of itself. ready must not rise before VREF_HI, which is proportional to the
-# core current, has half its working value.
+# run within FLAT of itself. The controller converts no earlier than its 128-cycle blank after
+# ready, so VREF_HI must be within SETTLED from then on. A ready that rises over a stuck core
+# fails that way.
 SETTLED = 1e-3
 FLAT = 5e-4
 FLAT_SPAN = 50e-6
-READY_LEAST_FRACTION = 0.5
+BLANK = 128e-6
 
 
 class Start(NamedTuple):
@@ -238,8 +239,12 @@ def judge_start(time, en, ready, vref_hi, hi_dc, ready_dc, drop_dc, temp, vdd):
     else:
         ready_us = 1e6 * (ready_at - en_at)
         hi_at_ready = float(np.interp(ready_at, time, vref_hi)) / working
-        if hi_at_ready < READY_LEAST_FRACTION:
-            faults.append(f"ref_ready rose with VREF_HI at {100 * hi_at_ready:.1f}% of its working point")
+        converting = time >= ready_at + BLANK
+        if not converting.any():
+            faults.append("the run ends before the blank after ref_ready")
+            ready_us = length
+        elif np.any(np.abs(vref_hi[converting] / working - 1) > SETTLED):
+            faults.append(f"VREF_HI is not settled {1e6 * BLANK:g} us after ref_ready")
             ready_us = length
         if np.any(ready[time > ready_at] < vdd / 2):
             faults.append("ref_ready fell again")
