@@ -80,7 +80,7 @@ STOP_TIME = 160e-6
 # take the whole fall at once and fail to converge, and a failed attempt can leave NaN in every node, from
 # which no shorter step recovers. 20 ns steps follow the swing.
 MAX_STEP = 20e-9
-PERIODS = 4
+PERIODS = 3
 
 # A run ends at the FOUT edge that closes its last period, or at its stop time. The first period
 # after EN is the wake-up one, so the periods measured start at the second edge.

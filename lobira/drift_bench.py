@@ -28,9 +28,13 @@ def main():
     frequencies = {}
     for temp in TEMPS:
         for vdd in SUPPLIES:
-            run = run_channel(folder, f"drift_{temp:g}C_{vdd:g}V", vdd, VIN, result.code, temp=temp)
-            frequencies[(temp, vdd)] = run.frequency
-            print(f"{temp:5g} C {vdd:5g} V: {run.frequency / 1e3:.4f} kHz")
+            # the trim point's deck is the trim search's run of the chosen code, so its result stands
+            if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
+                frequency = result.frequency
+            else:
+                frequency = run_channel(folder, f"drift_{temp:g}C_{vdd:g}V", vdd, VIN, result.code, temp=temp).frequency
+            frequencies[(temp, vdd)] = frequency
+            print(f"{temp:5g} C {vdd:5g} V: {frequency / 1e3:.4f} kHz")
 
     worst, (temp, vdd) = worst_drift(result.frequency, frequencies)
     print(f"code = {result.code}")

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from lobira import channel_run
-from lobira.channel_run import CHANNEL, channel_deck, run_channel, write_deck
+from lobira.channel_run import CHANNEL, PERIODS, channel_deck, run_channel, write_deck
 from lobira.trim import search_code
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -238,7 +238,7 @@ def test_run_on_stand_in(tmp_path, monkeypatch):
     run = run_channel(tmp_path, "code20", 1.2, 0.3, 20)
     assert run.frequency == pytest.approx(46e3, rel=1e-3)
     assert run.period == pytest.approx(1 / 46e3, rel=1e-3)
-    assert len(run.periods) == 4
+    assert len(run.periods) == PERIODS
 
     result = search_code(lambda code: run_channel(tmp_path, f"code{code}", 1.2, 0.3, code).frequency)
     assert result.code == 24
