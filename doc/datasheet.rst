@@ -279,6 +279,199 @@ reciprocal count gets there at WINDOW 0 (0.5 to 0.6 mV rms for 4.0 nJ, inside th
 reciprocal WINDOW 0 energy is the modes bench's figure at tt, and every other energy in the table scales that
 run's average of 5.13 uW from EN to VALID by its own time. The controller's supply is not included.
 
+Self-calibration
+----------------
+
+Referred to VIN, the trimmed channel moves with temperature and supply, because icomp's offset, the converter's
+gain and the ring all drift. That drift is common to every input, so converting two on-chip references through the
+same path removes most of it. SEL[1:0] chooses what the converter sees: VIN (00 and 11), VREF_LO (01) or VREF_HI
+(10). The references come from ``lobira_bandgap``, a sub-1 V current-mode bandgap with pnpMPA junctions at 1:8 and
+rhigh resistors, whose PTAT and CTAT currents flow through a tapped string to give VREF_LO near 0.15 V and VREF_HI
+near 0.45 V. Both come from one current, so they track each other. Their absolute values spread with process and
+need no trim, because the host calibrates the ratio, not the volts. The resistors are rhigh rather than rppd, because the 22 MOhm
+that 1 uW allows would take about 48,000 um of rppd strip, five times the block's area aim, and every value is a
+ratio, so rhigh's large temperature coefficient drops out.
+
+The converter has a second PMOS input pair, matched to the VIN pair and drawn common-centroid with it (A B C D D C
+B A with a dummy at each end). The tail goes to one pair at a time. The unselected pair is cut from the OTA's load
+by drain switches, with its drains and source held at VSS, and the reference pair's gate is tied to VDDA while no
+reference is selected. VIN still touches exactly one gate. The gate-side switches are two thin NMOS in series whose
+middle node is held high when off, so the device on the OTA's output node sits at a negative Vgs and leaks
+little, and the load-side switches are thick oxide.
+
+SEL is sampled with WINDOW and MODE when the controller leaves reset, and the sampled lines drive the channel's
+static enable gate on VDDA. The gate enables the bandgap, the reference switch and the tail steering only while
+EN is high, sleep is low and a reference is selected, so the bandgap draws nothing with SEL at 00, in sleep or with
+EN low. While a reference is selected the controller holds its blank timer at zero until the bandgap's ref_ready
+is high. ref_ready never resets the controller, because a reset would clear the sampled SEL that keeps the bandgap
+on. A bandgap that never starts therefore leaves VALID low for good, and the host's own timeout must catch it.
+
+Host sequence
+~~~~~~~~~~~~~
+
+The host converts VREF_LO, VIN and VREF_HI one after the other, each with EN raised and dropped again as usual,
+the same MODE and WINDOW, and SEL set before EN rises. It forms
+
+    r = (COUNT_in - COUNT_lo) / (COUNT_hi - COUNT_lo)
+
+in reciprocal mode for resolution. At installation it records r for two buffer solutions and maps r to the
+electrode's potential by the line through those two points. Any drift that scales or shifts all three readings
+together drops out of r. A supply that moves between the three conversions does not cancel, so the three should
+follow each other closely.
+
+A reference conversion adds only the bandgap's start to a normal one. The sampled SEL turns the bandgap on at
+reset release, ref_ready follows within 2.3 us at every corner and temperature, VREF_HI is within 0.1% within
+6.3 us, and the 128-cycle blank then starts. In the VREF_HI conversion of the sign-off run (slow corner, MODE 01,
+WINDOW 0, cold start) ref_ready rose 15.8 us after EN and VALID 844.5 us after EN, 806 us after the ring had
+settled, and COUNT read within 0.032% of FOUT/2 Hz of the same run. At WINDOW 0 in reciprocal mode a
+self-calibrated reading is three conversions of 0.14 ms plus 32 periods each, about 2.5 ms at tt. Its analog
+energy is about three times the 4.0 nJ of one reciprocal reading (see Resolution and energy) plus the bandgap's
+0.47 uW while a reference is converted, about 13 nJ at tt. This is an estimate from those two figures, not a
+simulated sequence.
+
+Figures
+~~~~~~~
+
+The figures are from the clean-clone sign-off run of e0169ba (2026-12-24), the bandgap from its schematic and the
+channel's blocks extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - VREF_LO and VREF_HI at 27 C
+     - 0.1502, 0.4507 V
+     - 0.1500, 0.4501 V
+     - 0.1504, 0.4512 V
+   * - Box coefficient over -40 to 105 C, both references (rows bandgap_tc_lo, bandgap_tc_hi, at most 20 ppm/K)
+     - 4.69 ppm/K
+     - 6.04 ppm/K
+     - 5.63 ppm/K
+   * - Bandgap power with ref_en high, at the corner's temperature (row bandgap_power, at most 1 uW)
+     - 0.47 uW
+     - 0.30 uW
+     - 0.81 uW
+   * - Bandgap current with ref_en low (row bandgap_off, at most 5 nA at fast)
+     - 0.36 nA
+     - 0.08 nA
+     - 3.21 nA
+   * - ref_ready and VREF_HI within 0.1%, worst of -40, 27 and 105 C at 1.14 and 1.26 V (rows bandgap_ready,
+       bandgap_settle, at most 50 us)
+     - 1.28, 5.57 us
+     - 2.33, 6.32 us
+     - 0.83, 4.27 us
+   * - Analog power at VIN 0.5 V with SEL 00 and with SEL 10 (row active_power_all on the larger)
+     - 7.27, 7.22 uW
+     - 5.76, 5.60 uW
+     - 9.45, 9.62 uW
+   * - Verilog-A model against transistors with SEL 10 (row model_reference_agreement, within 3%)
+     - -0.048%
+     - -0.296%
+     - +0.676%
+
+The leak of the unselected pair (finding C2) is 0.003 uV referred to VIN at the fast corner: the twin current with
+SEL 01 and SEL 10 moves by that much when the electrode goes from 0.1 to 0.5 V (row pair_leak, under 20 uV, bench
+``benches/pair_leak.sp`` with VREF_LO and VREF_HI from sources through their string resistances). With SEL 00 the
+unselected reference pair shifts the converter's twin current at VIN 0.1 V by about 0.83 mV referred to VIN at
+the fast corner (schematic runs of the converter and reference alone), the same with either selection, so
+self-calibration removes it. With SEL 00, converter_inl is 0.27% of span at the fast corner and 0.29% at ff, 105 C
+and 1.14 V, and the channel's inl 0.72% and 0.83% there, against 0.5% and 1.5% (the converter and linearity
+benches of ``make crossings`` run at those two corners alone with ``signoff sim benches/crossings.toml linearity
+converter --corner fast,ff_hot_low``, design of e0169ba, 2026-12-24).
+
+The offset difference of the two pairs is the record ``make pair-mismatch`` (``lobira/pair_mismatch.py``, 30
+fixed-seed mismatch samples of the converter at tt, run on 2026-12-24 on the converter of commit 4b5bfdf, which
+the merge kept unchanged). It is the VIN at which the SEL 00 twin current equals the twin current with a
+reference selected, at 0.15 and 0.45 V and at -40, 27 and 105 C. At 27 C it is 354 uV on average with a sigma of
+1.61 mV (from -2.47 to +3.24 mV), and its drift from -40 to 105 C has a sigma of 0.95 uV/K, at most 2.29 uV/K over
+the 30 samples. The review's estimate of 13 to 20 uV/K for this term assumed a drift of 2 to 3 uV/K for each mV of
+offset, and the kit's mismatch gives about a tenth of that.
+
+The Verilog-A model takes SEL and gives ref_ready ref_ready_delay after a reference is enabled. Its references,
+vref_low and vref_high at 27 C with vref_low_slope and vref_high_slope, come from a short temperature sweep of the
+bandgap at each corner in the model bench, so an integrator can simulate the whole calibration sequence.
+
+Self-calibrated drift
+~~~~~~~~~~~~~~~~~~~~~
+
+The record ``make selfcal-drift`` (``lobira/selfcal_bench.py``, design of e0169ba, run on 2026-12-24) trims each
+corner's process at VIN 0.3 V, 27 C and 1.2 V, then converts VREF_LO, VIN at 0.1, 0.3 and 0.5 V and VREF_HI on the
+transistor channel at -40, 27 and 105 C and 1.14, 1.2 and 1.26 V, 45 runs for each corner. Each reading is FOUT
+over the last three periods before 300 us, at least 130 us after EN, where the controller's blank would have ended.
+The raw reading maps FOUT to VIN by the line through the two buffers (VIN 0.1 and 0.5 V) read at 27 C and 1.2 V,
+and the self-calibrated reading does the same with r. The table gives the worst slope from 27 C at 1.2 V over
+-40 and 105 C, and the change from 1.14 to 1.26 V at the worst temperature, both referred to VIN. The aim was 25
+uV/K over 0.1 to 0.5 V, and every point meets it, the worst being 17.1 uV/K at VIN 0.3 V at the fast process.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, VIN
+     - Raw, uV/K
+     - Self-calibrated, uV/K
+     - Raw, mV/V
+     - Self-calibrated, mV/V
+   * - tt, 0.1 V
+     - 519
+     - 5.3
+     - 362
+     - 4.7
+   * - tt, 0.3 V
+     - 351
+     - 11.3
+     - 167
+     - 6.1
+   * - tt, 0.5 V
+     - 184
+     - 1.8
+     - 193
+     - 19.0
+   * - ss, 0.1 V
+     - 666
+     - 1.8
+     - 394
+     - 2.3
+   * - ss, 0.3 V
+     - 520
+     - 5.9
+     - 194
+     - 7.3
+   * - ss, 0.5 V
+     - 373
+     - 5.8
+     - 195
+     - 5.4
+   * - ff, 0.1 V
+     - 342
+     - 8.8
+     - 338
+     - 10.6
+   * - ff, 0.3 V
+     - 248
+     - 17.1
+     - 149
+     - 6.0
+   * - ff, 0.5 V
+     - 504
+     - 7.4
+     - 172
+     - 8.7
+
+.. image:: plots/selfcal.png
+   :width: 90%
+
+The budget of the plan at VIN 0.5 V holds up. The references' coefficient (4.7 to 6.0 ppm/K box) gives 2.3 to 3
+uV/K at 0.5 V, and the pairs' offset difference 0.95 uV/K sigma (``make pair-mismatch``). We read the rest, up to
+17 uV/K at 0.3 V, as the change of the transfer's bow with temperature (the plan's INL against the 0.15 to 0.45 V
+chord), which a ratio of two points cannot remove and which is largest mid-range. The supply term falls from 149 to
+394 mV/V to 2.3 to 19 mV/V, so a supply that stays
+put through the three conversions is as good as regulated. Ripple within a conversion is not removed. The record
+ran without mismatch, so it does not hold the pairs' offset difference, which adds its own drift of about 1 uV/K
+sigma.
+
 Trim
 ----
 
@@ -299,9 +492,10 @@ Characteristics
 ---------------
 
 Unless the source says otherwise, the figures are from the ``signoff run`` that a clean-clone ``.ci/run`` of
-commit ba673b8 made on 2026-12-24 (31 min 3 s on 8 cores), which ended ``SIGNOFF PASS`` for the channel's rows,
+commit e0169ba made on 2026-12-24 (46 min 24 s on 8 cores), which ended ``SIGNOFF PASS`` for the channel's rows,
 the assembled channel, the enable gate and each of the four drawn analog blocks. The worst value over the tt,
-slow and fast corners is given. "Extracted" means that all five leaf blocks are their extracted layouts. The trim and sigma rows use the kit's
+slow and fast corners is given. "Extracted" means that all five drawn leaf blocks are their extracted layouts,
+with the bandgap, which is not drawn yet, from its schematic (off with SEL 00). The trim and sigma rows use the kit's
 mismatch models with fixed seeds. Rows of the model that are marked ``make model-...`` ran before the blocks were
 drawn (see Records).
 
@@ -320,12 +514,12 @@ drawn (see Records).
      - extracted
    * - FOUT spread before trim
      - VIN 0.3 V, code 16, tt, 30 samples
-     - 2.66% sigma/mean
+     - 2.54% sigma/mean
      - at most 6%
      - extracted
    * - FOUT error after trim
      - VIN 0.3 V, 27 C, 1.2 V, 12 samples at each corner
-     - -1.21 to +1.26%
+     - -1.43 to +1.07%
      - within 2%
      - extracted
    * - FOUT error after trim, 1,000 samples
@@ -350,7 +544,7 @@ drawn (see Records).
      - model, ``make model-drift``
    * - INL
      - VIN 0.1 to 0.5 V, code 16
-     - 0.70% of span (fast)
+     - 0.72% of span (fast)
      - at most 1.5%
      - extracted
    * - FOUT ceiling
@@ -370,32 +564,32 @@ drawn (see Records).
      - extracted, with the controller in co-simulation
    * - Wake-up
      - end of the second FOUT period after EN, VIN 0.3 V
-     - 55.1 us (slow), second period within 0.03% of settled
+     - 55.2 us (slow), second period within 0.03% of settled
      - at most 100 us, within 1%
      - extracted
    * - Active power
      - VIN 0.5 V, tt
-     - 7.26 uW
+     - 7.27 uW
      - at most 10 uW
      - extracted
    * - Active power
-     - VIN 0.5 V, every corner
-     - 9.34 uW (fast)
+     - VIN 0.5 V, every corner, the larger of SEL 00 and SEL 10
+     - 9.62 uW (fast, SEL 10; 9.45 uW with SEL 00)
      - at most 10 uW (own row)
      - extracted
    * - Power-down current
      - EN low, fast, 1.26 V, 105 C
-     - 60.4 nA
+     - 76.2 nA
      - at most 100 nA
      - extracted
    * - Power-down current
      - EN low, tt and slow
-     - 2.04 nA
+     - 2.76 nA
      - at most 5 nA
      - extracted
    * - Converter loop phase margin
      - VIN 0.1, 0.3 and 0.5 V
-     - 67.5 deg (fast, VIN 0.1 V)
+     - 67.0 deg (fast, VIN 0.1 V)
      - at least 60 deg
      - extracted
    * - Reference settling
@@ -410,17 +604,17 @@ drawn (see Records).
      - extracted
    * - Model against transistors
      - VIN 0.3 V, code 16
-     - -0.006 to +0.005%
+     - -0.037 to -0.017%
      - within 3%
      - model and extracted
    * - Reciprocal COUNT against FOUT/2 Hz
      - MODE 11, WINDOW 0, VIN 0.3 V, code 16
-     - -0.051 to +0.055%
+     - -0.069 to +0.052%
      - within 0.5% (own row)
      - extracted, with the controller in co-simulation
    * - Supply current asleep, EN high
      - MODE 11 after VALID, tt and slow / fast
-     - 1.75 nA / 60.6 nA
+     - 2.39 nA / 76.4 nA
      - at most 5 nA / 100 nA (own rows)
      - extracted, with the controller in co-simulation
    * - Conversion gain
@@ -749,18 +943,18 @@ and fast view (1.32 V, -40 C) lie outside the macro's range, so both are on the 
    * - Die
      - 170 x 170 um (28,900 um2)
    * - Cells (without fill)
-     - 991
+     - 1014
    * - Routing and antenna violations
      - 0
    * - Worst slack, slow
-     - 0.377 ns (hold), setup 9.34 ns
+     - 0.404 ns (hold), setup 9.21 ns
    * - Worst slack, fast
-     - 0.128 ns (hold), setup 9.75 ns
+     - 0.137 ns (hold), setup 9.71 ns
 
 The logic bench (``lobira/logic_bench.py``) runs the controller in d_cosim around the channel model in ngspice,
 with CLK, EN and WINDOW through 1 kOhm and VIN through the 10 MOhm electrode. A SystemVerilog checker compiled
-into the same Icarus image checks 25 conversions around the model and 30 on a bench ring in Icarus (551 checks
-in the sign-off run of ba673b8, none failed). In MODE 00 it checks COUNT against
+into the same Icarus image checks 32 conversions around the model, one more with a bandgap that never starts, and
+30 on a bench ring in Icarus (757 checks in the sign-off run of e0169ba, none failed). In MODE 00 it checks COUNT against
 FOUT's measured frequency times each of the four windows, VALID only after the blank and with COUNT final,
 WINDOW changes that wait for the next conversion, EN cut in the middle of a window and a new conversion after
 it, and VIN stepped by 0.5 mV across the step of COUNT from 51 to 52, where COUNT never falls. In the other
@@ -768,11 +962,18 @@ modes it checks the reciprocal COUNT within one step of FOUT/2 Hz at 40, 50 and 
 0.25 mV steps across a reciprocal step with COUNT never falling, FOUT held low and held high at every WINDOW
 (VALID at the timeout with COUNT 0), FOUT stepped from 7.0 to 8.6 kHz through the timeout with COUNT never
 falling, sleep raised at VALID with COUNT held while ready falls and cleared by EN, and MODE changed during a
-conversion taking effect at the next one. The bench ring gives the frequencies that the model does not reach. Saturation at
+conversion taking effect at the next one. With a reference selected it checks SEL held from reset release when
+changed in the blank, in the reference wait and in the middle of the timed span, the blank opening only after
+ref_ready (the model's bandgap raises it 20 us after its enable), COUNT equal to a clean conversion of VREF_LO
+or VREF_HI, SEL 11 converting VIN, and, with a bandgap that never starts, its enable held high and VALID never
+rising. The bench ring gives the frequencies that the model does not reach. Saturation at
 65535 cannot be reached from the pins, so an Icarus run (``benches/logic_saturation.sv``) sets the internal tally
 200 below it and checks that COUNT stops at 65535. The reset test (``benches/reset_tb.sv``) holds reset with EN
-low or with ready low and each other input, MODE among them, at 0, 1 or x, with CLK held or running (648 cases),
-and finds no unknown or floating output, sleep among them, from reset through a conversion. A controller whose
+low or with ready low and each other input, MODE among them, at 0, 1 or x, with CLK held or running (648 cases).
+SEL and ref_ready take 0, 1 or x in step with WINDOW, MODE and FOUT, so that every pair of their levels meets every
+level of EN, ready, MODE and CLK, because the full product of all inputs would be 5,832 controllers, which Icarus
+could not elaborate in 14 minutes. The test finds no unknown or floating output, sleep and the sampled SEL among
+them, from reset through a conversion. A controller whose
 flops power up at random with EN high can start asleep, and then only EN low releases it, so the test applies EN
 low after the supply ramp and prints the 216 power-up cases without it (``power_up_unknown``) as a listed miss.
 ``verilator --lint-only -Wall`` finds no warning in the RTL (a pytest test).
@@ -780,8 +981,8 @@ low after the supply ramp and prints the 216 power-up cases without it (``power_
 Planted faults
 --------------
 
-Each fault is a patch that a sign-off run applies to a copy of the project (``tests/faults/``). All seven were
-caught in the clean-clone sign-off run of ba673b8 (2026-12-24).
+Each fault is a patch that a sign-off run applies to a copy of the project (``tests/faults/``). All eight were
+caught in the clean-clone sign-off run of e0169ba (2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -793,16 +994,18 @@ caught in the clean-clone sign-off run of ba673b8 (2026-12-24).
    * - Trim bit 3 one unit short in the mirror's schematic and layout
      - trim_span_high, 33.32% at slow
    * - The converter's limit device one unit short
-     - converter_inl, 39.1% at slow
+     - converter_inl, 63.4% at slow
    * - Stage 3's ring capacitor drawn a third of its size, which moves the model's ring frequency and FOUT by
        about +11.7%
      - main_typical, 57.31 kHz
    * - One ring capacitor wired to the wrong stage in the oscillator's layout
      - LVS of the oscillator
    * - VALID raised two cycles before COUNT is loaded
-     - logic_bench, 38 failures
+     - logic_bench, 41 failures
    * - The reciprocal span timed to the P-th FOUT rise instead of the (P+1)-th
-     - logic_bench, 59 failures
+     - logic_bench, 74 failures
+   * - The bandgap's junctions at 1:4 instead of 1:8
+     - bandgap_tc_hi, 627 ppm/K at slow
 
 How the blocks were sized
 -------------------------
@@ -838,14 +1041,15 @@ output stage is released first.
 Layout
 ------
 
-All five blocks (the four analog blocks and the enable gate) are drawn in Magic, one script each under ``layout/``, from the kit's device generators wired with
+All five channel blocks (the four analog blocks and the enable gate) are drawn in Magic, one script each under ``layout/``, from the kit's device generators wired with
 straight metal, and ``layout/lobira_channel.tcl`` places them side by side as subcells. Each block has a sign-off
 configuration of its own with zero DRC errors, an LVS match and one row on the block alone, and the assembled
 channel has one with DRC, LVS, an abstract LEF and three rows on its whole extraction. Every transistor row of
 ``signoff/lobira.toml`` simulates the channel views of the five blocks: Magic's extraction of each block,
 flattened first, with every capacitance, the parallel units of each group folded into one multi-finger device,
 series resistor segments merged into the resistor they stand for, and pre_layout=0 on every device. The areas and
-own rows below are from the clean-clone ``.ci/run`` of commit ba673b8 (2026-12-24).
+own rows below are from the clean-clone ``.ci/run`` of commit e0169ba (2026-12-24). The self-calibration bandgap
+is a schematic and is drawn later.
 
 .. list-table::
    :header-rows: 1
@@ -862,11 +1066,13 @@ own rows below are from the clean-clone ``.ci/run`` of commit ba673b8 (2026-12-2
        the core runs at half a vbp unit a branch, with half-width xm1 and xm2 and the core resistor doubled.
      - vbp unit current within 1% of final after an EN step from cold, 5.31 to 14.08 us (at most 20 us)
    * - Converter
-     - 23,006 um2
-     - Input pair common-centroid (ABBA). Diode, pass and twin units in one row as T P T P D P T P T. The 300 kOhm
+     - 25,407 um2
+     - The VIN pair and the reference pair as eight 1u/2u units, A B C D D C B A with a dummy at each end (VIN
+       device, its x device, reference device, its x device), the tail switches beside them, and the thick-oxide
+       drain switches and holds grouped in the bottom row 1 um from the thin devices. Diode, pass and twin units in one row as T P T P D P T P T. The 300 kOhm
        rppd is 12 straight segments of 96.5 um and the 100 kOhm one 4 of 96.25 um, each with a shorted dummy strip
        at both ends. The four capacitor squares form a 2 x 2 array.
-     - Twin current INL over VIN 0.1 to 0.5 V, 0.25 to 0.32% of span (at most 0.5%)
+     - Twin current INL over VIN 0.1 to 0.5 V with SEL 00, 0.27 to 0.32% of span (at most 0.5%)
    * - Mirror
      - 17,973 um2
      - Stage 1 in three rows of 10, 9 and 10 units about one centroid, the five output units at the centre and
@@ -880,15 +1086,18 @@ own rows below are from the clean-clone ``.ci/run`` of commit ba673b8 (2026-12-2
        The bias diodes stand beside the stage-3 source and sink that they copy.
      - FOUT at a fixed 140 nA, 44.98 to 51.49 kHz (41.5 to 52.5 kHz)
    * - Enable gate
-     - 177 um2
-     - An inverter on EN into a NOR with sleep, six devices with 0.3 um PMOS for low leakage when hot.
-     - Slowest of its four edges into the channel's enable load, 5.31 to 6.61 ns (at most 20 ns)
+     - 1,229 um2
+     - An inverter on EN into a NOR with sleep, with 0.3 um PMOS for low leakage when hot, and the reference decode
+       (two NAND3 into a NAND for ref_en, an inverter for ref_hi), 28 devices with a track for every net.
+     - Slowest of its four edges into the channel's enable load, 5.53 to 6.89 ns (at most 20 ns), and ref_en and
+       ref_hi within 0.011 mV of their rails for every SEL (at most 100 mV)
    * - Channel
-     - 102,382 um2
+     - 120,990 um2
      - The blocks stand in one row, the enable gate first, the reference, the oscillator and the gate upside down,
        and each port rises on its own layer out of its block to a Metal5 track of its net above the row. The
-       thirteen pins are labelled on those tracks at the left edge.
-     - FOUT at VIN 0.3 V and code 16, 51.43 kHz at tt (47.5 to 52.5 kHz), 39.27 and 63.09 kHz at slow and fast (within 3% of 39.245 and 63.044 kHz)
+       eighteen pins, the bandgap's VREF_LO, VREF_HI and ref_en among them, are labelled on those tracks at the
+       left edge.
+     - FOUT at VIN 0.3 V and code 16, 51.43 kHz at tt (47.5 to 52.5 kHz), 39.27 and 63.13 kHz at slow and fast (within 3% of 39.245 and 63.044 kHz)
 
 .. image:: plots/lobira_channel_layout.png
    :width: 100%
@@ -1099,7 +1308,7 @@ Known limitations
   by construction. Only the unit counts can add room, and 25 fixed units instead of 26 would give 36.6% but make
   the step at code 0 one unit in 25 (4.0%), the largest step the trim plan allows, so the counts stay.
 - Above the input range the OTA's tail runs out of room (from VIN 0.86 V), and its output creeps for the whole
-  240 us of a linearity point, so the FOUT ceiling is read about 6% below its settled value. That still leaves
+  run of a linearity point, so the FOUT ceiling is read below its settled value (about 6% when the runs lasted 240 us). That still leaves
   more than half of the 250 kHz limit unused.
 - The channel model carries one mismatch factor for FOUT. It has no spread of the single trim steps, and its
   three-point bows give about half the transistors' INL.
@@ -1107,6 +1316,13 @@ Known limitations
   in Icarus for the frequencies that the model does not reach.
 - Flops that power up at random with EN high can start asleep, and only EN low then releases the controller.
   EN must therefore be held low until both supplies are up. A power-on reset on VDDD would remove the need.
-- The converter's smallest Vds margin is 83.9 mV at ff, 105 C, 1.14 V and VIN 0.1 V, under the 100 mV aimed for.
+- The converter's smallest Vds margin is 82.9 mV at ff, 105 C, 1.14 V and VIN 0.1 V, under the 100 mV aimed for.
+- The self-calibration bandgap is a schematic. Its layout, and with it the common-centroid junction array and the
+  extracted view, come later, so every row of the whole channel is judged with it unextracted.
+- The bandgap's ready rises when its junction conducts, which at the fast corner and 105 C is at 42% of the
+  working VREF_HI. The reference settles 4 us later, well inside the 128-cycle blank that follows ready.
+- A bandgap that never starts leaves VALID low for good, so the host needs a timeout of its own for reference
+  conversions.
+- The CI run takes 261.6 CPU-minutes, over the project's 200 (see the README).
 - The controller's supply is not simulated, so the energy figures are those of the analog blocks.
 - EN must be held low until both supplies are within range (see Operating conditions).

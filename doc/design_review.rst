@@ -288,3 +288,68 @@ controller out of a ready-low reset, flops that power up at random with EN high 
 low clears them. The test therefore applies EN low after the supply ramp, as the datasheet asks of the host,
 and prints the 216 power-up cases without it (``power_up_unknown``) as a listed miss in ``signoff/pending``.
 The power-on reset of the hard macro is the fix for that case.
+
+Review of the self-calibration
+------------------------------
+
+The plan for the bandgap, the reference pair and SEL was read against the landed converter and controller before
+they were built, and a later reading of the hard-macro plan changed one fix (D1). Each finding is covered as the
+table says, with the figures of the runs named in the README's results table and in the datasheet's section
+Self-calibration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The 25 uV/K aim does not close at VIN 0.5 V on rules of thumb. The references' coefficient scales every
+       reading, the two pairs' offset difference drifts with their gm ratio, and INL moves between -40 and 105 C.
+     - high
+     - The aim is budgeted at VIN 0.5 V term by term. The bandgap is held to 20 ppm/K, the pair term is taken
+       from a fixed-seed mismatch run, and the self-calibrated drift is measured whole.
+     - Rows bandgap_tc_lo and bandgap_tc_hi at every corner. Records ``make pair-mismatch`` (30 samples at -40,
+       27 and 105 C) and ``make selfcal-drift`` (VREF_LO, VIN at 0.1, 0.3 and 0.5 V and VREF_HI at nine points
+       of each corner).
+   * - C2
+     - The unselected pair leaks into the load. With its gate below the load node when hot, the VIN pair would
+       move a VREF_LO reading by 0.4 to 1.3 mV with the electrode's potential.
+     - high
+     - Drain switches on both pairs, the unselected pair's drains and source held at VSS, the reference gate
+       tied to VDDA while no reference is selected.
+     - Row pair_leak at the fast corner (SEL 01 and 10, electrode at 0.1 and 0.5 V, under 20 uV referred to VIN).
+       converter_inl in the converter's own configuration and inl in the locked rows with SEL 00, and both at
+       the fast corner and at ff, 105 C, 1.14 V in ``make crossings``.
+   * - C3
+     - SEL acting at once mixes two inputs in one count, and a bandgap that never starts lets VALID rise over the
+       converter's offset.
+     - medium
+     - SEL is sampled with WINDOW and MODE at reset release, SEL 11 acts as 00, and the steering, the switch and
+       the bandgap are enabled through the static enable gate.
+     - The logic bench (SEL changed in the blank, in the reference wait and in the middle of the timed span, SEL
+       11 as 00, COUNT equal to a clean conversion of the sampled input), the reset test with SEL and ref_ready at
+       0, 1 and x, and row valid_after_settle_reference (SEL 10 at slow from a cold start).
+   * - C4
+     - A VREF_HI conversion at the fast corner could take the analog supply over 10 uW.
+     - medium
+     - The power margin is judged on the larger of SEL 00 and SEL 10.
+     - Row active_power_all on the larger of the two runs of the power bench, at every corner.
+   * - D1
+     - A reset held until the bandgap's ready would clear the sampled SEL that enables the bandgap, so a
+       reference conversion would never end.
+     - high
+     - ref_ready is an input of its own that holds the blank timer at zero and never resets the controller.
+       SEL, WINDOW and MODE sit in registers that only a new reset clears.
+     - The logic bench with a model bandgap whose ready rises 20 us after its enable (the window opens after it)
+       and one whose ready never rises (the bandgap's enable stays high and VALID never rises).
+
+Two faults of the bandgap itself were found by running it, not by reading. At -40 C on the typical process the
+first start-up kick drove the core to several times its working current, ready rose at once and the loop then
+fell back into a near-zero state, so a VREF_HI conversion read lower than VIN at 0.1 V. The start-up bench now runs at -40,
+27 and 105 C and at 1.14 and 1.26 V at each corner, and judges ready by whether VREF_HI has settled by the end of
+the 128-cycle blank that follows it. The bandgap's pnp also broke ngspice's fallback operating point in about one
+channel run in a hundred, which the configurations now meet with a supply ramp (``doc/failures.rst``).

@@ -544,3 +544,36 @@ Power bench losing its first figure
    The power bench converts with SEL 00 and then with SEL 10 after ``reset``, and the first run's vector was gone
    by the time the larger of the two was taken. The first figure is now kept in a control variable, and the
    second run's measures have names of their own, because a failed measure would keep the value of the first run.
+
+Bandgap stuck near zero current when cold
+   At -40 C on the typical process, and at 1.26 V on the fast and slow ones, the start-up kick pulled the mirror
+   gate almost to VSS and drove the core to several times its working current (VREF_HI at 1.13 V 0.5 us after
+   ref_en). ready rose at once and ended the kick, and the loop, whose amplifier tail follows the core current,
+   slewed back past the working point into a near-zero state with slow excursions. In the channel a VREF_HI
+   conversion then read lower than VIN at 0.1 V. The start-up bench had run only at the three locked corners and
+   took its final value at the end of an 80 us run, so it did not see it. The kick is now a 0.15u/30u PMOS, the
+   core climbs to its working point without overshoot, and the start-up bench runs 200 us at -40, 27 and 105 C
+   and at 1.14 and 1.26 V at each corner. A stronger ready detector was tried three ways (a wider mirror copy,
+   which sent the slow DC sweep into another state, a 0.5u/8u copy, and the lower detector device gated from
+   VREF_HI, with which ready fell again at ss and -40 C). ready still rises at 42% of the working VREF_HI at the
+   fast corner and 105 C, 4 us before the reference settles, which the 128-cycle blank after ready covers.
+
+Operating point lost to the bandgap's pnp
+   About one channel run in a hundred fails both gmin and source stepping with EN low at time zero, and ngspice
+   then finds the operating point by a transient. That transient stopped at its first point with trouble at the
+   bandgap's pnp (a trim run at fast, sample 5, and a self-calibration run at tt, 27 C, 1.14 V). The same deck
+   passed with the kit's pnp model stripped of its current-dependent base resistance (IRB), and with a plain
+   diode in place of the pnp, so the model's behaviour near zero current is the cause. The configurations now
+   ramp the supplies in that transient (``optran 1 1 1 100n 10u 10u``), which leaves every run whose DC stepping
+   succeeds as it was, and both failing decks find their operating point.
+
+Power bench short of edges at slow with VREF_HI
+   The first sign-off run of the SEL 10 power run at slow found no eighth FOUT edge in 160 us, because the bandgap
+   had not started (the cold fault above). The runs now may reach 200 us and still end at their eighth edge.
+
+CI over its budget after the self-calibration
+   The first whole run of the configurations with the bandgap and the reference pair took 276.6 CPU-minutes
+   (55 min on 8 cores, with a self-calibration record running beside it), against the 200 allowed. The trim
+   search alone took about 109 minutes of run time. Channel runs now measure three periods from the second FOUT
+   edge and end at the fifth, the drift bench takes its 27 C and 1.2 V point from the trim search's run of the
+   same code, and the untrimmed runs end at their fifth edge.
