@@ -82,6 +82,9 @@ STOP_TIME = 160e-6
 MAX_STEP = 20e-9
 PERIODS = 3
 
+# SEL codes: 11 converts VIN as 00 does
+SELECT_VIN, SELECT_LOW, SELECT_HIGH = 0, 1, 2
+
 # A run ends at the FOUT edge that closes its last period, or at its stop time. The first period
 # after EN is the wake-up one, so the periods measured start at the second edge.
 EDGES = PERIODS + 2
@@ -125,19 +128,24 @@ def environment_path(name):
     return value
 
 
-def channel_deck(vdd, vin, code, temp=None, output="fout.dat", stop=STOP_TIME, step=MAX_STEP, select=0,
+def select_levels(select, vdd):
+    """Pin levels of SEL[1:0], bit 0 first."""
+    if select not in (SELECT_VIN, SELECT_LOW, SELECT_HIGH, 3):
+        raise ValueError(f"input select must be 0 to 3, got {select!r}")
+    return [vdd if select >> bit & 1 else 0.0 for bit in range(2)]
+
+
+def channel_deck(vdd, vin, code, temp=None, output="fout.dat", stop=STOP_TIME, step=MAX_STEP, select=SELECT_VIN,
                  edges=EDGES):
     if not isinstance(code, int) or not 0 <= code <= 31:
         raise ValueError(f"trim code must be an integer from 0 to 31, got {code!r}")
-    if select not in (0, 1, 2, 3):
-        raise ValueError(f"input select must be 0 to 3, got {select!r}")
+    sel = select_levels(select, vdd)
     if not vdd > 0:
         raise ValueError(f"supply must be positive, got {vdd!r}")
 
     # the header sets the temperature, and a later .temp overrides it
     extra = "" if temp is None else f".temp {temp:g}\n"
     trim = [vdd if code >> bit & 1 else 0.0 for bit in range(5)]
-    sel = [vdd if select >> bit & 1 else 0.0 for bit in range(2)]
     return DECK.format(
         header=environment_path("SIGNOFF_HEADER"),
         netlist=environment_path("SIGNOFF_NETLIST"), channel=CHANNEL,

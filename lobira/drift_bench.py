@@ -32,7 +32,8 @@ def main():
             if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
                 frequency = result.frequency
             else:
-                frequency = run_channel(folder, f"drift_{temp:g}C_{vdd:g}V", vdd, VIN, result.code, temp=temp).frequency
+                run = run_channel(folder, f"drift_{temp:g}C_{vdd:g}V", vdd, VIN, result.code, temp=temp)
+                frequency = run.frequency
             frequencies[(temp, vdd)] = frequency
             print(f"{temp:5g} C {vdd:5g} V: {frequency / 1e3:.4f} kHz")
 

@@ -9,7 +9,8 @@ from typing import NamedTuple
 import numpy as np
 
 from lobira.channel_run import (
-    ERROR_LINE, MAX_STEP, PERIODS, PINS, bench_main, environment_path, run_channel, simulate,
+    ERROR_LINE, MAX_STEP, PERIODS, PINS, SELECT_HIGH, bench_main, environment_path, run_channel, select_levels,
+    simulate,
 )
 from lobira.bandgap_bench import references
 from lobira.period import measure_period, read_wrdata, rising_crossings
@@ -19,7 +20,6 @@ OSDI = ROOT / "build" / "model" / "lobira_channel.osdi"
 
 VIN = 0.3
 CODE = 16
-SELECT_HIGH = 2
 
 # The ring's low point, 30% under its expected current, needs the longer run.
 STOP_TIME = 200e-6
@@ -262,11 +262,10 @@ def model_card(parameters, sample=0.0):
 def model_deck(card, vdd, vin, code, name, stop=STOP_TIME, sel=0):
     if not OSDI.exists():
         raise RuntimeError(f"{OSDI} is missing, run make model")
-    if sel not in range(4):
-        raise ValueError(f"SEL must be 0 to 3, got {sel!r}")
+    levels = select_levels(sel, vdd)
     return MODEL.format(
         card=card, osdi=OSDI, vdd=vdd, vin=vin, code=code, trim=trim_levels(code, vdd),
-        name=name, step=MAX_STEP, stop=stop, sel=[vdd * (sel & 1), vdd * (sel >> 1)],
+        name=name, step=MAX_STEP, stop=stop, sel=levels,
     )
 
 
@@ -554,7 +553,9 @@ def main():
 
     # VREF_HI selected, the bandgap's output through the reference pair
     model_reference = run_model(folder, card, vdd, VIN, CODE, "model_reference", sel=SELECT_HIGH)
-    transistor_reference = run_channel(folder, "transistor_reference", vdd, VIN, CODE, select=SELECT_HIGH).frequency
+    transistor_reference = run_channel(
+        folder, "transistor_reference", vdd, VIN, CODE, select=SELECT_HIGH,
+    ).frequency
 
     # conversion gain from two more model runs either side of 0.3 V, and the line's value at VIN 0
     below = run_model(folder, card, vdd, VIN - 0.05, CODE, "model_channel_below")

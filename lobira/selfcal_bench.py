@@ -3,7 +3,7 @@
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from lobira.channel_run import bench_main, environment_path, run_channel
+from lobira.channel_run import SELECT_HIGH, SELECT_LOW, SELECT_VIN, bench_main, environment_path, run_channel
 from lobira.trim_bench import trim_channel
 
 CALIBRATION_TEMP = 27.0
@@ -15,10 +15,9 @@ INPUTS = (0.1, 0.3, 0.5)
 # the two buffers of the host's calibration at installation
 BUFFERS = (0.1, 0.5)
 
-SELECT_VIN, SELECT_LOW, SELECT_HIGH = 0, 1, 2
-
 # The host reads after the controller's 128-cycle blank, which starts once ref_ready is high, so every
-# reading here is the mean of the last four periods before 300 us, at least 130 us after EN.
+# reading here is the mean of the last periods before 300 us, at least 130 us after EN. The edge count is
+# out of reach, so the runs never stop early.
 STOP_TIME = 300e-6
 LAST_EDGE = 99
 JOBS = 3
@@ -62,7 +61,8 @@ def main():
 
     def convert(job):
         name, temp, vdd, vin, select = job
-        run = run_channel(folder, name, vdd, vin, code, temp=temp, stop=STOP_TIME, select=select, edges=LAST_EDGE)
+        run = run_channel(folder, name, vdd, vin, code, temp=temp, stop=STOP_TIME, select=select,
+                          edges=LAST_EDGE)
         return run.frequency
 
     jobs = []
