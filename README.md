@@ -104,6 +104,10 @@ Ending every free-running run at the FOUT edge that closes its last period won b
 and the overrun is the first open item (see below and `doc/failures.rst`). The largest shares were the trim
 search (74 min over 36 samples), the three whole conversions of the channel, power-down and modes benches (27, 27
 and 23 min) and the linearity bench (17 min).
+A second clean-clone run, of 8fc1c45 (which only moves the SEL pin levels of the channel and model decks into
+one helper, with byte-identical decks), ended `SIGNOFF PASS` for all seven configurations with every figure of
+`signoff/lobira.toml` unchanged and all eight faults caught, in 41 min 47 s and 233.7 CPU-minutes (user 227.6 min,
+sys 6.1 min). The two runs differ by about 12% in CPU time with the same work, and both are over the budget.
 
 Items that stay open, none of them a row of the specification: the CI's CPU time above; the converter's smallest
 Vds margin of 82.9 mV against the 100 mV aimed for in the plan, after the four attempts that `doc/failures.rst`
