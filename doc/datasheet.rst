@@ -49,7 +49,9 @@ Pins
        until VDDA and VDDD are within range
    * - TRIM[4:0]
      - in
-     - frequency trim, a higher code gives a higher FOUT, 16 is the untrimmed code
+     - frequency trim, a higher code gives a higher FOUT, 16 is the untrimmed code. Driven between VSS and
+       VDDA. A high below VDDA, such as from logic on a lower VDDD, makes the mirror's input inverters conduct
+       and raises the supply current with EN low
    * - WINDOW[1:0]
      - in
      - gate window of 2^(10+2*WINDOW) CLK cycles (1.024, 4.096, 16.384 or 65.536 ms at 1 MHz)
@@ -76,13 +78,14 @@ Pins
 Operating conditions
 --------------------
 
-VDDA and VDDD are 1.14 to 1.26 V and the junction temperature is -40 to 105 C. EN must stay low until both
-supplies are within range. The reference's ready only says that its core current is established, and the core
-runs from well below 1 V. On a 1 ms ramp ready rose at 0.47 V at tt and 0.84 V at the slow corner
-(``benches/startup.sp`` in the clean-clone sign-off run of commit d1c8ed3, 2026-12-23). With EN tied high
-during a slow supply ramp the controller would start its blank and window while the supply is still low, and
-VALID would then hold a COUNT taken at the wrong supply. The host's power-on reset must therefore hold EN low
-until the supplies have settled. EN may then rise at any time, and every conversion starts from reset.
+VDDA and VDDD are 1.14 to 1.26 V and the junction temperature is -40 to 105 C. TRIM[4:0] must swing to VDDA, so
+with VDDD below VDDA it needs a source on VDDA. EN must stay low until both supplies are within range. The
+reference's ready only says that its core current is established, and the core runs from well below 1 V. On a 1 ms
+ramp ready rose at 0.47 V at tt and 0.84 V at the slow corner (``benches/startup.sp`` in the clean-clone sign-off
+run of commit d1c8ed3, 2026-12-23). With EN tied high during a slow supply ramp the controller would start its
+blank and window while the supply is still low, and VALID would then hold a COUNT taken at the wrong supply. The
+host's power-on reset must therefore hold EN low until the supplies have settled. EN may then rise at any time, and
+every conversion starts from reset.
 
 Conversion sequence
 -------------------
@@ -105,7 +108,7 @@ below.
      - The controller leaves reset on two CLK edges after EN and ready are both high.
    * - Blank
      - 128 cycles
-     - The ring runs (run high) while the converter, the mirror and VIN settle.
+     - The ring runs (run high) while the converter and the mirror settle.
    * - Restart
      - 2 cycles
      - run is low, and the ring is parked with FOUT low.
@@ -578,7 +581,7 @@ drawn (see Records).
      - at most 10 uW (own row)
      - extracted
    * - Power-down current
-     - EN low, fast, 1.26 V, 105 C
+     - EN low, TRIM high at VDDA, fast, 1.26 V, 105 C
      - 76.2 nA
      - at most 100 nA
      - extracted
@@ -646,35 +649,24 @@ current flows into the pin.
    * - Corner
      - EN high
      - EN low
-     - Kick at EN
-     - Largest settled electrode
    * - tt
      - -1.15 pA
      - +0.34 pA
-     - 0.36 mV
-     - 10.2 MOhm
    * - slow
      - -0.28 pA
      - +0.13 pA
-     - 0.29 mV
-     - 9.4 MOhm
    * - fast
      - -4.33 pA
      - +1.76 pA
-     - 0.43 mV
-     - 11.0 MOhm
 
 With EN high the pin sources up to 4.3 pA, which drops 43 uV across a 10 MOhm electrode (0.12 counts of WINDOW 3
 at fast), a fixed offset that a two-buffer calibration takes out.
 
-**Settling after EN.** EN kicks VIN by the change of the input pair's gate charge, and the electrode's own
-resistance with the 5 pF pin load then sets how fast the pin recovers. The gate window opens 131 CLK cycles after
-ready rises at the earliest, about 135 us after EN. The largest settled electrode in the table is the largest
-source resistance for which VIN at that moment lies within a tenth of a count of WINDOW 3 of its settled value
-(28.6 uV at tt, 22.4 uV at slow and 35.4 uV at fast, with the gain of a part trimmed to 50 kHz at that corner),
-found by bisection in log R over 1 MOhm to 1 GOhm. A 10 MOhm electrode therefore settles to that tenth of a count
-at tt and fast but not quite at slow (9.4 MOhm). The count itself integrates over the window, and the residual of
-a 10 MOhm electrode decays with a 50 us time constant, so its effect on a WINDOW 3 count is far below one count.
+**Settling at the window.** EN moves VIN by the change of the input pair's gate charge, and the controller's run
+edges also couple into VIN through the channel's wiring. The controller raises run for the blank, drops it for
+the restart and raises it again as the window opens, so with a 10 MOhm electrode VIN has not settled to a tenth
+of a count of WINDOW 3 when the window opens. The residual decays with the electrode's 50 us time constant, and
+its effect on a count is far below one count.
 
 **Drift referred to VIN.** Each corner's part is trimmed at 27 C and 1.2 V, and then converts VIN 0.1, 0.3 and
 0.5 V at -40, 27 and 105 C by 1.14, 1.2 and 1.26 V. The changes of FOUT are divided by the part's end-point gain

@@ -219,6 +219,12 @@ says.
      - low
      - The spread is the untrimmed_sigma of the run with all four blocks extracted, named beside the constant.
      - ``SPREAD`` in ``lobira/model_bench.py``, and the untrimmed_sigma row of each sign-off run.
+   * - E4
+     - TRIM high from a lower VDDD keeps the mirror's inverters conducting with EN low, and run edges leave VIN
+       unsettled at the window.
+     - medium
+     - TRIM must swing to VDDA, and the settled-electrode figures are withdrawn.
+     - Datasheet, Pins and Operating conditions.
    * - B2
      - The assembled channel's row would fail at slow and fast with the 47.5 to 52.5 kHz window, because code 16
        runs at about 39 and 63 kHz there, and a 200 us run is too short at slow.

@@ -53,7 +53,7 @@ in MODE 00 with SEL 00. The rows marked own are the project's, beyond the specif
 | End of the second period after EN (wake_time) | at most 100 us | | 55.2 us | | met (worst) |
 | Analog power at VIN 0.5 V (active_power) | at most 10 uW | 7.27 uW | | | met |
 | Analog power at VIN 0.5 V, larger of SEL 00 and SEL 10 (active_power_all, own) | at most 10 uW | 7.27 uW | 5.76 uW | 9.62 uW (SEL 10) | met |
-| Supply current with EN low (powerdown_current) | at most 100 nA | | | 76.2 nA | met |
+| Supply current with EN low, TRIM high at VDDA (powerdown_current) | at most 100 nA | | | 76.2 nA | met |
 | Supply current with EN low (enable_low_bias) | at most 5 nA | 2.76 nA | 0.49 nA | | met |
 | FOUT from 2 us after EN falls while FOUT is high (enable_low_fout) | within 60 mV | | | 0.001 mV | met (worst) |
 | COUNT from 2 us after EN falls (enable_low_count) | 0 | 0 | 0 | 0 | met |
@@ -119,10 +119,10 @@ key of the project's own, since it is not a row of `signoff`.
 
 The design follows the plan of blocks and budgets, with two departures that the datasheet explains: icomp is a
 replica of the ring's switch pair alone, with no PTAT part, and mirror units that share all four nets are one
-device with a finger for each unit. `doc/datasheet.rst` has the pins, the conversion sequence, characteristics
-with the run and source of every figure, the figures in the electrode's terms (VIN pin current, settling and drift
-in mV), the transfer, resolution, noise and energy, self-calibration with its sequence and drift, the model,
-the controller, the layouts, crossings and records.
+device with a finger for each unit. `doc/datasheet.rst` has the pins, the conversion sequence, characteristics with
+the run and source of every figure, the figures in the electrode's terms (VIN pin current, settling at the window
+and drift in mV), the transfer, resolution, noise and energy, self-calibration with its sequence and drift, the
+model, the controller, the layouts, crossings and records.
 `doc/design_review.rst` holds the review findings with what covers each, and `doc/failures.rst` every design
 failure met so far.
 
@@ -139,7 +139,7 @@ channel (with its LEF) from their Magic scripts, and their extracted netlists.
 | `make layout`, `make extracted` | draws the five blocks and the assembled channel under `build/layout/`, and writes their channel netlists under `build/extracted/` |
 | `make crossings` | runs each block's short bench at the locked corners and at the crossings of the specification's ranges (`benches/crossings.toml`) |
 | `make wake-low`, `make drift-samples` | wake-up at VIN 0.1 V at the three corners, and trimmed drift over the 12 mismatch samples of each corner (`benches/records.toml`) |
-| `make electrode` | the VIN pin current, the largest electrode that settles before the window opens, and the drift referred to VIN, at the three corners |
+| `make electrode` | the VIN pin current, the drift referred to VIN, and the largest electrode that settles before the window opens with the ring parked (run low), at the three corners |
 | `make model` | compiles the Verilog-A channel model to `build/model/lobira_channel.osdi` |
 | `make flow` | takes the controller through the kit's stock OpenROAD flow into `build/flow/` and prints its violations, slacks, area and cell count |
 | `make model-trim`, `make model-transfer`, `make model-trim-table`, `make model-drift` | records on the channel model at the three corners: 1,000 mismatch samples of the trim, the transfer in 10 mV steps, the 32-code table and the drift map at VIN 0.1, 0.3 and 0.5 V (`make model-records` runs all four) |
