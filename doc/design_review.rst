@@ -223,8 +223,8 @@ says.
      - TRIM high from a lower VDDD keeps the mirror's inverters conducting with EN low, and run edges leave VIN
        unsettled at the window.
      - medium
-     - TRIM must swing to VDDA, and the settled-electrode figures are withdrawn.
-     - Datasheet, Pins and Operating conditions.
+     - TRIM at VDDA required, settled-electrode figures withdrawn.
+     - No bench. Datasheet text only.
    * - B2
      - The assembled channel's row would fail at slow and fast with the 47.5 to 52.5 kHz window, because code 16
        runs at about 39 and 63 kHz there, and a 200 us run is too short at slow.

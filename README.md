@@ -111,7 +111,9 @@ sys 6.1 min). The two runs differ by about 12% in CPU time with the same work, a
 A third, of 6ff405c (documents only, so the same decks again), ended `SIGNOFF PASS` for all seven configurations
 with every figure of `signoff/lobira.toml` unchanged and all eight faults caught, in 85 min 4 s on 8 cores and
 505.4 CPU-minutes (user 498.9 min, sys 6.5 min) on 2026-12-24. The same decks took about twice the CPU time of the
-two runs before it, so CPU figures compare only within one machine.
+two runs before it, so CPU figures compare only within one machine. In that run signoff noted that an operating
+point of the untrimmed bench converged only through ngspice's transient fallback, the supply ramp that
+`doc/failures.rst` describes.
 
 Items that stay open, none of them a row of the specification: the CI's CPU time above; the converter's smallest
 Vds margin of 82.9 mV against the 100 mV aimed for in the plan, after the four attempts that `doc/failures.rst`
